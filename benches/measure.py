@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata files that the benches write: tone, im3, cmloop, startup."""
+"""Figures from the wrdata files that the benches write: tone, im3, cmloop, startup, cmstep."""
 
 from __future__ import annotations
 
@@ -351,61 +351,217 @@ def measure_cmloop(d: Path) -> tuple[dict[str, float], list[str]]:
 
 
 # --------------------------------------------------------------------------
-# start-up
+# start-up and common-mode steps
+
+# settled levels are taken over the last microsecond of a record or segment
+FINAL_S = 1.0e-6
+# one-cycle windows of the tone, sampled at this many points a cycle
+CYCLE_POINTS = 64
+# an output tone weaker than this fraction of the input tone is a dead path
+MIN_TONE_GAIN = 0.1
+# an input common-mode step smaller than this is no step
+MIN_CM_STEP = 0.01
+
+
+def clip(t: np.ndarray, y: np.ndarray, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
+    """The part of y between start and stop, with interpolated end points."""
+    m = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[m], [stop]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[m], [np.interp(stop, t, y)]))
+    return tt, yy
+
+
+def mean_over(t: np.ndarray, y: np.ndarray, start: float, stop: float) -> float:
+    """Time average of y over [start, stop] (trapezoids, linear in between)."""
+    tt, yy = clip(t, y, start, stop)
+    if stop <= start:
+        return float(yy[-1])
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (stop - start))
 
 
 def final_value(t: np.ndarray, y: np.ndarray, t_from: float) -> float:
-    """Time average of y over [t_from, t[-1]] (trapezoids, linear in between)."""
-    y0 = np.interp(t_from, t, y)
-    m = t > t_from
-    tt = np.concatenate(([t_from], t[m]))
-    yy = np.concatenate(([y0], y[m]))
-    if tt[-1] <= tt[0]:
-        return float(yy[-1])
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+    """Time average of y over [t_from, t[-1]]."""
+    return mean_over(t, y, t_from, float(t[-1]))
 
 
-def settle_time(t: np.ndarray, y: np.ndarray, band: float, t_final: float) -> tuple[float, float]:
+def settle_time(t: np.ndarray, y: np.ndarray, band: float, t_final: float,
+                final: float | None = None) -> tuple[float | None, float]:
     """Last time y enters and then stays within band of its final value.
 
-    The final value is the mean over [t_final, end]; a sample there outside
-    the band is an error. The entry is interpolated linearly between the last
-    sample outside the band and the next one. Returns (time, final value);
-    the time is t[0] if y never leaves the band.
+    The final value is the mean over [t_final, end] unless given; a sample
+    there outside the band is an error. The entry is interpolated linearly
+    between the last sample outside the band and the next one. Returns
+    (time, final value); the time is None if y never leaves the band.
     """
-    fin = final_value(t, y, t_final)
+    fin = final_value(t, y, t_final) if final is None else final
     e = y - fin
     out = np.nonzero(np.abs(e) > band)[0]
     if out.size == 0:
-        return float(t[0]), fin
+        return None, fin
     i = int(out[-1])
     if i == len(t) - 1 or t[i] >= t_final:
         worst = float(np.max(np.abs(e[t >= t_final])))
-        raise MeasureError(f"not settled: {worst * 1e3:.3g} mV from its final value "
-                           f"{fin:.6g} V in the last 10% of the record (band {band * 1e3:g} mV)")
+        raise MeasureError(f"not settled: {worst:.4g} V from its final value {fin:.6g} V "
+                           f"in the last {(t[-1] - t_final) * 1e6:.3g} us (band {band:.4g} V)")
     edge = math.copysign(band, e[i])
     tc = t[i] + (edge - e[i]) / (e[i + 1] - e[i]) * (t[i + 1] - t[i])
     return float(tc), fin
 
 
-def measure_startup(d: Path, ramp_end: float, band: float) -> dict[str, float]:
+def cycle_tone(t: np.ndarray, y: np.ndarray, freq: float, points: int = CYCLE_POINTS):
+    """Mean and tone amplitude (peak) of y over one whole cycle of freq.
+
+    y is resampled linearly at the midpoints of a grid of 1/(points*freq)
+    steps from t[0], and there is one window ending at each grid point after
+    the first cycle. A steady tone gives exactly its amplitude and adds
+    nothing to the mean. A mean that drifts at s volts a second moves the
+    amplitude by up to s/(pi*freq). Returns (window end times, means,
+    amplitudes).
+    """
+    keep = np.append(np.diff(t) > 0, True)
+    t, y = t[keep], y[keep]
+    step = 1.0 / (freq * points)
+    count = int(math.floor((t[-1] - t[0]) / step * (1 + 1e-12)))
+    if count < points:
+        raise MeasureError(f"record spans {(t[-1] - t[0]) * 1e9:.4g} ns, "
+                           f"shorter than one cycle at {freq / 1e6:g} MHz")
+    mid = t[0] + (np.arange(count) + 0.5) * step
+    yu = np.interp(mid, t, y)
+    plain = np.concatenate(([0.0], np.cumsum(yu)))
+    turned = np.concatenate(([0.0], np.cumsum(yu * np.exp(-2j * np.pi * freq * mid))))
+    ends = t[0] + np.arange(points, count + 1) * step
+    mean = (plain[points:] - plain[:-points]) / points
+    amp = 2.0 * np.abs(turned[points:] - turned[:-points]) / points
+    return ends, mean, amp
+
+
+def tone_through(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, stop: float) -> tuple[float, float]:
+    """Input and output amplitudes at the tone over the microsecond before stop.
+
+    Fails if the input carries no tone or the output tone is below
+    MIN_TONE_GAIN of it.
+    """
+    ti, yi = clip(t, vin, t[0], stop)
+    _, yo = clip(t, vout, t[0], stop)
+    x_in, x_out = np.abs(window_spectrum(ti, [yi, yo], [TONE_F], FINAL_S))[:, 0]
+    _require_tone(x_in, _peak(yi), f"vin at {TONE_F / 1e6:g} MHz")
+    if not x_out >= MIN_TONE_GAIN * x_in:
+        raise MeasureError(
+            f"dead signal path: {x_out * 1e3:.3g} mV at {TONE_F / 1e6:g} MHz at the output "
+            f"against {x_in * 1e3:.3g} mV at the input, in the microsecond before "
+            f"{stop * 1e6:.4g} us (at least {MIN_TONE_GAIN:g} times needed)")
+    return float(x_in), float(x_out)
+
+
+def measure_startup(d: Path, ramp_end: float, band: float, tone_band: float) -> dict[str, float]:
+    """Settling after the supply ramp: both common modes, the output offset and the tone.
+
+    The output offset and the tone's amplitude are taken over one-cycle
+    windows; the tone settles within tone_band of its amplitude over the last
+    microsecond, the rest within band volts of their means there.
+    """
     f = read_wrdata(d / "startup.dat", "time")
     t = f.scale
-    sig = {n: f.real(n) for n in ("vcm_bp", "vcm_lp", "vout")}
-    t_final = t[-1] - 0.1 * (t[-1] - t[0])
+    signals = {n: f.real(n) for n in ("vcm_bp", "vcm_lp", "vcm_gate", "vin", "vout")}
+    t_final = t[-1] - FINAL_S
     if not t[0] <= ramp_end < t_final:
         raise MeasureError(
             f"{f.path}: record too short: ramp end {ramp_end * 1e6:.4g} us must lie between "
-            f"the start ({t[0] * 1e6:.4g} us) and the last 10% ({t_final * 1e6:.4g} us on)")
+            f"the start ({t[0] * 1e6:.4g} us) and the last microsecond ({t_final * 1e6:.4g} us on)")
+
+    try:
+        x_in, x_out = tone_through(t, signals["vin"], signals["vout"], float(t[-1]))
+        ends, offset, amp = cycle_tone(t, signals["vout"], TONE_F)
+    except MeasureError as e:
+        raise MeasureError(f"{f.path}: {e}") from None
+
+    # each signal's entry into its band for good
+    checks = [
+        ("vcm_bp", t, signals["vcm_bp"], band, None),
+        ("vcm_lp", t, signals["vcm_lp"], band, None),
+        ("output offset", ends, offset, band, None),
+        ("output tone", ends, amp, tone_band * x_out, x_out),
+    ]
     last = ramp_end
-    for n, y in sig.items():
+    for name, scale, y, width, final in checks:
         try:
-            tc, fin = settle_time(t, y, band, t_final)
+            tc, fin = settle_time(scale, y, width, t_final, final)
         except MeasureError as e:
-            raise MeasureError(f"{f.path}: {n}: {e}") from None
-        print(f"{PROG}: note: {n} settles to {fin:.6g} V at {tc * 1e6:.4g} us", file=sys.stderr)
-        last = max(last, tc)
-    return {"settle_us": (last - ramp_end) * 1e6}
+            raise MeasureError(f"{f.path}: {name}: {e}") from None
+        when = "never leaves its band" if tc is None else f"settles at {tc * 1e6:.4g} us"
+        print(f"{PROG}: note: {name} {when}, final {fin:.6g} V", file=sys.stderr)
+        if tc is not None:
+            last = max(last, tc)
+
+    return {
+        "settle_us": (last - ramp_end) * 1e6,
+        "gate_cm_v": final_value(t, signals["vcm_gate"], t_final),
+        "tone_gain_db": 20 * math.log10(x_out / x_in),
+    }
+
+
+def measure_cmstep(d: Path, steps: list[float], tone_band: float) -> dict[str, float]:
+    """The tone's recovery after each input common-mode step.
+
+    Each step's segment runs to the next step or the record's end. The tone
+    settles within tone_band of its amplitude over the segment's last
+    microsecond; the common-mode excursions are taken from the mean over the
+    microsecond before the step.
+    """
+    f = read_wrdata(d / "cmstep.dat", "time")
+    t = f.scale
+    signals = {n: f.real(n) for n in ("vcm_in", "vcm_gate", "vcm_bp", "vin", "vout")}
+    if not steps or any(b <= a for a, b in zip(steps, steps[1:])):
+        raise MeasureError("step times must be given in increasing order")
+    stops = steps[1:] + [float(t[-1])]
+    if steps[0] - FINAL_S < t[0] or any(stop - FINAL_S <= start for start, stop in zip(steps, stops)):
+        raise MeasureError(
+            f"{f.path}: record too short: every step needs a microsecond before it and after it "
+            f"within the record ({t[0] * 1e6:.4g} to {t[-1] * 1e6:.4g} us)")
+
+    try:
+        ends, _, amp = cycle_tone(t, signals["vout"], TONE_F)
+        _, before_tone = tone_through(t, signals["vin"], signals["vout"], steps[0])
+    except MeasureError as e:
+        raise MeasureError(f"{f.path}: {e}") from None
+    figures = {"tone0_mv": before_tone * 1e3}
+
+    worst = 0.0
+    for n, (start, stop) in enumerate(zip(steps, stops), start=1):
+        where = f"{f.path}: step {n} at {start * 1e6:.4g} us"
+
+        # the input really steps here
+        cm_before = mean_over(t, signals["vcm_in"], start - FINAL_S, start)
+        cm_after = mean_over(t, signals["vcm_in"], stop - FINAL_S, stop)
+        if not abs(cm_after - cm_before) >= MIN_CM_STEP:
+            raise MeasureError(f"{where}: input common mode moves only "
+                               f"{(cm_after - cm_before) * 1e3:.3g} mV")
+
+        # tone back within its band
+        try:
+            _, tone = tone_through(t, signals["vin"], signals["vout"], stop)
+            inside = (ends > start) & (ends <= stop)
+            tc, _ = settle_time(ends[inside], amp[inside], tone_band * tone, stop - FINAL_S, tone)
+        except MeasureError as e:
+            raise MeasureError(f"{where}: output tone: {e}") from None
+        settle = 0.0 if tc is None else tc - start
+        worst = max(worst, settle)
+        figures[f"settle{n}_us"] = settle * 1e6
+        figures[f"tone{n}_mv"] = tone * 1e3
+
+        # common-mode excursions, signed
+        for name in ("bp", "gate"):
+            y = signals[f"vcm_{name}"]
+            level = mean_over(t, y, start - FINAL_S, start)
+            _, part = clip(t, y, start, stop)
+            deviation = part - level
+            figures[f"{name}_peak{n}_mv"] = float(deviation[np.argmax(np.abs(deviation))]) * 1e3
+
+        print(f"{PROG}: note: step {n}: input common mode {cm_before:.4g} V to {cm_after:.4g} V",
+              file=sys.stderr)
+
+    figures["settle_us"] = worst * 1e6
+    return figures
 
 
 # --------------------------------------------------------------------------
@@ -416,14 +572,28 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
+def _steps(text: str) -> list[float]:
+    try:
+        values = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of times: {text!r}") from None
+    if not all(math.isfinite(x) for x in values):
+        raise argparse.ArgumentTypeError(f"not a list of finite times: {text!r}")
+    return values
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog=PROG, description=__doc__.split("\n\n")[0])
-    ap.add_argument("kind", choices=("tone", "im3", "cmloop", "startup"))
+    ap.add_argument("kind", choices=("tone", "im3", "cmloop", "startup", "cmstep"))
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--ramp-end", type=float, metavar="SECONDS",
                     help="startup: end of the supply ramp")
     ap.add_argument("--band", type=float, default=0.005, metavar="VOLTS",
                     help="startup: settling band either side of the final value (default 0.005)")
+    ap.add_argument("--tone-band", type=float, default=0.01, metavar="FRACTION",
+                    help="startup, cmstep: settling band of the tone's amplitude (default 0.01)")
+    ap.add_argument("--steps", type=_steps, metavar="SECONDS,...",
+                    help="cmstep: start of each input common-mode step")
     a = ap.parse_args(argv)
 
     d = a.dir if a.dir is not None else os.environ.get("SIGNOFF_DIR")
@@ -431,15 +601,24 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{PROG}: error: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     d = Path(d)
+    usage = []
     if a.kind == "startup":
         if a.ramp_end is None or not math.isfinite(a.ramp_end):
-            print(f"{PROG}: error: startup needs --ramp-end SECONDS", file=sys.stderr)
-            return 2
+            usage.append("startup needs --ramp-end SECONDS")
         if not (math.isfinite(a.band) and a.band > 0):
-            print(f"{PROG}: error: --band must be a positive number of volts", file=sys.stderr)
-            return 2
+            usage.append("--band must be a positive number of volts")
     elif a.ramp_end is not None:
-        print(f"{PROG}: error: --ramp-end applies to startup only", file=sys.stderr)
+        usage.append("--ramp-end applies to startup only")
+    if a.kind == "cmstep":
+        if a.steps is None:
+            usage.append("cmstep needs --steps SECONDS,...")
+    elif a.steps is not None:
+        usage.append("--steps applies to cmstep only")
+    if not (math.isfinite(a.tone_band) and 0 < a.tone_band < 1):
+        usage.append("--tone-band must be a fraction between 0 and 1")
+    if usage:
+        for u in usage:
+            print(f"{PROG}: error: {u}", file=sys.stderr)
         return 2
 
     errors: list[str] = []
@@ -451,8 +630,10 @@ def main(argv: list[str] | None = None) -> int:
             figures = measure_im3(d)
         elif a.kind == "cmloop":
             figures, errors = measure_cmloop(d)
+        elif a.kind == "startup":
+            figures = measure_startup(d, a.ramp_end, a.band, a.tone_band)
         else:
-            figures = measure_startup(d, a.ramp_end, a.band)
+            figures = measure_cmstep(d, a.steps, a.tone_band)
     except MeasureError as e:
         errors = [str(e)]
         figures = {}

@@ -1,4 +1,4 @@
-* startup: 1 us supply ramp, then both common modes and the output settle
+* startup: 1 us supply ramp with a 20 MHz pilot tone at the input from the start
 
 .include $ROOT/spice/biquad.spice
 
@@ -18,9 +18,9 @@ bt1 trim1 vss v = v(vdd) * {bit1}
 bt2 trim2 vss v = v(vdd) * {bit2}
 bt3 trim3 vss v = v(vdd) * {bit3}
 
-* source held at its 0.3 V common mode from the start
-vsp sp vss 0.3
-vsn sn vss 0.3
+* pilot tone, 20 mV pp differential on a 0.3 V common mode, 1 kOhm a side
+vsp sp vss sin(0.3 5m 20e6)
+vsn sn vss sin(0.3 -5m 20e6)
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -32,11 +32,16 @@ con outn vss 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn
-tran 2n 10u 0 2n
+save sp sn outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn xdut.xf.gp xdut.xf.gn
+
+* A 0.5 ns step keeps the linear interpolation of the tone within 0.05 % of its
+* amplitude, well inside the 1 % settling band.
+tran 0.5n 10u 0 0.5n
 let vcm_bp = (v(xdut.xf.bpp) + v(xdut.xf.bpn)) / 2
 let vcm_lp = (v(xdut.xf.lpp) + v(xdut.xf.lpn)) / 2
+let vcm_gate = (v(xdut.xf.gp) + v(xdut.xf.gn)) / 2
+let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
-wrdata startup.dat vcm_bp vcm_lp vout
+wrdata startup.dat vcm_bp vcm_lp vcm_gate vin vout
 .endc
 .end

@@ -8,19 +8,22 @@ T {bias: reference current mirror, PMOS load replica and the vcm and vcasn chain
 T {MOS ad/as/pd/ps are explicit, computed with the sg13_lv_nmos/pmos model formula for the device's ng (instance format = kit format + ad as pd ps)} -560 -285 0 0 0.3 0.3 {layer=8}
 T {ports, in .subckt order} -560 -170 0 0 0.3 0.3 {}
 T {load replica} -80 -100 0 0 0.35 0.35 {layer=4}
-T {one 12 kOhm unit, as in the loads} 175 -40 0 0 0.25 0.25 {layer=11}
+T {four load resistor units (0.6 um / 46 um) in
+parallel, 50 mV at 10 uA as in the loads} 175 -40 0 0 0.25 0.25 {layer=11}
 T {common-mode and cascode references} 1120 -100 0 0 0.35 0.35 {layer=4}
-T {the 20 um / 2 um PMOS load unit at 10 uA,
-every load copies it} 175 170 0 0 0.25 0.25 {layer=11}
-T {cascode on vbnc, as the reference} 175 380 0 0 0.25 0.25 {layer=11}
-T {reference, low-voltage cascode} 520 320 0 0 0.35 0.35 {layer=4}
+T {four of the 16 um / 2 um PMOS load fingers at
+10 uA; every fixed load copies this finger} 175 170 0 0 0.25 0.25 {layer=11}
+T {four tail cascode fingers (1 um / 0.2 um) on vbnc,
+so the copy sees a tail's drain voltage} 175 380 0 0 0.25 0.25 {layer=11}
+T {reference diode} 520 320 0 0 0.35 0.35 {layer=4}
 T {the iref pin is the tails' gate line vbn} 520 342 0 0 0.25 0.25 {layer=8}
-T {tail cascode replica on vbnc, so the
-reference finger sees exactly a tail's drain
-voltage} 775 380 0 0 0.25 0.25 {layer=11}
-T {one unit, 10 uA into the PMOS replica} 175 590 0 0 0.25 0.25 {layer=11}
-T {the 8 um / 4 um, 10 uA finger that every tail
-copies; 32 um2 for matching} 775 590 0 0 0.25 0.25 {layer=11}
+T {four 8 um / 2 um tail fingers at 10 uA, diode
+connected with no cascode: a cascode would leave
+the saturation it needs at fast_hot, and the
+copies see the same error, so the loads still
+balance the tails} 775 380 0 0 0.25 0.25 {layer=11}
+T {as M1, copy for the load line} 175 590 0 0 0.25 0.25 {layer=11}
+T {as M1, 10 uA into the PMOS replica} 775 590 0 0 0.25 0.25 {layer=11}
 N 0 -30 0 -50 {lab=vdd}
 N 0 30 0 50 {lab=lr}
 N -20 210 -60 210 {lab=vbp}
@@ -31,16 +34,12 @@ N -20 420 -60 420 {lab=vbnc}
 N 20 390 20 370 {lab=vbp}
 N 20 450 20 470 {lab=nc}
 N 20 420 130 420 {lab=vss}
-N 580 420 540 420 {lab=vbnc}
-N 620 390 620 370 {lab=iref}
-N 620 450 620 470 {lab=nd}
-N 620 420 730 420 {lab=vss}
 N -20 630 -60 630 {lab=iref}
 N 20 600 20 580 {lab=nc}
 N 20 660 20 680 {lab=vss}
 N 20 630 130 630 {lab=vss}
 N 580 630 540 630 {lab=iref}
-N 620 600 620 580 {lab=nd}
+N 620 600 620 580 {lab=iref}
 N 620 660 620 680 {lab=vss}
 N 620 630 730 630 {lab=vss}
 C {devices/iopin.sym} -470 -130 0 0 {name=p1 lab=iref sim_pinnumber=1}
@@ -49,60 +48,47 @@ C {devices/opin.sym} -470 -50 0 0 {name=p3 lab=vcasn sim_pinnumber=4}
 C {devices/opin.sym} -470 -20 0 0 {name=p4 lab=vcm sim_pinnumber=5}
 C {devices/iopin.sym} -470 30 0 0 {name=p5 lab=vdd sim_pinnumber=6}
 C {devices/iopin.sym} -470 60 0 0 {name=p6 lab=vss sim_pinnumber=7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M0
-l=0.2u
-w=20u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 630 0 0 {name=M1
-l=4u
-w=8u
-ng=1
+l=2u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=2.72p
-as=2.72p
-pd=16.68u
-ps=16.68u
+ad=6.08p
+as=8.48p
+pd=33.52u
+ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 630 0 0 {name=M2
-l=4u
-w=8u
-ng=1
+l=2u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=2.72p
-as=2.72p
-pd=16.68u
-ps=16.68u
+ad=6.08p
+as=8.48p
+pd=33.52u
+ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3
 l=0.2u
-w=20u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
+ad=0.76p
+as=1.06p
+pd=5.52u
+ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
-w=1u
+w=2.4u
 l=46u
 model=rppd
 body=vdd
@@ -112,15 +98,15 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 210 0 0 {name=M4
 l=2u
-w=20u
-ng=2
+w=64u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
+ad=12.16p
+as=16.96p
+pd=65.52u
+ps=98.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l7 sig_type=std_logic lab=vdd}
@@ -133,31 +119,28 @@ C {devices/lab_pin.sym} -60 420 0 0 {name=l17 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 130 420 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 420 0 0 {name=l21 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l22 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 620 470 0 1 {name=l23 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 730 420 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 630 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l28 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 130 630 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l31 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 620 580 0 1 {name=l32 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 620 580 0 1 {name=l32 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 730 630 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {diode for the chain source, no source resistor so
-the copy keeps its headroom at 1.14 V} 1375 170 0 0 0.25 0.25 {layer=11}
+T {wide and in weak inversion, no source resistor:
+its copy M7 keeps a few tens of mV beyond
+saturation at slow_hot with vcasn near 1 V} 1375 170 0 0 0.25 0.25 {layer=11}
 T {sources the chain current into vcasn} 1975 170 0 0 0.25 0.25 {layer=11}
-T {one 10 uA unit for the chain} 1375 590 0 0 0.25 0.25 {layer=11}
-T {9.6 kOhm, vcasn sits 0.11 V above vcm. With the
-pair shorter than its cascode this leaves the pair
-0.12 to 0.18 V and the cascode 0.13 to 0.25 V
-over the corners} 1975 380 0 0 0.25 0.25 {layer=11}
-T {pair replica at the pair's current density,
-so vcm tracks the pair's Vgs over process
-and temperature} 1975 590 0 0 0.25 0.25 {layer=11}
-T {15 kOhm, holds the bottom tails about 0.17 V
-above ground} 1975 800 0 0 0.25 0.25 {layer=11}
+T {as M1, the chain current} 1375 590 0 0 0.25 0.25 {layer=11}
+T {36 um: vcasn about 0.12 V above vcm. The wide
+cascode fingers sit about 0.1 V below the pair's
+Vgs, so the pair keeps its saturation voltage
+plus 35 to 80 mV and the cascode takes the rest} 1975 380 0 0 0.25 0.25 {layer=11}
+T {four of the pair's 1 um / 0.2 um fingers at its
+current density, so vcm tracks the pair's Vgs
+over process and temperature} 1975 590 0 0 0.25 0.25 {layer=11}
+T {51 um: holds the tails' drains about 0.19 V
+above ground, 40 mV beyond saturation at 85 C} 1975 800 0 0 0.25 0.25 {layer=11}
 N 1180 210 1140 210 {lab=vbq}
 N 1220 180 1220 160 {lab=vdd}
 N 1220 240 1220 260 {lab=vbq}
@@ -180,15 +163,15 @@ N 1800 810 1800 790 {lab=nr}
 N 1800 870 1800 890 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 210 0 0 {name=M6
 l=1u
-w=20u
-ng=2
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
+ad=30.4p
+as=33.4p
+pd=166.08u
+ps=186.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 1140 210 0 0 {name=l100 sig_type=std_logic lab=vbq}
@@ -197,15 +180,15 @@ C {devices/lab_pin.sym} 1220 260 0 1 {name=l102 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 1330 210 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 210 0 0 {name=M7
 l=1u
-w=20u
-ng=2
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
+ad=30.4p
+as=33.4p
+pd=166.08u
+ps=186.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 1740 210 0 0 {name=l104 sig_type=std_logic lab=vbq}
@@ -213,16 +196,16 @@ C {devices/lab_pin.sym} 1820 160 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l106 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1930 210 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 630 0 0 {name=M5
-l=4u
-w=8u
-ng=1
+l=2u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=2.72p
-as=2.72p
-pd=16.68u
-ps=16.68u
+ad=6.08p
+as=8.48p
+pd=33.52u
+ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 1140 630 0 0 {name=l108 sig_type=std_logic lab=iref}
@@ -231,7 +214,7 @@ C {devices/lab_pin.sym} 1220 680 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1330 630 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 420 0 0 {name=R2
 w=1u
-l=37u
+l=36u
 model=rppd
 body=vss
 spiceprefix=X
@@ -242,15 +225,15 @@ C {devices/lab_pin.sym} 1800 370 0 1 {name=l112 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1800 470 0 1 {name=l113 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 630 0 0 {name=M8
 l=0.2u
-w=20u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.8p
-as=6.8p
-pd=20.76u
-ps=41.36u
+ad=0.76p
+as=1.06p
+pd=5.52u
+ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 1740 630 0 0 {name=l114 sig_type=std_logic lab=vbnc}
@@ -259,7 +242,7 @@ C {devices/lab_pin.sym} 1820 680 0 1 {name=l116 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1930 630 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=R3
 w=1u
-l=59u
+l=51u
 model=rppd
 body=vss
 spiceprefix=X
@@ -269,13 +252,13 @@ m=1
 C {devices/lab_pin.sym} 1800 790 0 1 {name=l118 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1800 890 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/opin.sym} -470 -115 0 0 {name=p7 lab=vbnc sim_pinnumber=2}
-T {7.7 kOhm, vcm sits 0.09 V above vbnc, the tail
+T {61 um: vcm about 0.2 V above vbnc, the tail
 cascodes' drain-source voltage} 2575 380 0 0 0.25 0.25 {layer=11}
 N 2400 390 2400 370 {lab=vcm}
 N 2400 450 2400 470 {lab=vbnc}
 C {sg13g2_pr/rppd.sym} 2400 420 0 0 {name=R4
 w=1u
-l=29.6u
+l=61u
 model=rppd
 body=vss
 spiceprefix=X

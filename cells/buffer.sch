@@ -14,7 +14,7 @@ because its Vt mismatch reaches the output
 whole} 175 -40 0 0 0.25 0.25 {layer=11}
 T {as M1} 775 -40 0 0 0.25 0.25 {layer=11}
 T {tails} -80 110 0 0 0.35 0.35 {layer=4}
-T {four 8 um / 4 um units, 40 uA a side} 175 170 0 0 0.25 0.25 {layer=11}
+T {twelve tail fingers (8 um / 2 um), 36 uA a side} 175 170 0 0 0.25 0.25 {layer=11}
 T {as M3} 775 170 0 0 0.25 0.25 {layer=11}
 N -20 0 -60 0 {lab=inp}
 N 20 -30 20 -50 {lab=vdd}
@@ -66,29 +66,29 @@ ps=63.64u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 210 0 0 {name=M3
-l=4u
-w=32u
-ng=4
+l=2u
+w=96u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=6.08p
-as=8.48p
-pd=33.52u
-ps=50.12u
+ad=18.24p
+as=20.64p
+pd=100.56u
+ps=117.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 210 0 0 {name=M4
-l=4u
-w=32u
-ng=4
+l=2u
+w=96u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=6.08p
-as=8.48p
-pd=33.52u
-ps=50.12u
+ad=18.24p
+as=20.64p
+pd=100.56u
+ps=117.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} -60 0 0 0 {name=l8 sig_type=std_logic lab=inp}

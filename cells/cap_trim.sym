@@ -1,10 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @cfix=23.33u @symname cfix=@cfix"
-template="name=x1 cfix=23.33u"
+format="@spiceprefix@name @pinlist @nfix=10 @symname nfix=@nfix"
+template="name=x1 nfix=10"
 spiceprefix=X
-extra="cfix"
+extra="nfix"
 }
 V {}
 S {}
@@ -36,4 +36,4 @@ L 4 -100 120 -80 120 {}
 T {vss} -75 114 0 0 0.2 0.2 {}
 T {@symname} 0 165 0 0 0.25 0.25 {}
 T {@name} -80 -45 0 0 0.25 0.25 {}
-T {cfix=@cfix} 0 0 0 0 0.2 0.2 {layer=13}
+T {nfix=@nfix} 0 0 0 0 0.2 0.2 {layer=13}

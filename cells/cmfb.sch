@@ -8,29 +8,28 @@ T {cmfb: common-mode feedback, resistive and capacitive sensing, NMOS error pair
 T {MOS ad/as/pd/ps are explicit, computed with the sg13_lv_nmos/pmos model formula for the device's ng (instance format = kit format + ad as pd ps)} -560 -285 0 0 0.3 0.3 {layer=8}
 T {ports, in .subckt order} -560 -170 0 0 0.3 0.3 {}
 T {sensing} -80 -100 0 0 0.35 0.35 {layer=4}
-T {500 kOhm a side, loads each node by only
-1 uS} 175 -40 0 0 0.25 0.25 {layer=11}
+T {1 MOhm a side, 0.5 uS of loss on each node} 175 -40 0 0 0.25 0.25 {layer=11}
 T {as R1} 775 -40 0 0 0.25 0.25 {layer=11}
 T {200 fF bridge, sensing is capacitive above
 2 MHz so the midpoint pole drops out of the
 loop} 1375 -40 0 0 0.25 0.25 {layer=11}
 T {as C1} 1975 -40 0 0 0.25 0.25 {layer=11}
 T {diodes} -80 110 0 0 0.35 0.35 {layer=4}
-T {one 12 kOhm unit, matches the controlled
-loads} 775 170 0 0 0.25 0.25 {layer=11}
-T {output diode, one 5 um / 1 um unit like the
-controlled loads, small gate area for a pole
-far above the crossover} 775 380 0 0 0.25 0.25 {layer=11}
+T {four load resistor units, 50 mV at 10 uA} 775 170 0 0 0.25 0.25 {layer=11}
+T {output diode, four 8 um / 1 um fingers like the
+controlled loads; small gates keep its pole
+above three times the loop crossover} 775 380 0 0 0.25 0.25 {layer=11}
 T {error pair} -80 530 0 0 0.35 0.35 {layer=4}
-T {wide for a low Vgs. Its drain goes straight to
-vdd, so a node far above vcm can never push it
-into triode and take the loop's gain away} 175 590 0 0 0.25 0.25 {layer=11}
+T {2 um fingers at 1 um for a high Vgs and little
+DIBL. Its drain goes straight to vdd, so a node
+far above vcm can never push it into triode} 175 590 0 0 0.25 0.25 {layer=11}
 T {as M1; the vcm side feeds the output diode,
 so a node at 0 V turns the loads fully on} 775 590 0 0 0.25 0.25 {layer=11}
 T {tails} -80 740 0 0 0.35 0.35 {layer=4}
-T {one 8 um / 4 um unit of 10 uA; the two share
-the pair's source} 175 800 0 0 0.25 0.25 {layer=11}
-T {as M3} 775 800 0 0 0.25 0.25 {layer=11}
+T {four and three tail fingers (8 um / 2 um), about
+twice the diode current, so the pair balances
+when the loads balance the tails} 175 800 0 0 0.25 0.25 {layer=11}
+T {three fingers} 775 800 0 0 0.25 0.25 {layer=11}
 N 0 -30 0 -50 {lab=inp}
 N 0 30 0 50 {lab=vs}
 N 600 -30 600 -50 {lab=inn}
@@ -70,7 +69,7 @@ C {devices/iopin.sym} -470 80 0 0 {name=p6 lab=vdd sim_pinnumber=6}
 C {devices/iopin.sym} -470 110 0 0 {name=p7 lab=vss sim_pinnumber=7}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1
 w=0.5u
-l=184u
+l=368u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -79,7 +78,7 @@ m=1
 }
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R2
 w=0.5u
-l=184u
+l=368u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -101,59 +100,59 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 630 0 0 {name=M1
-l=0.5u
-w=16u
+l=1u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.04p
-as=5.44p
-pd=16.76u
-ps=33.36u
+ad=0.76p
+as=1.36p
+pd=4.76u
+ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 630 0 0 {name=M2
-l=0.5u
-w=16u
+l=1u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.04p
-as=5.44p
-pd=16.76u
-ps=33.36u
+ad=0.76p
+as=1.36p
+pd=4.76u
+ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M3
-l=4u
-w=8u
-ng=1
+l=2u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=2.72p
-as=2.72p
-pd=16.68u
-ps=16.68u
+ad=6.08p
+as=8.48p
+pd=33.52u
+ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=M4
-l=4u
-w=8u
-ng=1
+l=2u
+w=24u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=2.72p
-as=2.72p
-pd=16.68u
-ps=16.68u
+ad=5.76p
+as=5.76p
+pd=33.44u
+ps=33.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {sg13g2_pr/rppd.sym} 600 210 0 0 {name=R5
-w=1u
+w=2.4u
 l=46u
 model=rppd
 body=vdd
@@ -163,15 +162,15 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 420 0 0 {name=M6
 l=1u
-w=5u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=1.7p
-as=1.7p
-pd=10.68u
-ps=10.68u
+ad=6.08p
+as=8.48p
+pd=33.52u
+ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
 C {devices/lab_pin.sym} 0 -50 0 1 {name=l8 sig_type=std_logic lab=inp}

@@ -76,9 +76,11 @@ First review
    * - DR7
      - The separate tails dominate the noise through Rs/2.
      - minor
-     - Budget corrected, no circuit change for noise. The noise is 162 nV/rtHz at typical.
-       The list of contributions has not been made yet.
-     - noise bench at typical (row noise_stretch).
+     - Budget corrected, no circuit change for noise. The noise is 177 nV/rtHz at typical
+       on the extracted core. Gm1 and Gm2 give 85% of the output noise power, their
+       tails 7% each.
+     - noise bench at typical (row noise_stretch); make noise-parts (each cell's and
+       device's part, doc/runs.md).
    * - DR8
      - The follower with 1 pF on its source loads the band-pass node with a negative
        conductance of 0.5 to 1.5 uS.
@@ -175,3 +177,158 @@ Found in the first cut
      - serious
      - The sense-side drain goes straight to vdd.
      - startup bench at every corner; make cmstep.
+
+Review of the first cut
+-----------------------
+
+A reviewer who had no part in the design read the landed netlists, benches, sign-off
+configuration and documents of the first cut, with an operating point at fast_hot, and
+worked cases by hand. Each case was checked by simulation of that schematic before it was
+kept. The figures in the fix column are from the schematic of the present cut unless the
+row names the extracted core, and doc/runs.md names the run behind each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - AR1
+     - The pair and its cascode share only the pair's Vgs, and the replica put the tail
+       level near 0.25 V. At typical the tails sat 24 mV and the tail cascodes 48 mV short
+       of saturation. At fast_hot every device of the stack was 14 to 61 mV short, and IM3
+       was -37.6 dBc with the worst of 10 seeds at -37.0 dBc.
+     - serious
+     - The pair runs at 2.5 uA per 1 um finger, whose narrow-width threshold gives the pair
+       and cascode about 0.37 V at fast_hot. The tails are weak-inversion 8 um / 2 um
+       fingers, the tail level is about 0.36 V, and the cascode has wide 4 um fingers so
+       that vcasn stays low enough for its mirror. Every device is now in saturation at
+       every corner and crossing. The stacks keep at least 30 mV at the five corners and
+       15 mV at the worst crossing (ff, wcs passives, 85 C). The aim of 40 mV is not met
+       at the fast and hot corners (three attempts in doc/design_notes.md). IM3 is
+       -44.0 dBc at the worst corner.
+     - make headroom (every corner and crossing); im3 bench at every corner in CI;
+       make im3-mismatch (30 seeds at fast_hot); make crossings.
+   * - AR2
+     - The start-up bench had no signal, so it could not show that the signal path works
+       after the ramp. The band-pass CMFB controlled only Gm2's third of the loads, less
+       than Gm5's tail current, so a 1.1 V to 0.1 V input common-mode step lifted the
+       band-pass node by 0.54 V at fast_hot, and the tone took 3 to 4 us to recover.
+     - serious
+     - Gm3 and Gm5 now have CMFB-controlled loads too, so the band-pass CMFB controls
+       13 load fingers (32 uA a side) against Gm5's 6-finger (15 uA) tail at every corner,
+       by construction. The start-up bench carries a 20 mV pp tone at 20 MHz through the
+       1 kOhm source and waits until the tone's amplitude at the output is within 1% of
+       its final value. It prints the Gm5 gate common mode.
+     - startup bench at every corner in CI (row startup); make cmstep-range at slow_cold
+       and fast_hot.
+   * - AR3
+     - The 2/gm share of 1/Gm was 17 to 21% in Gm1 and Gm2 but 7 to 10% in Gm3, so Q ran
+       from 4.56 to 5.63 and the gain reached +1.20 dB. The loop's excess phase was small
+       only because a 1.95 degree lead cancelled a 1.88 degree lag. Gm1 stayed a schematic
+       in extracted runs.
+     - serious
+     - Gm3 and Gm5 are scaled replicas of gm_large: the same 1 um finger at 2.5 uA, the
+       same unit strip, with products of current and Rs within 25% of gm_large's, so the
+       2/gm shares are 20 to 25%. The cascode gate-drain feedforward and the source lead
+       are each a few tenths of a degree now, not two balanced degrees. LP wiring is kept
+       off Gm2's pair drains in the layout, and Gm1 carries the wire loads that its drawn
+       twin shows.
+     - ac at every corner in CI (extracted core); make loop_phase and make phase at
+       typical, slow_hot and fast_cold; make crossings.
+   * - AR4
+     - The crossings needed code 1 and code 14 on the schematic, and drawing the core adds
+       node capacitance, so code 0 might not reach 19.4 MHz.
+     - serious
+     - The fixed capacitor is a count of unit capacitors, re-centred on the extracted node.
+       No corner or crossing picks code 0 or 15 on the extracted core.
+     - ac bench (f0_untrimmed_mhz and code) at every corner in CI; make crossings.
+   * - AR5
+     - The nodes sat 18 to 33 mV below vcm because the CMFB's sense side drains to vdd and
+       its vcm side into the diode.
+     - minor
+     - The error pair is 1 um long, which cuts the drain-induced offset, and the CMFB tail
+       is seven fingers so that its copy error matches the loads. The nodes sit 5 to
+       17 mV below vcm.
+     - make headroom prints the node and vcm levels.
+   * - AR6
+     - The cascade and the trim step were run at typical only, while the trim step's
+       -184 mV dip meets the thinnest stacks at fast_hot.
+     - minor
+     - Both now run at typical, slow_cold and fast_hot with the code that each corner's
+       search picks.
+     - make cascade; make trimstep.
+   * - AR7
+     - In the bias cell M3 and M0 had different drain voltages, so every PMOS load ran
+       about 3% high at fast_hot.
+     - minor
+     - The reference is a plain diode and the load line a cascoded copy. Both see the DIBL
+       of a copy at a lower drain voltage in the same way, so the fixed loads and the tails
+       keep their ratio, and the CMFB output sits at its designed current at every corner.
+     - make headroom; cmloop at every corner.
+   * - AR8
+     - The review table gave slow_hot code 2 where the README gave 3.
+     - minor
+     - Both documents now take their codes from the same run.
+     - README and doc/runs.md.
+
+Review of the second cut
+------------------------
+
+A reviewer who had no part in this cut read the specification, the plan, the first-cut
+review and this cut's netlists, benches and documents, and ran its own simulations of the
+filter with the core extracted. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With 86 fF units on shared per-bit bottom-plate nets, the drawn bank's off-state
+       parasitics (23 to 80 fF a bit) made the bank non-binary. Adjacent codes stepped
+       F0 by 2.6% to 6.4%, against a 6.2% wide F0 window, and ff_wcs_hot trimmed to
+       +2.5%, 0.1 MHz inside the row.
+     - serious
+     - The unit is 75 fF (7 um), and every unit capacitor has its own switch and bottom
+       plate, drawn alike, so each bit's parasitic grows with its weight. The fixed part
+       was re-centred (10 units).
+     - ac bench (F0 at the best code) at every corner in CI; make crossings; make
+       trimsweep (F0 at all 16 codes, doc/runs.md).
+   * - M1
+     - doc/runs.md and the outside-CI records were still those of the first cut.
+     - minor
+     - Every target was run again on this cut and doc/runs.md rewritten from those runs.
+     - doc/runs.md.
+   * - M2
+     - The README gave the output common mode as 0.29 V; it is 0.49 to 0.53 V.
+     - minor
+     - Port table corrected from the cascade run.
+     - make cascade (out_cm_v).
+   * - M3
+     - Node losses of 7 uS (typical) to 9 uS (slow_hot) against the plan's 5 uS budget
+       leave Q at -10% and +8% of typical over the corners.
+     - minor
+     - No circuit change. The PMOS loads carry the whole tail current at 1.14 V, and more
+       source degeneration would take the headroom that the stacks need at slow_hot
+       (doc/design_notes.md). Gm3 itself tracks Gm exactly, so the spread is the loss's.
+       Q stays within 4.5 to 5.4 at every corner and crossing, inside 4.0 to 6.0.
+     - ac (row q) at every corner in CI; make loop_phase; make crossings.
+   * - M4
+     - The stretch IM3 row is missed at the crossing ff, 1.14 V, 85 C (-43.2 dBc), where
+       the stacks have the least height.
+     - minor
+     - Listed in signoff/pending with its figure. The binding row keeps 7 dB there.
+     - make crossings.
+   * - M5
+     - The integrator nets and vbnc had no estimated wire load outside the drawn core.
+     - minor
+     - 30 fF on each of bpp, bpn, lpp and lpn and 50 fF on vbnc in spice/biquad.spice.
+     - ac at every corner in CI.

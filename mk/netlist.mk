@@ -2,7 +2,7 @@
 # xschem in batch mode. Each netlist holds only the cell's .subckt (no models,
 # no .end, no top-level instances). Included by the top Makefile.
 
-NETLIST_CELLS := gm_large gm_small cmfb cap_trim buffer bias
+NETLIST_CELLS := gm_large gm_small gm_input cmfb cap_trim buffer bias
 CELL_NETLISTS := $(NETLIST_CELLS:%=build/cells/%.spice)
 
 XSCHEM   ?= xschem

@@ -2,9 +2,9 @@
 
 .PHONY: mismatch200 im3-slope
 
-# 200 fixed seeds of the mismatch bench at typical
+# 200 fixed seeds of the mismatch bench at typical, on the schematic as the rows hold it
 mismatch200: netlists
-	$(SIGNOFF) sim signoff/biquad.toml mismatch --corner typical --samples 200 -j 4 --out build/runs/mismatch200
+	$(SIGNOFF) sim signoff/biquad.toml mismatch --corner typical --samples 200 --schematic -j 4 --out build/runs/mismatch200
 
 # IM3 at the specified level and 6 dB below, at typical and slow_hot
 im3-slope: netlists

@@ -16,12 +16,18 @@ xcip inp gp cap_cmim w=25.8u l=25.8u
 xcin inn gn cap_cmim w=25.8u l=25.8u
 xrgp gp vcm vss rhigh w=0.5u l=184u b=0
 xrgn gn vcm vss rhigh w=0.5u l=184u b=0
-xgm5 gp gn bpp bpn iref vbnc vbp vcasn vdd vss gm_small nseg=13
+xgm5 gp gn bpp bpn iref vbnc vbp cmfb_bp_in vcasn vdd vss gm_input
 
 xbuf bpp bpn outp outn iref vdd vss buffer
 xbias iref vbnc vbp vcasn vcm vdd vss bias
 
-* estimated wire loads
+* estimated wire loads: the integrator nodes run from the core to Gm1, Gm5, the
+* buffer and the low-pass CMFB, the bias lines to every cell
+xwbpp bpp vss cparasitic c=30f
+xwbpn bpn vss cparasitic c=30f
+xwlpp lpp vss cparasitic c=30f
+xwlpn lpn vss cparasitic c=30f
+xwbnc vbnc vss cparasitic c=50f
 xwgp gp vss cparasitic c=10f
 xwgn gn vss cparasitic c=10f
 xwop outp vss cparasitic c=20f
@@ -30,6 +36,14 @@ xwbp vbp vss cparasitic c=50f
 xwcs vcasn vss cparasitic c=50f
 xwvc vcm vss cparasitic c=50f
 xwcl cmfb_lp_out vss cparasitic c=10f
+
+* Gm1's inner nets, as its drawn twin Gm2 extracts to ground, p and n averaged.
+* Gm2's couplings between its own inner nets are left out: they join nets that move
+* together, and a grounded copy of them would put a source lead that Gm2 does not show.
+xwg1sp xgm1.sp vss cparasitic c=20f
+xwg1sn xgm1.sn vss cparasitic c=20f
+xwg1dn xgm1.dn vss cparasitic c=9f
+xwg1dp xgm1.dp vss cparasitic c=9f
 
 .ends biquad_open
 

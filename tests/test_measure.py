@@ -299,52 +299,273 @@ def test_cmloop_positive_feedback_fails(tmp_path):
 
 
 # --------------------------------------------------------------------------
-# startup
+# start-up and common-mode steps
 
-# deviations from the final value, piecewise linear (us, V), and the time at
-# which each enters the 5 mV band for good
+PERIOD = 1 / 20e6
+OMEGA = TWO_PI * 20e6
+
+
+def window_amplitude(end, final, jump, tau, start, phase):
+    """Exact amplitude at 20 MHz over the cycle before `end` of
+    (final + jump*exp(-(t-start)/tau)) * sin(OMEGA*t + phase), the cycle lying after start."""
+    a = np.asarray(end) - PERIOD
+    decay = np.exp(-(a - start) / tau)
+    fall = 1 - math.exp(-PERIOD / tau)
+    mean = jump * decay * tau / PERIOD * fall
+    twice = jump * decay * np.exp(-2j * OMEGA * a) * fall / ((1 / tau + 2j * OMEGA) * PERIOD)
+    return np.abs(np.exp(1j * phase) * (final + mean) - np.exp(-1j * phase) * twice)
+
+
+def tone_entry(final, jump, tau, start, phase, band, stop):
+    """Last entry of that amplitude into final +- band, scanned every 0.02 ns."""
+    step = 0.02e-9
+    ends = np.arange(start + PERIOD, stop, step)
+    deviation = window_amplitude(ends, final, jump, tau, start, phase) - final
+    i = int(np.nonzero(np.abs(deviation) > band)[0][-1])
+    edge = math.copysign(band, deviation[i])
+    return ends[i] + (edge - deviation[i]) / (deviation[i + 1] - deviation[i]) * step
+
+
+def offset_entry(jump, tau, start, band):
+    """Window end at which the one-cycle mean of jump*exp(-(t-start)/tau) falls to band."""
+    factor = tau / PERIOD * (1 - math.exp(-PERIOD / tau))
+    return start + tau * math.log(abs(jump) * factor / band) + PERIOD
+
+
+def envelope(t, final, jump, tau, start):
+    """Zero before start, then final + jump*exp(-(t-start)/tau)."""
+    return np.where(t < start, 0.0, final + jump * np.exp(-np.maximum(t - start, 0) / tau))
+
+
+def decaying(t, jump, tau, start):
+    """jump until start, then jump*exp(-(t-start)/tau)."""
+    return jump * np.exp(-np.maximum(t - start, 0) / tau)
+
+
+# common-mode deviations from the final value, piecewise linear (us, V), and
+# the time at which each enters the 5 mV band for good
 SHAPES = {
     "fast": ([0, 1, 1.2, 1.4], [-0.5, -0.2, 0.01, 0.0], 1.3),
     "mid": ([0, 1, 1.8, 2.2, 3.0], [-0.6, -0.1, 0.02, -0.004, 0.0], 2.05),
     "slow": ([0, 1, 1.5, 2, 2.5, 3, 3.5], [0, 0.3, -0.2, 0.05, -0.008, 0.003, 0.0], 2.5 + 0.5 * 3 / 11),
 }
-FINAL = {"vcm_bp": 0.6, "vcm_lp": 0.55, "vout": 0.002}
+FINAL = {"vcm_bp": 0.6, "vcm_lp": 0.55, "vcm_gate": 0.62}
+
+# output offset (jump V, tau us) and tone (final V, jump V, tau us), both from 1 us
+OFFSETS = {"early": (0.05, 0.05), "late": (0.2, 0.5)}
+TONES = {
+    "early": (0.05, 0.04, 0.1),
+    "late": (0.05, 0.04, 0.5),
+    "quick": (0.05, -0.03, 0.3),
+    "creeping": (0.05, 0.04, 4.0),
+    "weak": (0.0008, 0.0, 0.1),
+}
+TONE_IN = 0.01
+TONE_PHASE = 0.7
 
 
-def startup_file(d, assign, drift=0.0):
-    knots = np.concatenate([np.array(SHAPES[s][0]) * US for s in assign.values()])
-    t = nonuniform_time(10 * US, seed=3, hmin=1e-9, hmax=20e-9, extra=knots)
-    cols = [t]
-    for name, shape in assign.items():
+def startup_file(d, bp="fast", lp="mid", offset="early", tone="early",
+                 tone_start=1.0, lp_drift=0.0, names=None):
+    knots = np.concatenate([np.array(SHAPES[s][0]) * US for s in (bp, lp, "mid")])
+    t = nonuniform_time(10 * US, seed=3, hmin=0.05e-9, hmax=0.25e-9, extra=knots)
+    cols = {"time": t}
+    for name, shape in (("vcm_bp", bp), ("vcm_lp", lp), ("vcm_gate", "mid")):
         kt, kv, _ = SHAPES[shape]
-        cols.append(FINAL[name] + np.interp(t, np.array(kt) * US, kv))
-    cols[2] = cols[2] + drift * t / t[-1]
-    write_real(d / "startup.dat", ["time", *assign], cols)
+        cols[name] = FINAL[name] + np.interp(t, np.array(kt) * US, kv)
+    cols["vcm_lp"] = cols["vcm_lp"] + lp_drift * t / t[-1]
+    cols["vin"] = sine(t, TONE_IN, 20e6)
+    final, jump, tau = TONES[tone]
+    offset_jump, offset_tau = OFFSETS[offset]
+    cols["vout"] = (decaying(t, offset_jump, offset_tau * US, 1.0 * US)
+                    + envelope(t, final, jump, tau * US, tone_start * US) * np.sin(OMEGA * t + TONE_PHASE))
+    names = names or list(cols)
+    write_real(d / "startup.dat", names, [cols[n] for n in names])
 
 
-@pytest.mark.parametrize("assign", [
-    {"vcm_bp": "fast", "vcm_lp": "mid", "vout": "slow"},
-    {"vcm_bp": "slow", "vcm_lp": "fast", "vout": "mid"},
-    {"vcm_bp": "mid", "vcm_lp": "slow", "vout": "fast"},
+def tone_settles(tone, band=0.01, start=1.0):
+    final, jump, tau = TONES[tone]
+    return tone_entry(final, jump, tau * US, start * US, TONE_PHASE, band * final, 10 * US)
+
+
+@pytest.mark.parametrize("case", [
+    dict(bp="slow", lp="mid"),
+    dict(bp="fast", lp="slow"),
+    dict(bp="mid", lp="fast", offset="late"),
+    dict(bp="fast", lp="mid", tone="late"),
 ])
-def test_startup_last_signal(tmp_path, assign):
-    startup_file(tmp_path, assign)
+def test_startup_last_signal(tmp_path, case):
+    startup_file(tmp_path, **case)
     fig = ok("startup", tmp_path, "--ramp-end", "1e-6")
-    assert fig["settle_us"] == pytest.approx(SHAPES["slow"][2] - 1.0, abs=1e-5)
+    jump, tau = OFFSETS[case.get("offset", "early")]
+    entries = [SHAPES[case["bp"]][2] * US, SHAPES[case["lp"]][2] * US,
+               offset_entry(jump, tau * US, 1.0 * US, 0.005), tone_settles(case.get("tone", "early"))]
+    assert fig["settle_us"] == pytest.approx((max(entries) - 1 * US) / US, abs=5e-4)
+    assert fig["gate_cm_v"] == pytest.approx(FINAL["vcm_gate"], abs=1e-9)
+    assert fig["tone_gain_db"] == pytest.approx(20 * math.log10(0.05 / TONE_IN), abs=0.005)
+
+
+def test_startup_closed_forms():
+    # each case above has one latest signal, at least 0.2 us ahead of the rest
+    assert offset_entry(0.2, 0.5 * US, 1.0 * US, 0.005) / US == pytest.approx(
+        1.05 + 0.5 * math.log(0.2 * 10 * (1 - math.exp(-0.1)) / 0.005), abs=1e-9)
+    assert offset_entry(0.2, 0.5 * US, 1.0 * US, 0.005) / US == pytest.approx(2.8697, abs=1e-4)
+    # the tone's mean deviation over a cycle alone gives 3.2162 us; the ripple
+    # at twice the tone moves it by at most a period over 4 pi
+    assert tone_settles("late") / US == pytest.approx(3.2162, abs=PERIOD / (4 * math.pi) / US)
+    assert tone_settles("early") / US < 1.6
+
+
+def test_startup_bands(tmp_path):
     # a wider band: 'slow' enters 10 mV at 2 + 0.5*0.04/0.058 us
+    startup_file(tmp_path, bp="slow", lp="fast")
     fig = ok("startup", tmp_path, "--ramp-end", "1e-6", "--band", "0.01")
     assert fig["settle_us"] == pytest.approx(1.0 + 0.5 * 0.04 / 0.058, abs=1e-5)
+    startup_file(tmp_path, tone="late")
+    fig = ok("startup", tmp_path, "--ramp-end", "1e-6", "--tone-band", "0.02")
+    assert fig["settle_us"] == pytest.approx((tone_settles("late", band=0.02) - 1 * US) / US, abs=5e-4)
 
 
 def test_startup_ramp_end_counts(tmp_path):
-    startup_file(tmp_path, {"vcm_bp": "fast", "vcm_lp": "fast", "vout": "fast"})
-    assert ok("startup", tmp_path, "--ramp-end", "1e-6")["settle_us"] == pytest.approx(0.3, abs=1e-5)
-    assert ok("startup", tmp_path, "--ramp-end", "1.5e-6")["settle_us"] == 0
+    startup_file(tmp_path, bp="fast", lp="fast")
+    fast = max(SHAPES["fast"][2] * US, tone_settles("early"))
+    assert ok("startup", tmp_path, "--ramp-end", "1e-6")["settle_us"] == pytest.approx(
+        (fast - 1 * US) / US, abs=5e-4)
+    assert ok("startup", tmp_path, "--ramp-end", "1.7e-6")["settle_us"] == 0
+
+
+def test_startup_late_tone(tmp_path):
+    startup_file(tmp_path, tone="quick", tone_start=5.5)
+    fig = ok("startup", tmp_path, "--ramp-end", "1e-6")
+    assert fig["settle_us"] == pytest.approx((tone_settles("quick", start=5.5) - 1 * US) / US, abs=5e-4)
+    assert fig["settle_us"] > 5
 
 
 def test_startup_not_settled(tmp_path):
-    startup_file(tmp_path, {"vcm_bp": "fast", "vcm_lp": "mid", "vout": "slow"}, drift=0.2)
-    assert "not settled" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+    startup_file(tmp_path, lp_drift=0.2)
+    assert "vcm_lp: not settled" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+    startup_file(tmp_path, tone="creeping")
+    assert "output tone: not settled" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+
+
+def test_startup_dead_path(tmp_path):
+    startup_file(tmp_path, tone="weak")
+    assert "dead signal path" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+
+
+def test_startup_garbled(tmp_path):
+    startup_file(tmp_path, names=["time", "vcm_bp", "vcm_lp", "vin", "vout"])
+    assert "missing column 'vcm_gate'" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+    startup_file(tmp_path)
+    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    lines[5000] = lines[5000][:40]
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    assert "startup.dat:5001" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+
+
+STEPS = (1.5, 5.5)
+CM_END = 9.5
+# common-mode bumps after each step, piecewise linear (offset from the step in us, V)
+BUMPS = {
+    "down": ([0, 0.1, 0.3, 0.5, 0.9, 1.5], [0, -0.03, -0.01, 0.02, 0.0, 0.0]),
+    "up": ([0, 0.1, 0.3, 0.5, 0.9, 1.5], [0, 0.04, 0.01, -0.025, 0.0, 0.0]),
+    "gate_down": ([0, 0.01, 1.0, 3.0], [0, -0.9, -0.3, 0.0]),
+    "gate_up": ([0, 0.01, 1.0, 3.0], [0, 0.85, 0.25, 0.0]),
+}
+
+
+def bumps(t, level, shapes):
+    y = np.full_like(t, level)
+    for start, shape in zip(STEPS, shapes):
+        kt, kv = BUMPS[shape]
+        y += np.interp(t, start * US + np.array(kt) * US, kv, left=0.0, right=0.0)
+    return y
+
+
+def cmstep_file(d, tones, bp=("down", "up"), cm=(1.1, 0.1, 1.1), steps=STEPS, names=None):
+    """tones: the tone before the steps (V), then (final V, jump V, tau us) after each."""
+    knots = [s * US + np.array(BUMPS[k][0]) * US for s, k in zip(STEPS, bp)]
+    knots += [s * US + np.array(BUMPS[k][0]) * US for s, k in zip(STEPS, ("gate_down", "gate_up"))]
+    knots += [np.array([s, s + 0.01]) * US for s in steps]
+    t = nonuniform_time(CM_END * US, seed=7, hmin=0.05e-9, hmax=0.25e-9, extra=np.concatenate(knots))
+    cm_t = [0.0]
+    cm_v = [cm[0]]
+    for k, s in enumerate(steps):
+        cm_t += [s * US, (s + 0.01) * US]
+        cm_v += [cm[k], cm[k + 1]]
+    amp = np.full_like(t, tones[0])
+    for s, (final, jump, tau) in zip(steps, tones[1:]):
+        after = t >= s * US
+        amp[after] = final + jump * np.exp(-(t[after] - s * US) / (tau * US))
+    cols = {
+        "time": t,
+        "vcm_in": np.interp(t, cm_t, cm_v),
+        "vcm_gate": bumps(t, 0.69, ("gate_down", "gate_up")),
+        "vcm_bp": bumps(t, 0.66, bp),
+        "vin": sine(t, TONE_IN, 20e6),
+        "vout": 0.002 + amp * np.sin(OMEGA * t + TONE_PHASE),
+    }
+    names = names or list(cols)
+    write_real(d / "cmstep.dat", names, [cols[n] for n in names])
+
+
+def cmstep_args(steps=STEPS):
+    return ["--steps", ",".join(f"{s}e-6" for s in steps)]
+
+
+def recovery(final, jump, tau, start, stop, band=0.01):
+    return (tone_entry(final, jump, tau * US, start * US, TONE_PHASE, band * final, stop * US)
+            - start * US) / US
+
+
+@pytest.mark.parametrize("tones,bp", [
+    ((0.05, (0.048, -0.04, 0.25), (0.05, 0.03, 0.15)), ("down", "up")),
+    ((0.05, (0.048, -0.04, 0.12), (0.05, 0.03, 0.3)), ("up", "down")),
+])
+def test_cmstep_recovery(tmp_path, tones, bp):
+    cmstep_file(tmp_path, tones, bp=bp)
+    fig = ok("cmstep", tmp_path, *cmstep_args())
+    stops = (STEPS[1], CM_END)
+    want = [recovery(*tone, start, stop) for tone, start, stop in zip(tones[1:], STEPS, stops)]
+    assert want[0] > 0.5 and want[1] > 0.5 and abs(want[0] - want[1]) > 0.2
+    assert fig["settle1_us"] == pytest.approx(want[0], abs=5e-4)
+    assert fig["settle2_us"] == pytest.approx(want[1], abs=5e-4)
+    assert fig["settle_us"] == pytest.approx(max(want), abs=5e-4)
+    assert fig["tone0_mv"] == pytest.approx(50, rel=1e-4)
+    assert fig["tone1_mv"] == pytest.approx(48, rel=1e-4)
+    assert fig["tone2_mv"] == pytest.approx(50, rel=1e-4)
+    peaks = {"down": -30.0, "up": 40.0}
+    assert fig["bp_peak1_mv"] == pytest.approx(peaks[bp[0]], abs=1e-6)
+    assert fig["bp_peak2_mv"] == pytest.approx(peaks[bp[1]], abs=1e-6)
+    assert fig["gate_peak1_mv"] == pytest.approx(-900, abs=1e-6)
+    assert fig["gate_peak2_mv"] == pytest.approx(850, abs=1e-6)
+
+
+def test_cmstep_band(tmp_path):
+    tones = (0.05, (0.048, -0.04, 0.25), (0.05, 0.03, 0.15))
+    cmstep_file(tmp_path, tones)
+    fig = ok("cmstep", tmp_path, *cmstep_args(), "--tone-band", "0.03")
+    assert fig["settle1_us"] == pytest.approx(recovery(*tones[1], STEPS[0], STEPS[1], band=0.03), abs=5e-4)
+
+
+def test_cmstep_failures(tmp_path):
+    good = (0.05, (0.048, -0.04, 0.25), (0.05, 0.03, 0.15))
+    cmstep_file(tmp_path, good, cm=(1.1, 1.1, 0.1))
+    assert "step 1 at 1.5 us: input common mode moves only" in fails("cmstep", tmp_path, *cmstep_args())
+    cmstep_file(tmp_path, (0.05, (0.048, -0.04, 0.25), (0.0004, 0.0, 0.15)))
+    assert "step 2 at 5.5 us: output tone: dead signal path" in fails("cmstep", tmp_path, *cmstep_args())
+    cmstep_file(tmp_path, (0.05, (0.048, -0.04, 2.0), (0.05, 0.03, 0.15)))
+    assert "step 1 at 1.5 us: output tone: not settled" in fails("cmstep", tmp_path, *cmstep_args())
+    cmstep_file(tmp_path, good)
+    assert "record too short" in fails("cmstep", tmp_path, *cmstep_args((0.5, 5.5)))
+    assert "record too short" in fails("cmstep", tmp_path, *cmstep_args((1.5, 9.0)))
+    assert "increasing order" in fails("cmstep", tmp_path, *cmstep_args((5.5, 1.5)))
+    assert run("cmstep", tmp_path).returncode == 2
+    assert run("cmstep", tmp_path, "--steps", "1.5e-6,x").returncode == 2
+    assert run("startup", tmp_path, "--ramp-end", "1e-6", *cmstep_args()).returncode == 2
+    cmstep_file(tmp_path, good, names=["time", "vcm_gate", "vcm_bp", "vin", "vout"])
+    assert "missing column 'vcm_in'" in fails("cmstep", tmp_path, *cmstep_args())
+    (tmp_path / "cmstep.dat").unlink()
+    assert "missing file" in fails("cmstep", tmp_path, *cmstep_args())
 
 
 # --------------------------------------------------------------------------
@@ -383,7 +604,8 @@ def test_too_short_record(tmp_path):
     t = nonuniform_time(0.9 * US, seed=6)
     write_real(tmp_path / "im3.dat", ["time", "vout"], [t, sine(t, 0.05, 19e6)])
     assert "shorter than" in fails("im3", tmp_path)
-    write_real(tmp_path / "startup.dat", ["time", "vcm_bp", "vcm_lp", "vout"], [t, t, t, t])
+    write_real(tmp_path / "startup.dat", ["time", "vcm_bp", "vcm_lp", "vcm_gate", "vin", "vout"],
+               [t, t, t, t, t, t])
     assert "too short" in fails("startup", tmp_path, "--ramp-end", "0.85e-6")
     write_real(tmp_path / "tone.dat", ["time", "vin", "vout"], [[0.0], [0.0], [0.0]])
     assert "data rows" in fails("tone", tmp_path)

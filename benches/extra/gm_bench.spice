@@ -7,7 +7,7 @@ xbias iref vbnc vbp vcasn vcm vdd vss bias
 einp inp vcm x vss 1
 einn inn vcm y vss 1
 x1 inp inn outp outn iref vbnc vbp vcmfb vcasn vdd vss gm_large
-xcap outp outn on on on off vss cap_trim cfix=23.33u
+xcap outp outn on on on off vss cap_trim nfix=15
 xcmfb outp outn vcm vcmfb iref vdd vss cmfb
 .ends gm_large_load
 
@@ -25,13 +25,17 @@ eholdp holdp vss vcm vss 1
 eholdn holdn vss vcm vss 1
 .ends gm_large_short
 
-* gm_small into the same short, which also holds its output common mode
-.subckt gm_small_short x y inp inn outp outn vdd vss nseg=22
+* gm_small into the same short
+.subckt gm_small_short x y inp inn outp outn vdd vss
 iref vdd iref 10u
 xbias iref vbnc vbp vcasn vcm vdd vss bias
 einp inp vcm x vss 1
 einn inn vcm y vss 1
-x1 inp inn outp outn iref vbnc vbp vcasn vdd vss gm_small nseg={nseg}
+x1 inp inn outp outn iref vbnc vbp vcmfb vcasn vdd vss gm_small
+* vcmfb comes from a cmfb cell on the held outputs, as in gm_large_short, so both
+* short benches bias their loads alike. The hold sources take up any load error, so
+* Gm3 does not depend on it (vcmfb tied to vbp gives the same figure to six digits).
+xcmfb outp outn vcm vcmfb iref vdd vss cmfb
 vap outp holdp 0
 van outn holdn 0
 eholdp holdp vss vcm vss 1

@@ -1,20 +1,7 @@
 * loop_phase: closed-loop excess phase of the filter at code 7
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.option reltol=1e-4 method=gear
-
-.include ../../cells/gm_large.spice
-.include ../../cells/gm_small.spice
-.include ../../cells/cmfb.spice
-.include ../../cells/cap_trim.spice
-.include ../../cells/buffer.spice
-.include ../../cells/bias.spice
-.include ../../../spice/biquad.spice
-.include ../../../benches/extra/gm_bench.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/benches/extra/gm_bench.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -42,7 +29,7 @@ ibpn vss xdut.xf.bpn dc 0 ac 0
 ilpp vss xdut.xf.lpp dc 0 ac 0
 ilpn vss xdut.xf.lpn dc 0 ac 0
 
-* single cells, Gm1 and Gm2 as gm_large and Gm3 as gm_small with 22 segments
+* single cells, Gm1 and Gm2 as gm_large and Gm3 as gm_small
 * The feedforward capacitors on xlargenf get their values from the operating point.
 vx x vss dc 0 ac 0.5
 vy y vss dc 0 ac -0.5
@@ -50,7 +37,7 @@ xlarge x y inl1 inl2 outl1 outl2 vdd vss gm_large_short
 xlargenf x y inf1 inf2 outf1 outf2 vdd vss gm_large_short
 clargenfp inf1 outf1 1f
 clargenfn inf2 outf2 1f
-xsmall x y ins1 ins2 outs1 outs2 vdd vss gm_small_short nseg=22
+xsmall x y ins1 ins2 outs1 outs2 vdd vss gm_small_short
 
 .control
 set num_threads=1
@@ -152,6 +139,8 @@ let cap_lp_pf = cap_lp*1e12
 if f0 > 0 and fl > 0 and fh > fl
   echo f0_mhz = $&f0_mhz
   echo q = $&q
+  echo phi_deg = $&phi
+  echo phi_weighted_deg = $&phi_weighted
 end
 echo gm_us = $&gm_us
 echo gm3_us = $&gm3_us
@@ -160,9 +149,7 @@ echo loss_lp_us = $&loss_lp_us
 echo cap_bp_pf = $&cap_bp_pf
 echo cap_lp_pf = $&cap_lp_pf
 echo q0 = $&q0
-echo phi_deg = $&phi
 echo q0_weighted = $&q0_weighted
-echo phi_weighted_deg = $&phi_weighted
 echo gm1_phase_deg = $&gm1_phase
 echo gm2_phase_deg = $&gm2_phase
 echo phi_in_place_deg = $&phi_in_place

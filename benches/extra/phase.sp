@@ -1,17 +1,6 @@
 * phase: gm_large integrator phase and Gm at 20 MHz
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-.option reltol=1e-4 method=gear
-
-.include ../../cells/gm_large.spice
-.include ../../cells/cmfb.spice
-.include ../../cells/cap_trim.spice
-.include ../../cells/bias.spice
-.include ../../../benches/extra/gm_bench.spice
+.include $ROOT/benches/extra/gm_bench.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -79,7 +68,8 @@ let pair_bulk = @n.xshort.x1.xm1.nsg13_lv_nmos[csb] + @n.xshort.x1.xm1.nsg13_lv_
 let tail_drain = @n.xshort.x1.xm11.nsg13_lv_nmos[cdd] + @n.xshort.x1.xm11.nsg13_lv_nmos[cjd] + @n.xshort.x1.xm11.nsg13_lv_nmos[cgdol]
 let source_ground = pair_bulk + tail_drain
 let source_cap = pair_gate + source_ground
-let rs = @n.xshort.x1.xr1.nr1[r_ac]
+* the degeneration is a chain of unit strips, two in gm_large
+let rs = @n.xshort.x1.xr1_0.nr1[r_ac] + @n.xshort.x1.xr1_1.nr1[r_ac]
 let gm_pair = @n.xshort.x1.xm1.nsg13_lv_nmos[gm] + @n.xshort.x1.xm1.nsg13_lv_nmos[gmb]
 let source_ground_p = @n.xshortns.x1.xm1.nsg13_lv_nmos[csb] + @n.xshortns.x1.xm1.nsg13_lv_nmos[cjs] + @n.xshortns.x1.xm11.nsg13_lv_nmos[cdd] + @n.xshortns.x1.xm11.nsg13_lv_nmos[cjd] + @n.xshortns.x1.xm11.nsg13_lv_nmos[cgdol]
 let source_ground_n = @n.xshortns.x1.xm2.nsg13_lv_nmos[csb] + @n.xshortns.x1.xm2.nsg13_lv_nmos[cjs] + @n.xshortns.x1.xm12.nsg13_lv_nmos[cdd] + @n.xshortns.x1.xm12.nsg13_lv_nmos[cjd] + @n.xshortns.x1.xm12.nsg13_lv_nmos[cgdol]

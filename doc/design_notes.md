@@ -37,3 +37,31 @@ The first tracking-bias cut used 0.15 um pairs and small followers and gave a 30
 ## CMFB latch at high common mode, again
 
 After the tails were cascoded and the PMOS units halved in gate area for the CMFB's diode pole, the operating point was found with both nodes near 0.97 V. The sense-side NMOS of the CMFB drained into a dummy PMOS diode near 0.41 V and sat in triode, so the vcm side kept its share of the tail current and the loop held the nodes high. That dummy diode only matched the two drain voltages, so we removed it and took the sense-side drain straight to vdd, which keeps the error pair monotonic for any node voltage.
+
+## Stacks below saturation at rest (the review's first case)
+
+An operating point of the first cut showed the tails 24 mV and the tail cascodes 48 mV short of saturation at typical, and every device of the transconductor stacks 14 to 61 mV short at fast_hot. Two limits meet here. The pair and its cascode share exactly the pair's Vgs, because each node drives the next cell's gates at its own common mode, and at fast_hot that Vgs was only 0.25 V against two saturation voltages near 0.15 V each. The tail level came from one bias resistor that had been sized for a lower saturation voltage. We now run the pair at 2.5 uA per 1 um finger. The narrow fingers raise its threshold by about 70 mV, which gives the pair and cascode about 0.37 V at fast_hot. The tails became 8 um / 2 um fingers in weak inversion, whose saturation voltage stays near 0.15 V at 85 C, and the tail level was raised to about 0.36 V. The `make headroom` run now shows every device in saturation at every corner and crossing (doc/runs.md).
+
+## Current raised for headroom, then the PMOS loads ate Q
+
+The first resizing ran gm_large at 100 uA a side with 40 narrow fingers. The pair and cascode kept 30 mV each at fast_hot, but the node loss grew to 5.6 uS on the low-pass node at typical and 12 uS at slow_cold, and Q fell to 1.9 at slow_hot. The PMOS loads carried the whole current with only 40 mV of source degeneration, and at 1.14 V they sat 5 to 25 mV beyond saturation, where the kit's PMOS output conductance rises steeply (0.56 uS per 2.5 uA finger at 0.20 V against 0.36 uS at 0.25 V, slow_cold). Loss scales with current at a fixed Gm, so we went back to 70 uA (28 fingers), gave the loads 16 um / 2 um fingers for a lower saturation voltage and took 40 mV off the tail level. The PMOS loads now keep 85 mV at slow_hot, and the loss on the low-pass node is 3.3 uS at typical and 4.2 uS at slow_hot (make loop_phase, schematic).
+
+## A long cascode made Q follow the cascode's gm
+
+A 1 um long cascode (240 um wide) put its gate-source capacitance of about 1.3 pF on the pair's drain. Its pole near 300 MHz gave about 2 degrees of lag in each integrator, so Q depended on the cascode's gm and moved from 3.6 (slow) to 6.4 (fast). The cascode is now 0.3 um long with 4 um fingers. The wide fingers keep its Vgs about 0.1 V below the pair's, which is what lets vcasn stay low, and Gm1 and Gm2 each lag by 0.31 to 0.37 degrees in place (make loop_phase).
+
+## vcasn too close to the supply for its mirror
+
+With vcasn 0.12 to 0.19 V above vcm, the PMOS that feeds the bias chain had only 70 to 90 mV at slow_cold and slow_hot and sat in triode. A divider from vdd to vcm was tried in its place. It needs no headroom, but its step grows with vdd minus vcm, which is smallest exactly at the slow corners where the pair needs its share, and the pair fell to 21 mV at slow_hot. The current mirror came back once the wide-finger cascode had brought vcasn down to about vcm + 0.12 V. Its PMOS now keeps 9 mV beyond saturation at slow_hot, which is the smallest margin in the design. It is a bias current source, so a small margin only shifts the chain current slightly.
+
+## Reference cascode out of saturation at fast_hot
+
+The low-voltage cascode on the reference diode needs the tail's Vgs to exceed the tail's drain voltage plus a saturation voltage. With the tails in weak inversion their Vgs is only 0.16 V at fast_hot, so that cascode sat 79 mV in triode. The reference is now a plain diode. Its drain sits at Vgs instead of at the tails' 0.2 V, and DIBL makes every copy about 8% low at slow_cold. The fixed loads come from a copy with the same error, so the loads still balance the tails and the common-mode loops see no change.
+
+## CMFB error pair in triode with the new vcm
+
+With vcm near 0.9 V at the slow corners, the vcm side of the CMFB pair had 20 to 30 mV across it, because its drain sits on the PMOS output diode. A narrow, short pair gave it a higher Vgs and enough room, but its drain-induced barrier lowering against the sense side, which drains to vdd, put the nodes up to 18 mV off vcm. The pair is now 4 um / 1 um, and the CMFB tail is seven fingers in place of eight. The tail runs at a higher drain voltage than the reference and copies about 20% high, and seven fingers bring it back to twice the diode current. The nodes now sit within 5 to 17 mV of vcm.
+
+## Common-mode loop margin of 34 degrees
+
+Controlled loads built from the fixed loads' 16 um / 2 um finger put about 3 pF of gate on the CMFB output. The diode pole moved near 12 MHz, and the low-pass loop's margin fell to 34 degrees at fast_cold. The controlled loads and the diode are now 8 um / 1 um fingers, a quarter of the gate area, and the margins are 62 degrees or more at every corner.
