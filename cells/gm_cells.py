@@ -28,9 +28,9 @@ CELLS = {
     ),
     "gm_input": dict(
         title="gm_input: Gm5, the input transconductor, a scaled replica of gm_large",
-        units=6, fixed=4, controlled=2, strips=7, strip_l=9.9,
+        units=6, fixed=4, controlled=2, strips=7, strip_l=10.1,
         pair="6 unit fingers, 15 uA: the pair density of gm_large",
-        strips_note="7 strips of 9.9 um set Gm5 = Gd / A_buf, unity\n"
+        strips_note="7 strips of 10.1 um set Gm5 = Gd / A_buf, unity\n"
                     "gain at F0; not drawn, so the strip may differ\n"
                     "from the core's unit",
     ),

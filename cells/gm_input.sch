@@ -225,7 +225,7 @@ T {same as M1, matched pair} 775 590 0 0 0.25 0.25 {layer=11}
 T {degeneration} 1120 530 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/rppd.sym} 1200 700 0 0 {name=R1_0
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1200 670 0 1 {name=l41 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l42 sig_type=std_logic lab=sm1}
 C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=R1_1
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1300 670 0 1 {name=l43 sig_type=std_logic lab=sm1}
 C {devices/lab_pin.sym} 1300 730 0 1 {name=l44 sig_type=std_logic lab=sm2}
 C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=R1_2
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1400 670 0 1 {name=l45 sig_type=std_logic lab=sm2}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l46 sig_type=std_logic lab=sm3}
 C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=R1_3
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1500 670 0 1 {name=l47 sig_type=std_logic lab=sm3}
 C {devices/lab_pin.sym} 1500 730 0 1 {name=l48 sig_type=std_logic lab=sm4}
 C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=R1_4
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 1600 670 0 1 {name=l49 sig_type=std_logic lab=sm4}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l50 sig_type=std_logic lab=sm5}
 C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=R1_5
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1700 670 0 1 {name=l51 sig_type=std_logic lab=sm5}
 C {devices/lab_pin.sym} 1700 730 0 1 {name=l52 sig_type=std_logic lab=sm6}
 C {sg13g2_pr/rppd.sym} 1800 700 0 0 {name=R1_6
 w=1u
-l=9.9u
+l=10.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -300,7 +300,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 670 0 1 {name=l53 sig_type=std_logic lab=sm6}
 C {devices/lab_pin.sym} 1800 730 0 1 {name=l54 sig_type=std_logic lab=sn}
-T {7 rppd strips of 1 um / 9.9 um in series: 7 strips of 9.9 um set Gm5 = Gd / A_buf, unity
+T {7 rppd strips of 1 um / 10.1 um in series: 7 strips of 10.1 um set Gm5 = Gd / A_buf, unity
 gain at F0; not drawn, so the strip may differ
 from the core's unit} 1200 760 0 0 0.25 0.25 {layer=11}
 T {tails} -80 840 0 0 0.35 0.35 {layer=4}

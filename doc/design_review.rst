@@ -25,38 +25,39 @@ First review
        16 MHz inside a 20 MHz common-mode loop, so the margin falls to 3 to 34 degrees,
        worst at slow_cold and at the smallest node.
      - serious
-     - Each 500 kOhm sense resistor is bridged by 200 fF of cap_cmim. The loops cross
-       between 5 and 26 MHz with at least 66 degrees of margin at every corner and code
-       run. The band-pass loop leaves the core on cmfb_out and returns on cmfb_in, so it
-       can be broken on the extracted core too.
+     - Each sense resistor (now 1 MOhm) is bridged by 200 fF of cap_cmim. The loops cross
+       between 8 and 13 MHz with at least 59 degrees of margin at every corner and at
+       codes 0, 15 and the trimmed code, on the extracted core. The band-pass loop leaves
+       the core on cmfb_out and returns on cmfb_in, so it is broken on the extracted core
+       too.
      - cmloop bench (double injection at both loop breaks, codes 0, 15 and the trimmed
-       code, every corner, rows cm_loop_bp and cm_loop_lp); startup bench; make cmstep
-       (start-up and an input common-mode step at slow_cold).
+       code, every corner, rows cm_loop_bp and cm_loop_lp); startup bench; make
+       cmstep-range (input common-mode steps at slow_cold and fast_hot).
    * - DR2
      - A bank sized as 2 pF of cap_cmim on top of the node's own 0.3 to 0.5 pF lands
        typical on code 2 and cannot reach F0 at slow_hot.
      - serious
-     - The fixed capacitor is sized against the whole simulated node, so typical lands on
-       code 7. It is now 0.82 pF a side.
-     - ac bench at every corner prints the chosen code and f0_untrimmed_mhz. The codes
-       run from 2 (slow_hot) to 13 (fast_cold), none at an end. Still to be repeated on
-       the extracted core.
+     - The fixed part is a count of unit capacitors sized against the whole extracted
+       node, so typical lands on code 7. It is 11 units of 75 fF a side.
+     - ac bench at every corner prints the chosen code and f0_untrimmed_mhz. On the
+       extracted core the codes run from 2 (slow_hot) to 13 (fast_cold), and from 2 to
+       12 at the crossings (make crossings), none at an end.
    * - DR3
      - Q moves as Q / (1 - Q phi), so one degree of excess phase in the loop moves Q by
        about 10%, and the plan budgeted none.
      - serious
-     - Gm3 is set on the closed loop (22 segments) with the measured excess phase
-       included. The phase bench reads each integrator as it is and with its gate-drain
-       feedforward removed. In the present cut the gate-drain lag of each pair is nearly
-       cancelled by the phase lead from the tail cascodes' drain capacitance, and the closed
-       loop carries only 0.7 degrees of excess lag, so Q rests mostly on Gm3 and the
-       node losses.
+     - Gm3 is a scaled replica of gm_large whose strips are set on the closed loop with
+       the measured excess phase included. The phase bench reads each integrator as it is
+       and with its gate-drain feedforward removed. Both the gate-drain lag and the source
+       lead are now a few tenths of a degree, and the closed loop with the core extracted
+       carries 0.44 to 0.62 degrees of excess lag.
      - make phase and make loop_phase (doc/runs.md); ac.q at every corner.
    * - DR4
      - Thirty seeds cannot resolve a true 3.5 mV offset against the 4 mV limit.
      - serious
-     - The design aims well below the limit. The offset is dominated by the buffer
-       followers and Gm1's pair, which were enlarged (see the last table).
+     - The design aims near 3 mV. Gm1's pair and tails and the buffer followers dominate.
+       Over the 30 seeds of CI the sigma is 3.60 mV with the core extracted and 3.03 mV
+       with it as a schematic, because the extraction deals every sample new draws.
      - mismatch bench, 30 seeds in CI; make mismatch200, recorded in doc/runs.md.
    * - DR5
      - The 0.3 V output common mode cannot bias a second section's Gm5, so the
@@ -64,7 +65,8 @@ First review
      - serious
      - Gm5 is AC-coupled through 1 pF of cap_cmim a side, its gates held at vcm through
        500 kOhm of rhigh.
-     - make cascade (two sections at typical), recorded in doc/runs.md.
+     - make cascade (two sections at typical, slow_cold and fast_hot), recorded in
+       doc/runs.md.
    * - DR6
      - Gm1 and Gm2 carry Q times Gm5's signal current, so their distortion arrives about
        14 dB higher than the plan assumed.
@@ -72,7 +74,7 @@ First review
      - Budget corrected. Headroom under the cascoded pair turned out to set IM3 (see the
        last table).
      - im3 bench at every corner; make im3-slope (6 dB lower tones at typical and
-       slow_hot).
+       slow_hot); make im3-mismatch.
    * - DR7
      - The separate tails dominate the noise through Rs/2.
      - minor
@@ -93,7 +95,8 @@ First review
        change gives a common-mode step of about -0.15 V.
      - minor
      - None needed, the step is transient and hits no row.
-     - make trimstep (a code change in a transient at typical), recorded in doc/runs.md.
+     - make trimstep (code 7 to 8 and back after a supply ramp, at typical, slow_cold and
+       fast_hot), recorded in doc/runs.md.
 
 Second reading
 --------------
@@ -251,9 +254,9 @@ row names the extracted core, and doc/runs.md names the run behind each.
        its vcm side into the diode.
      - minor
      - The error pair is 1 um long, which cuts the drain-induced offset, and the CMFB tail
-       is seven fingers so that its copy error matches the loads. The nodes sit 5 to
-       17 mV below vcm.
-     - make headroom prints the node and vcm levels.
+       is seven fingers so that its copy error matches the loads. The nodes sit 4 to
+       17 mV below vcm (typical, slow_cold and fast_hot).
+     - make cascade prints the node common modes and vcm.
    * - AR6
      - The cascade and the trim step were run at typical only, while the trim step's
        -184 mV dip meets the thinnest stacks at fast_hot.

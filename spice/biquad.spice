@@ -37,13 +37,21 @@ xwcs vcasn vss cparasitic c=50f
 xwvc vcm vss cparasitic c=50f
 xwcl cmfb_lp_out vss cparasitic c=10f
 
-* Gm1's inner nets, as its drawn twin Gm2 extracts to ground, p and n averaged.
-* Gm2's couplings between its own inner nets are left out: they join nets that move
-* together, and a grounded copy of them would put a source lead that Gm2 does not show.
-xwg1sp xgm1.sp vss cparasitic c=20f
-xwg1sn xgm1.sn vss cparasitic c=20f
+* Gm1's inner nets, with the wiring capacitance that its drawn twin Gm2 extracts between
+* its own nets and to ground (p and n averaged). Gm2's couplings to Gm3, its neighbour in
+* the core, have no counterpart here.
+xwg1spta xgm1.sp xgm1.ta cparasitic c=28f
+xwg1sntb xgm1.sn xgm1.tb cparasitic c=28f
+xwg1spdn xgm1.sp xgm1.dn cparasitic c=30f
+xwg1sndp xgm1.sn xgm1.dp cparasitic c=30f
+xwg1dnout xgm1.dn lpn cparasitic c=26f
+xwg1dpout xgm1.dp lpp cparasitic c=26f
+xwg1sp xgm1.sp vss cparasitic c=18f
+xwg1sn xgm1.sn vss cparasitic c=18f
 xwg1dn xgm1.dn vss cparasitic c=9f
 xwg1dp xgm1.dp vss cparasitic c=9f
+xwg1ta xgm1.ta vss cparasitic c=14f
+xwg1tb xgm1.tb vss cparasitic c=14f
 
 .ends biquad_open
 

@@ -15,10 +15,12 @@ cref iref vss 0.2p
 
 * code to next at 4 us and back at 8 us, every bit with 1 ns edges
 vsel sel vss pwl(0 0 4u 0 4.001u 1 8u 1 8.001u 0)
-bt0 trim0 vss v = v(vdd) * ({code%2} + {next%2 - code%2} * v(sel))
-bt1 trim1 vss v = v(vdd) * ({floor(code/2)%2} + {floor(next/2)%2 - floor(code/2)%2} * v(sel))
-bt2 trim2 vss v = v(vdd) * ({floor(code/4)%2} + {floor(next/4)%2 - floor(code/4)%2} * v(sel))
-bt3 trim3 vss v = v(vdd) * ({floor(code/8)%2} + {floor(next/8)%2 - floor(code/8)%2} * v(sel))
+.param c0={code%2} c1={floor(code/2)%2} c2={floor(code/4)%2} c3={floor(code/8)%2}
+.param d0={next%2 - c0} d1={floor(next/2)%2 - c1} d2={floor(next/4)%2 - c2} d3={floor(next/8)%2 - c3}
+bt0 trim0 vss v = v(vdd) * ({c0} + {d0} * v(sel))
+bt1 trim1 vss v = v(vdd) * ({c1} + {d1} * v(sel))
+bt2 trim2 vss v = v(vdd) * ({c2} + {d2} * v(sel))
+bt3 trim3 vss v = v(vdd) * ({c3} + {d3} * v(sel))
 
 * source held at its 0.3 V common mode through 1 kOhm a side
 vsp sp vss 0.3
@@ -41,7 +43,8 @@ set num_threads=1
   let band = 5m
 
   * codes on the trim pins before and after the first change
-  let pins = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/v(vdd)
+  let supply = v(vdd)[length(v(vdd)) - 1]
+  let pins = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/supply
   let code_from = -1
   meas tran code_from find pins at=3u
   let code_to = -1

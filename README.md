@@ -44,7 +44,7 @@ Every transconductor is built from one unit: a 1 um / 0.2 um pair finger at 2.5 
 
 The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. Gm1 is not drawn, so spice/biquad.spice gives its inner nets the capacitance to ground that its drawn twin Gm2 extracts.
 
-The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It places the kit's devices with common-centroid input pairs, the degeneration strips of Gm2 and Gm3 interdigitated in one array with dummies at both ends, and Ca and Cb as arrays of unit capacitors with the bank bits spread through them. The block is 58,700 um2 (signoff's area figure). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
+The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It places the kit's devices with common-centroid input pairs, the degeneration strips of Gm2 and Gm3 interdigitated in one array with dummies at both ends, and Ca and Cb as arrays of unit capacitors with the bank bits spread through them. The block is 60,343 um2 (signoff's area figure). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
 
 ![layout of biquad_core](doc/core_layout.png)
 

@@ -60,8 +60,24 @@ The low-voltage cascode on the reference diode needs the tail's Vgs to exceed th
 
 ## CMFB error pair in triode with the new vcm
 
-With vcm near 0.9 V at the slow corners, the vcm side of the CMFB pair had 20 to 30 mV across it, because its drain sits on the PMOS output diode. A narrow, short pair gave it a higher Vgs and enough room, but its drain-induced barrier lowering against the sense side, which drains to vdd, put the nodes up to 18 mV off vcm. The pair is now 4 um / 1 um, and the CMFB tail is seven fingers in place of eight. The tail runs at a higher drain voltage than the reference and copies about 20% high, and seven fingers bring it back to twice the diode current. The nodes now sit within 5 to 17 mV of vcm.
+With vcm near 0.9 V at the slow corners, the vcm side of the CMFB pair had 20 to 30 mV across it, because its drain sits on the PMOS output diode. A narrow, short pair gave it a higher Vgs and enough room, but its drain-induced barrier lowering against the sense side, which drains to vdd, put the nodes up to 18 mV off vcm. The pair is now 4 um / 1 um, and the CMFB tail is seven fingers in place of eight. The tail runs at a higher drain voltage than the reference and copies about 20% high, and seven fingers bring it back to twice the diode current. The nodes now sit 4 to 17 mV below vcm (make cascade).
 
 ## Common-mode loop margin of 34 degrees
 
 Controlled loads built from the fixed loads' 16 um / 2 um finger put about 3 pF of gate on the CMFB output. The diode pole moved near 12 MHz, and the low-pass loop's margin fell to 34 degrees at fast_cold. The controlled loads and the diode are now 8 um / 1 um fingers, a quarter of the gate area, and the margins are 62 degrees or more at every corner.
+
+## Trim steps of up to 6.4% in the drawn bank
+
+The first drawing of the bank used 86 fF units and one bottom-plate net and switch for each bit. The extraction put 23 to 80 fF on those nets, which stays in series with each bit's capacitors when it is off, so the bits were no longer binary. Adjacent codes moved F0 by 2.6% to 6.4%, and one crossing trimmed only to +2.5%. Every unit capacitor now has its own switch right beside it and its own short bottom-plate wire, so each bit's parasitic grows with its weight (5 to 6 fF a unit). The unit went down to 75 fF with 11 fixed units. The steps are now 2.8% to 4.4%, falling smoothly over the codes (make trimsweep).
+
+## Aims of this cut that are not met
+
+Three aims of this cut stand short of their targets after the attempts recorded above.
+
+| Aim | Best figure | Attempts |
+|---|---|---|
+| every stack device 40 mV beyond saturation at rest | 31 mV at fast_hot, 15 mV at ff with wcs passives and 85 C | narrow-finger pair at 100 uA with a long cascode; at 70 uA with a vdd-to-vcm divider for vcasn; at 70 uA with wide-finger cascodes and the mirror chain |
+| gain at F0 within 0.75 dB | -0.85 to +1.02 dB (extracted core) | Gm3 strips 11, 12 and 12 of 9.9 um; Gm5 strips of 9.9, 10.4 and 10.1 um |
+| stretch IM3 at most -44 dBc at every crossing | -43.9 dBc at ff, 1.14 V, 85 C | the same three stack sizings as the first row |
+
+The stack margin is bounded by the pair's Vgs at fast_hot, which the pair and its cascode must share, against the headroom the PMOS loads need at slow_hot. The gain spread follows the spread of Q, which the PMOS loads' loss sets.

@@ -1,137 +1,250 @@
 # Recorded runs
 
-Runs made outside CI, with their figures and the command that made them. The targets of `mk/extra.mk` copy their deck from `benches/extra` and the kit's `.spiceinit` into `build/extra/NAME`, run plain ngspice there and write the figures to `build/extra/NAME/figures.txt`. Such a target fails when ngspice fails, reports an error or leaves a figure out.
+Runs made outside CI, with their figures and the command that made them. Each target runs `signoff sim` on the project's decks, so signoff supplies the models, temperature and supply of each corner. Unless a section says otherwise, the filter is simulated with the core drawn and extracted and every other cell as a schematic, exactly as in CI. Single-cell benches and runs that read device operating points by name use the schematic and say so. The targets of `mk/extra.mk` keep each corner's run in `build/extra/corners/NAME` and fail when a figure is missing or not a number.
 
-## Integrator phase
+The runs were made on this cut before its last two adjustments: Gm1's estimated wire loads gained the couplings between its own nets that Gm2 extracts, and Gm5's strips went from 9.9 um to 10.1 um. Together these moved Q by about +1% and the gain by about -0.1 dB at every corner (ac bench, before and after). The closed-loop phase run was repeated after them. The figures of every row in CI come from CI's own run.
 
-The figures below come from the schematic at typical (tt, 1.2 V, 27 C) and were made with `make phase`.
+## Operating-point headroom
 
-The deck `benches/extra/phase.sp` drives one gm_large differentially at the bias cell's vcm, with a bias cell of its own from a 10 uA reference. In the voltage benches the cell drives a cap_trim at code 7 with the filter's fixed capacitor (cfix = 23.33u) and the cmfb cell on its output. In the short benches its outputs are held at vcm, and the current into them gives Gm. The feedforward is removed by a capacitor from each input to the opposite output, sized from the operating point.
+`make headroom` prints vds - vdss of the worst device of each group at rest (trim code 7), at the five corners of the limits and the eight crossings of `runs/crossings.toml`, on the schematic. Every device is in saturation everywhere. The crossings are ss with bcs passives at -20 C and 1.14 V, ff with wcs passives at 85 C and 1.26 V, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, and sf and fs at 1.14 V at -20 C and 85 C.
 
-| Figure | Value | What it is |
-|---|---|---|
-| `phase_error_deg` | +0.83 | phase of Vout/Vin against -90 degrees, as is |
-| `phase_error_nofeed_deg` | +2.45 | the same with the Cgd feedforward cancelled |
-| `gm_us` | 113.69 | Gm at 20 MHz into a differential short |
-| `gm_phase_deg` | -0.57 | phase of Gm into the short |
-| `gm_phase_nofeed_deg` | +1.09 | the same without the Cgd feedforward |
-| `gm_phase_nocdg_deg` | +1.31 | the same without the drain-side coupling cdg + cgdol |
-| `cgd_ff` | 52.3 | Cgd of one pair device, cgd + cgdol |
-| `cdg_ff` | 59.3 | drain-side coupling of one pair device, cdg + cgdol |
-| `output_loss_us` | 2.49 | real part of the load on the bench output |
-| `output_cap_pf` | 0.809 | differential capacitance on the bench output |
-| `rs_ohm` | 6166 | degeneration resistor |
-| `source_cap_ff` | 179.2 | pair cgs + cgsol + csb + cjs, tail cascode cdd + cjd + cgdol |
-| `lead_predicted_deg` | 3.98 | w0 * Rs/2 * `source_cap_ff` |
-| `source_ground_ff` | 106.2 | the part of `source_cap_ff` that goes to ground |
-| `lead_ground_predicted_deg` | 2.36 | w0 * Rs/2 * `source_ground_ff` |
-| `lead_ground_simulated_deg` | 1.95 | phase change when negative capacitors cancel `source_ground_ff` |
-| `lead_model_deg` | 1.72 | degeneration zero less the pole shift, all source capacitance |
+| Group (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot | worst crossing |
+|---|---|---|---|---|---|---|
+| gm1_pair | 75.6 | 105.0 | 81.3 | 70.0 | 38.3 | 37.3 (ff_low_hot) |
+| gm1_cascode | 130.4 | 222.0 | 115.1 | 135.3 | 32.8 | 15.3 (ff_wcs_hot) |
+| gm1_tail | 55.4 | 61.4 | 36.6 | 69.4 | 39.7 | 29.1 (ff_low_hot) |
+| gm1_tail_cascode | 50.5 | 60.3 | 38.1 | 60.3 | 31.5 | 20.0 (ff_low_hot) |
+| gm1_load | 198.8 | 98.2 | 85.6 | 316.3 | 320.2 | 124.8 (sf_low_hot) |
+| gm1_controlled_load | 200.7 | 96.9 | 86.1 | 319.3 | 324.6 | 126.7 (sf_low_hot) |
+| gm2_pair | 75.6 | 105.3 | 81.6 | 69.9 | 38.0 | 37.1 (ff_low_hot) |
+| gm2_cascode | 130.4 | 222.3 | 115.3 | 135.2 | 32.4 | 15.2 (ff_wcs_hot) |
+| gm2_tail | 55.4 | 61.4 | 36.5 | 69.4 | 39.7 | 29.2 (ff_low_hot) |
+| gm2_tail_cascode | 50.4 | 60.0 | 37.9 | 60.4 | 31.8 | 20.2 (ff_low_hot) |
+| gm2_load | 198.8 | 97.8 | 85.4 | 316.4 | 320.6 | 124.8 (sf_low_hot) |
+| gm2_controlled_load | 200.7 | 96.7 | 86.0 | 319.4 | 324.9 | 126.7 (sf_low_hot) |
+| gm3_pair | 75.6 | 105.0 | 81.4 | 70.0 | 38.3 | 37.3 (ff_low_hot) |
+| gm3_cascode | 130.4 | 222.3 | 115.3 | 135.2 | 32.4 | 15.2 (ff_wcs_hot) |
+| gm3_tail | 55.4 | 61.4 | 36.6 | 69.4 | 39.7 | 29.1 (ff_low_hot) |
+| gm3_tail_cascode | 50.5 | 60.3 | 38.1 | 60.3 | 31.5 | 20.0 (ff_low_hot) |
+| gm3_load | 198.9 | 97.9 | 85.5 | 316.5 | 320.7 | 124.9 (sf_low_hot) |
+| gm3_controlled_load | 200.8 | 96.8 | 86.1 | 319.5 | 325.0 | 126.8 (sf_low_hot) |
+| gm5_pair | 67.1 | 90.7 | 65.7 | 67.1 | 35.4 | 30.5 (ff_low_hot) |
+| gm5_cascode | 130.5 | 222.4 | 115.4 | 135.2 | 32.5 | 15.2 (ff_wcs_hot) |
+| gm5_tail | 56.0 | 62.3 | 37.8 | 69.6 | 39.9 | 29.7 (ff_low_hot) |
+| gm5_tail_cascode | 58.3 | 73.7 | 52.5 | 63.1 | 34.2 | 26.2 (ff_low_hot) |
+| gm5_load | 198.8 | 97.9 | 85.4 | 316.5 | 320.7 | 124.8 (sf_low_hot) |
+| gm5_controlled_load | 200.8 | 96.8 | 86.1 | 319.5 | 325.0 | 126.8 (sf_low_hot) |
+| cmfb_bp_pair | 157.2 | 49.2 | 41.8 | 282.2 | 291.8 | 90.2 (fs_low_hot) |
+| cmfb_bp_tail | 299.1 | 312.7 | 279.3 | 309.7 | 264.5 | 241.8 (ff_low_hot) |
+| cmfb_bp_diode | 289.8 | 374.0 | 284.9 | 278.3 | 187.1 | 187.5 (ff_low_hot) |
+| cmfb_lp_pair | 157.2 | 49.0 | 41.7 | 282.3 | 292.0 | 90.2 (fs_low_hot) |
+| cmfb_lp_tail | 299.1 | 312.5 | 279.2 | 309.8 | 264.7 | 242.0 (ff_low_hot) |
+| cmfb_lp_diode | 289.8 | 374.1 | 284.9 | 278.2 | 187.0 | 187.4 (ff_low_hot) |
+| buffer_follower | 571.0 | 547.8 | 475.6 | 665.6 | 604.9 | 484.2 (sf_low_hot) |
+| buffer_sink | 389.4 | 388.7 | 383.6 | 388.5 | 372.3 | 337.2 (ss_bcs_cold) |
+| bias | 77.1 | 25.1 | 8.8 | 92.8 | 16.3 | 16.3 (ff_low_hot) |
+| worst | 50.4 | 25.1 | 8.8 | 60.3 | 16.3 | 15.2 (ff_wcs_hot) |
 
-Into a short the cell lags by only 0.57 degrees, because two larger effects nearly cancel. Gate-to-drain coupling gives 1.66 degrees of lag through the reciprocal Cgd and 0.22 degrees more through the channel's drain-side transcapacitance, which PSP keeps apart from cgd. The source nodes give about 1.7 degrees of net lead. With the cascoded tail, 106 fF of each source node's 179 fF goes to ground, most of it the drain of the tail cascode, and cancelling that part moves the phase by 1.95 degrees. The gate-source part moves the degeneration pole instead of bypassing the resistor, so w0 * Rs/2 * Cs with cgs counted overstates the phase lead more than twice. The voltage phase reads +0.83 degrees because the loss on the bench output adds 1.40 degrees of lead to the cell's lag.
+The bias group's least margin is the PMOS (M7) that feeds the vcasn and vcm chain, 8.8 mV at slow_hot. The stacks keep 30 to 40 mV at fast_hot and as little as 15 mV (the pair cascode) at ff with wcs passives and 85 C, short of the 40 mV aimed for (doc/design_notes.md gives the attempts).
 
-## Closed-loop excess phase
+## Crossings
 
-The figures below come from the schematic at typical (tt, 1.2 V, 27 C), code 7, and were made with `make loop_phase`.
+`make crossings` runs the ac and im3 benches at the eight crossings on the extracted core, and the headroom run on the schematic.
 
-The deck `benches/extra/loop_phase.sp` measures F0 and Q of `biquad` as the ac bench does. It then injects a differential test current into the band-pass and the low-pass node in turn at 20 MHz and inverts the impedance matrix. This gives each node's self-admittance with the Gm1-Gm2 loop open, and Gm1 and Gm2 in place, without changing the circuit. Gm and the Gm3 conductance come from single-cell benches into a short, as in the phase deck, with gm_small at the filter's 22 segments.
+| corner | code | f0_untrimmed_mhz | f0_mhz | q | gain_db | im3_dbc | worst_headroom_mv | worst_group |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 12 | 23.56 | 20.23 | 5.07 | 0.31 | -44.21 | 33.5 | gm2_tail_cascode |
+| ff_wcs_hot | 2 | 16.56 | 20.09 | 5.06 | 0.17 | -47.53 | 15.2 | gm3_cascode |
+| ff_low_hot | 10 | 22.04 | 20.05 | 5.16 | 0.21 | -43.88 | 16.3 | bias |
+| ss_high_cold | 4 | 17.61 | 19.68 | 4.99 | 0.31 | -50.71 | 78.5 | gm2_tail |
+| sf_low_cold | 7 | 20.21 | 20.21 | 4.83 | -0.06 | -46.80 | 56.6 | gm2_tail_cascode |
+| sf_low_hot | 5 | 18.81 | 20.19 | 4.89 | -0.28 | -46.02 | 33.0 | gm1_tail |
+| fs_low_cold | 7 | 20.25 | 20.25 | 5.05 | 0.33 | -46.42 | 51.6 | gm2_tail_cascode |
+| fs_low_hot | 5 | 18.85 | 20.23 | 5.04 | -0.00 | -45.56 | 26.6 | gm2_tail_cascode |
 
-| Figure | Value | What it is |
-|---|---|---|
-| `f0_mhz` | 20.020 | centre frequency |
-| `q` | 5.160 | Q from the -3 dB bandwidth |
-| `gm_us` | 113.69 | gm_large into a short |
-| `gm3_us` | 18.92 | gm_small with 22 segments into a short |
-| `loss_bp_us` | 3.02 | band-pass node conductance besides Gm3 |
-| `loss_lp_us` | 2.46 | low-pass node conductance |
-| `cap_bp_pf` | 0.966 | band-pass node, differential |
-| `cap_lp_pf` | 0.868 | low-pass node, differential |
-| `q0` | 4.66 | Gm/Gd with Gd = Gm3 + both node losses |
-| `phi_deg` | 1.20 | total excess lag from 1/Q0 - 1/Q |
-| `q0_weighted` | 4.86 | Q0 with each node loss weighted by the capacitance ratio |
-| `phi_weighted_deg` | 0.69 | total excess lag from the weighted Q0 |
-| `gm1_phase_deg` | -0.29 | Gm1 in place |
-| `gm2_phase_deg` | -0.25 | Gm2 in place |
-| `phi_in_place_deg` | 0.54 | lag of Gm1 and Gm2 in place |
-| `phi_bench_deg` | 1.14 | twice the lag of gm_large into a short, as is |
-| `phi_bench_nofeed_deg` | -2.18 | the same without the Cgd feedforward |
-
-The filter's Q of 5.16 against a Q0 of 4.86 takes a total excess lag of 0.69 degrees, or 1.20 degrees if the 11 % difference between the node capacitances is ignored. Gm1 and Gm2 measured in place give 0.54 degrees, which agrees with the weighted figure within 0.15 degrees. The single cell into a short as is gives twice that (1.14 degrees), and without the Cgd feedforward it turns into a lead of 2.18 degrees that the filter's Q does not show, so the Cgd feedforward acts in the loop as well. With so little excess phase left, Q is set mostly by the damping, of which Gm3 provides 18.9 uS out of 24.4 uS.
-
-## Two filters in series
-
-The figures below come from the schematic at typical (tt, 1.2 V, 27 C), both sections at code 7, and were made with `make cascade`.
-
-The deck `benches/extra/cascade.sp` drives the first `biquad` through 1 kOhm a side from a 0.3 V common mode. Its outputs drive the second section's inputs directly, and the second section drives 1 pF a side. Each section has its own 10 uA reference.
-
-| Figure | Value | What it is |
-|---|---|---|
-| `gain1_db` | +0.195 | 20 MHz gain from the source to the first section's output |
-| `gain2_db` | +0.516 | 20 MHz gain from the source through both sections |
-| `tail1_ua_p`, `tail1_ua_n` | 19.89, 19.89 | first Gm5's tails XM3 and XM4 |
-| `tail2_ua_p`, `tail2_ua_n` | 19.89, 19.89 | second Gm5's tails XM3 and XM4 |
-| `bp1_cm_v`, `lp1_cm_v` | 0.5748, 0.5716 | first section's node common modes |
-| `bp2_cm_v`, `lp2_cm_v` | 0.5748, 0.5716 | second section's node common modes |
-| `gate2_cm_v` | 0.5931 | second Gm5's gates |
-| `mid_cm_v`, `out_cm_v` | 0.2867, 0.2867 | output common modes of the two sections |
-| `vcm1_v`, `vcm2_v` | 0.5931, 0.5931 | vcm of the two bias cells |
-
-The second section's input is AC-coupled with its gates at vcm (0.5931 V), so the first section's 0.287 V output does not reach it and both sections bias alike. In both, the band-pass and low-pass nodes sit 18 and 22 mV below vcm. The second section adds 0.32 dB against the first section's 0.19 dB, since it is driven from the first section's buffer instead of through 1 kOhm and the two sections see different loads.
-
-## Trim code step
-
-The figures below come from the schematic at typical (tt, 1.2 V, 27 C) and were made with `make trimstep`.
-
-The deck `benches/extra/trimstep.sp` runs `biquad` for 10 us with the input held at its 0.3 V common mode through 1 kOhm a side, 1 pF a side on the outputs and a 10 uA reference with 20 MOhm in parallel. PWL sources with 1 ns edges change the code from 7 to 8 at 2 us, which switches all four bits, and back to 7 at 6 us. The capacitors of bit 3, off at code 7, start uncharged with their bottom plates at the node voltage, as a supply ramp leaves them. The off switch needs milliseconds to pull such a plate to ground, and starting from the DC operating point alone would put it there and hide the effect. Each excursion is the largest deviation from the level before the edge. Each settling time runs from the edge until the node stays within 5 mV of the mean over the last 0.5 us before the next change, and 0 means that it never left that band.
-
-| Figure | 7 to 8 at 2 us | 8 to 7 at 6 us | What it is |
-|---|---|---|---|
-| `bp_peak1_mv`, `bp_peak2_mv` | -165.2 | -3.94 | band-pass node common mode, peak excursion |
-| `lp_peak1_mv`, `lp_peak2_mv` | -183.8 | -5.81 | low-pass node common mode, peak excursion |
-| `bp_settle1_us`, `bp_settle2_us` | 0.032 | 0 | band-pass node common mode, settling |
-| `lp_settle1_us`, `lp_settle2_us` | 0.027 | 0.0034 | low-pass node common mode, settling |
-| `out_step1_mv`, `out_step2_mv` | 5.3e-7 | -9.2e-7 | differential output, largest change |
-
-On the first change the switch of bit 3 pulls its bottom plate from the node voltage to ground, and the charge this takes from the nodes drops the band-pass and low-pass common modes by 165 and 184 mV. The common-mode loops bring them back within 5 mV in about 30 ns. On the return to code 7 the plates that switch on were already near ground, so only the switches' charge injection remains, and the common modes move by 4 to 6 mV. Both sides of each node switch together, so the differential output does not move (the figures are below 1 nV).
-
-## Common-mode step at slow_cold
-
-The figures below come from the schematic at slow_cold (ss, 1.14 V, -20 C, resistors and capacitors wcs) and were made with `make cmstep`.
-
-The deck `benches/extra/cmstep.sp` runs `biquad` at code 4, which the trim search picks at this corner, for 15 us. The supply and the 10 uA reference ramp from 0 over 1 us, and the trim pin of bit 2 follows the supply. At 5 us both inputs step together from 0.3 V to 0.6 V with a 10 ns edge, through the 1 kOhm source resistors. The start-up settling time runs from the ramp end until the signal stays within 5 mV of its mean over 4.5 to 5 us. After the step, the excursion is the largest deviation from the level before it, and the settling time runs from 5 us until the signal stays within 5 mV of its mean over 14 to 15 us, which is also the level in the table. An overshoot is a swing more than 5 mV past that final value on the side opposite the swing before it.
-
-| Figure | Gm5 gates | Band-pass node | Low-pass node | Output |
-|---|---|---|---|---|
-| start-up settling (`start_*_us`), us | | 0.964 | 1.331 | 0.937 |
-| common-mode level (`*_cm_v`), V | 0.6895 | 0.6563 | 0.6568 | 0.2874 |
-| step excursion (`step_*_peak_mv`), mV | +284.6 | +11.49 | +13.29 | +10.18 |
-| step settling (`step_*_us`), us | 4.070 | 0.821 | 0.949 | 0.713 |
-| overshoots (`step_*_overshoots`) | 0 | 0 | 0 | 0 |
-
-The columns are the common modes of the Gm5 gates (`gate`), the two nodes (`bp`, `lp`) and the output (`out`). The differential output never leaves the 5 mV band during start-up (`start_vout_us` = 0), and the gates are still 11.9 mV below their final level when the step comes (`gate_unsettled_mv` = -11.9).
-
-After the supply ramp both node common modes and the output common mode settle within 1.33 us. The nodes sit 33 mV below vcm, which the gates show. The 0.3 V input step reaches the Gm5 gates nearly whole through the coupling capacitors (285 mV) and decays through the gate resistors within 4.1 us. Gm5 turns it into a common-mode current that lifts the band-pass and low-pass nodes by 11 and 13 mV, and the loops bring them back within 5 mV in under 1 us. No node rings, since none swings more than 5 mV past its final value after the step.
-
-## Mismatch over 200 seeds
-
-The figures below come from the schematic at typical (tt, 1.2 V, 27 C), code 7, and were made with `make mismatch200`, which runs the CI mismatch bench (`benches/mismatch.sp`) with 200 fixed seeds in place of 30.
-
-| Figure | 200 seeds | 30 seeds in CI | Limit |
-|---|---|---|---|
-| sigma of Q over its mean | 0.87% | 0.97% | 4% |
-| sigma of the differential output offset | 2.35 mV | 2.62 mV | 4 mV |
-| output offset, range | -5.56 to +6.62 mV | | |
-| Q, range | 5.03 to 5.26 | | |
-
-The 30-seed sigma of the offset lies 12% above the 200-seed one, inside the scatter expected of 30 samples.
+Every binding row holds at every crossing, with codes from 2 to 12. The stretch IM3 row (-44 dBc) is missed by 0.1 dB at ff, 1.14 V, 85 C, where the stacks have the least height. It is listed in signoff/pending.
 
 ## IM3 against tone level
 
-The figures below come from the schematic at typical and at slow_hot and were made with `make im3-slope`, which runs the CI two-tone bench (`benches/im3.sp`) at the specified level (amp = 25 mV a side, 100 mV peak-to-peak differential a tone) and 6 dB below it.
+`make im3-slope` runs the CI two-tone bench at the specified level (25 mV a side, 100 mV peak-to-peak differential a tone) and 6 dB below it, at typical and slow_hot.
 
 | Corner | IM3 at 100 mV pp | IM3 at 50 mV pp | Change | Fundamental at the output (mV peak) |
 |---|---|---|---|---|
-| typical | -52.2 dBc | -64.6 dBc | 12.4 dB | 45.2, 22.8 |
-| slow_hot | -51.5 dBc | -63.3 dBc | 11.8 dB | 37.9, 19.0 |
+| typical | -47.9 dBc | -60.3 dBc | 12.4 dB | 42.7, 21.6 |
+| slow_hot | -46.3 dBc | -58.9 dBc | 12.6 dB | 38.6, 19.6 |
 
-Both fall by 2 dB for every dB of tone level, as third-order distortion should, so the figure in CI is a real IM3 and not a floor of the window or of the simulator.
+Both fall by 2 dB for every dB of tone level, so the figure in CI is real third-order distortion and not a floor of the window or of the simulator.
+
+## IM3 over mismatch
+
+IM3MISMATCH
+
+## Integrator phase
+
+`make phase` drives one gm_large on the schematic at the bias cell's vcm, with a bias cell of its own from a 10 uA reference, at typical, slow_hot and fast_cold. In the voltage benches the cell drives a cap_trim at code 7 with the filter's 11 fixed units and the cmfb cell on its output. In the short benches its outputs are held at vcm, and the current into them gives Gm. The feedforward is removed by a capacitor from each input to the opposite output, sized from the operating point.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `phase_error_deg` | 1.021 | 1.3 | 0.9778 |
+| `phase_error_nofeed_deg` | 1.354 | 1.656 | 1.288 |
+| `gm_us` | 129.5 | 116 | 145.2 |
+| `gm_phase_deg` | -0.3732 | -0.3556 | -0.3974 |
+| `gm_phase_nofeed_deg` | -0.03233 | 0.00808 | -0.07872 |
+| `gm_phase_nocdg_deg` | 0.1002 | 0.1433 | 0.05658 |
+| `cgd_ff` | 12.26 | 11.72 | 12.85 |
+| `cdg_ff` | 17.03 | 16.08 | 18.31 |
+| `output_loss_us` | 3.266 | 4.238 | 2.935 |
+| `output_cap_pf` | 1.068 | 1.167 | 0.973 |
+| `rs_ohm` | 4881 | 5430 | 4362 |
+| `source_cap_ff` | 50.27 | 49.24 | 52.23 |
+| `lead_predicted_deg` | 0.8834 | 0.9625 | 0.8203 |
+| `source_ground_ff` | 24.76 | 25.35 | 24.36 |
+| `lead_ground_predicted_deg` | 0.4351 | 0.4955 | 0.3826 |
+| `lead_ground_simulated_deg` | 0.3455 | 0.3913 | 0.3049 |
+| `lead_model_deg` | 0.235 | 0.2788 | 0.1941 |
+
+The narrow pair has 12 fF of gate-drain capacitance where the first cut had 52 fF, and 25 fF of its source capacitance goes to ground where the first cut had 106 fF. The gate-drain lag and the source lead are now a few tenths of a degree each, so Gm into a short lags by 0.36 to 0.40 degrees. Most of the voltage phase of +1.0 to +1.3 degrees is the loss on the bench output.
+
+## Closed-loop excess phase
+
+`make loop_phase` measures F0 and Q of `biquad` at code 7 as the ac bench does, then injects a differential test current into the band-pass and the low-pass node in turn at 20 MHz and inverts the impedance matrix. That gives each node's self-admittance with the loop open and Gm1 and Gm2 in place. Gm and Gm3's conductance come from single-cell benches into a short (schematic), and the filter runs with the core extracted.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `f0_mhz` | 19.66 | 16.29 | 23.89 |
+| `q` | 5.193 | 4.533 | 5.661 |
+| `gm_us` | 129.5 | 116 | 145.2 |
+| `gm3_us` | 20.18 | 18.08 | 22.63 |
+| `loss_bp_us` | 3.843 | 5.129 | 3.398 |
+| `loss_lp_us` | 3.265 | 4.258 | 2.936 |
+| `cap_bp_pf` | 1.11 | 1.201 | 1.026 |
+| `cap_lp_pf` | 0.9984 | 1.084 | 0.917 |
+| `q0` | 4.745 | 4.225 | 5.013 |
+| `phi_deg` | 1.04 | 0.9238 | 1.307 |
+| `q0_weighted` | 4.938 | 4.373 | 5.241 |
+| `phi_weighted_deg` | 0.5682 | 0.4628 | 0.8117 |
+| `gm1_phase_deg` | 0.2989 | 0.4175 | 0.1844 |
+| `gm2_phase_deg` | -0.8277 | -0.8536 | -0.8084 |
+| `phi_in_place_deg` | 0.5288 | 0.4361 | 0.6241 |
+| `phi_bench_deg` | 0.7465 | 0.7112 | 0.7948 |
+| `phi_bench_nofeed_deg` | 0.06465 | -0.01616 | 0.1574 |
+
+Gm3 tracks gm_large exactly: Gm over Gm3 is 6.42 at all three corners. The node losses (7.1 uS together at typical, 9.4 uS at slow_hot) set the spread of Q. In place, the drawn Gm2 lags by 0.83 degrees, 0.5 degrees more than its schematic did, and Gm1 leads by 0.2 to 0.4 degrees. The layout couples Gm2's inner nets, which the low-pass node drives, to Gm3's, which the band-pass node drives (15 to 19 fF between neighbouring sources and drains), and such coupling between the two nodes does not cancel in the loop. Gm1 has no such neighbour, and its estimated loads give a small lead. The loop's excess lag is 0.44 to 0.62 degrees.
+
+## Trim response
+
+`make trimsweep` runs an AC sweep at every code and takes F0 at the peak.
+
+| Figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| `f0_code0_mhz` | 25.88 | 21.55 | 31.21 |
+| `f0_code1_mhz` | 24.75 | 20.59 | 29.89 |
+| `f0_code2_mhz` | 23.72 | 19.72 | 28.68 |
+| `f0_code3_mhz` | 22.77 | 18.92 | 27.56 |
+| `f0_code4_mhz` | 21.91 | 18.19 | 26.55 |
+| `f0_code5_mhz` | 21.11 | 17.51 | 25.61 |
+| `f0_code6_mhz` | 20.36 | 16.88 | 24.72 |
+| `f0_code7_mhz` | 19.66 | 16.29 | 23.90 |
+| `f0_code8_mhz` | 19.00 | 15.74 | 23.12 |
+| `f0_code9_mhz` | 18.40 | 15.23 | 22.40 |
+| `f0_code10_mhz` | 17.85 | 14.76 | 21.74 |
+| `f0_code11_mhz` | 17.31 | 14.32 | 21.10 |
+| `f0_code12_mhz` | 16.80 | 13.89 | 20.49 |
+| `f0_code13_mhz` | 16.33 | 13.50 | 19.94 |
+| `f0_code14_mhz` | 15.90 | 13.13 | 19.42 |
+| `f0_code15_mhz` | 15.48 | 12.78 | 18.92 |
+| `worst_step_pct` | 4.36 | 4.45 | 4.23 |
+
+F0 falls monotonically over the codes. The largest step between adjacent codes is 4.4%, at code 0, and the steps between the codes that the corners and crossings use (2 to 13) are 2.8 to 4.2%, so the error after the search stays within about 2.1%.
+
+## Two filters in series
+
+`make cascade` drives the first `biquad` through 1 kOhm a side from a 0.3 V common mode. Its outputs drive the second section's inputs directly, and the second section drives 1 pF a side. Each section has its own 10 uA reference, and both run at the code that a reference filter's search picks at that corner.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `code` | 7 | 3 | 10 |
+| `gain_ref_db` | 0.2429 | -0.6574 | 0.5343 |
+| `gain1_db` | 0.1665 | -0.7353 | 0.4436 |
+| `gain2_db` | 0.4233 | -1.383 | 0.9989 |
+| `tail1_ua_p` | 14.44 | 13.51 | 15.35 |
+| `tail1_ua_n` | 14.44 | 13.51 | 15.35 |
+| `tail2_ua_p` | 14.44 | 13.51 | 15.35 |
+| `tail2_ua_n` | 14.44 | 13.51 | 15.35 |
+| `bp1_cm_v` | 0.8222 | 0.8805 | 0.7404 |
+| `lp1_cm_v` | 0.8222 | 0.8801 | 0.7409 |
+| `bp2_cm_v` | 0.8222 | 0.8805 | 0.7404 |
+| `lp2_cm_v` | 0.8222 | 0.8801 | 0.7409 |
+| `gate2_cm_v` | 0.8322 | 0.8971 | 0.744 |
+| `mid_cm_v` | 0.5123 | 0.4935 | 0.5176 |
+| `out_cm_v` | 0.5123 | 0.4935 | 0.5176 |
+| `vcm1_v` | 0.8322 | 0.8971 | 0.744 |
+| `vcm2_v` | 0.8322 | 0.8971 | 0.744 |
+
+The second section's input is AC-coupled with its gates at its own vcm, so the first section's output common mode (0.49 to 0.52 V) does not reach it, and both sections bias alike. The second Gm5's tails carry their full current at every corner.
+
+## Trim code step
+
+`make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value.
+
+TRIMSTEP
+
+## Input common-mode steps
+
+`make cmstep-range` runs the filter with a 20 mV pp tone at 20 MHz on an input common mode that steps from 1.1 V to 0.1 V at 2 us and back at 10 us, with 10 ns edges, at slow_cold and fast_hot. The settling time runs from the step until the tone's amplitude at the output is within 1% of its amplitude over the last microsecond before the next step.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| `code` | 3 | 10 |
+| `tone0_mv` | 9.277 | 10.63 |
+| `settle1_us` | 2.965 | 1.459 |
+| `tone1_mv` | 9.278 | 10.64 |
+| `bp_peak1_mv` | 96.02 | 132.6 |
+| `gate_peak1_mv` | -971.1 | -959 |
+| `settle2_us` | 3.188 | 1.607 |
+| `tone2_mv` | 9.276 | 10.63 |
+| `bp_peak2_mv` | 63.91 | 153.4 |
+| `gate_peak2_mv` | 966.2 | 952.9 |
+| `settle_us` | 3.188 | 1.607 |
+
+The band-pass CMFB now controls part of Gm3's and Gm5's loads as well as Gm2's, so a starved Gm5 moves the band-pass common mode by at most 153 mV, against 544 mV in the first cut, and the tone is back within 1% after 3.2 us at slow_cold and 1.6 us at fast_hot.
+
+## Noise contributions
+
+`make noise-parts` runs the noise bench at typical on the schematic (device names are kept only there) and sums each device's part of the output noise power at F0.
+
+| Cell | Share of output noise power |
+|---|---|
+| xgm1 | 44.0% |
+| xcore.xgm2 | 41.0% |
+| xgm5 | 8.8% |
+| xcore.xgm3 | 5.8% |
+| xbuf | 0.1% |
+| xcml | 0.0% |
+| xcore.xcm | 0.0% |
+| xcore.xcb | 0.0% |
+| xcore.xca | 0.0% |
+| xrgn | 0.0% |
+| xrgp | 0.0% |
+| xbias | 0.0% |
+
+| Device | Share of output noise power |
+|---|---|
+| xgm1.xm3 | 7.4% |
+| xgm1.xm4 | 7.4% |
+| xcore.xgm2.xm4 | 6.9% |
+| xcore.xgm2.xm3 | 6.9% |
+| xgm1.xm5 | 4.3% |
+| xgm1.xm6 | 4.3% |
+| xcore.xgm2.xm6 | 4.0% |
+| xcore.xgm2.xm5 | 4.0% |
+| xgm1.xr1_0 | 3.3% |
+| xgm1.xr1_1 | 3.3% |
+| xgm1.xr2 | 3.2% |
+| xgm1.xr3 | 3.2% |
+
+Gm1 and Gm2 make 85% of the output noise. In each, the two tails come first, then the fixed loads and the degeneration strips.
+
+## Mismatch over 200 seeds
+
+MISMATCH200
