@@ -56,8 +56,8 @@ First review
      - Thirty seeds cannot resolve a true 3.5 mV offset against the 4 mV limit.
      - serious
      - The design aims near 3 mV. Gm1's pair and tails and the buffer followers dominate.
-       Over the 30 seeds of CI the sigma is 3.60 mV with the core extracted and 3.03 mV
-       with it as a schematic, because the extraction deals every sample new draws.
+       Over the 30 seeds of CI the sigma is 2.58 mV with the core extracted, and over
+       200 seeds on the schematic 2.92 mV.
      - mismatch bench, 30 seeds in CI; make mismatch200, recorded in doc/runs.md.
    * - DR5
      - The 0.3 V output common mode cannot bias a second section's Gm5, so the
@@ -212,7 +212,7 @@ row names the extracted core, and doc/runs.md names the run behind each.
        every corner and crossing. The stacks keep at least 30 mV at the five corners and
        15 mV at the worst crossing (ff, wcs passives, 85 C). The aim of 40 mV is not met
        at the fast and hot corners (three attempts in doc/design_notes.md). IM3 is
-       -44.0 dBc at the worst corner.
+       -43.1 dBc at the worst corner, fast_hot.
      - make headroom (every corner and crossing); im3 bench at every corner in CI;
        make im3-mismatch (30 seeds at fast_hot); make crossings.
    * - AR2
@@ -328,7 +328,8 @@ filter with the core extracted. The findings and what became of them:
      - The stretch IM3 row is missed at the crossing ff, 1.14 V, 85 C (-43.2 dBc), where
        the stacks have the least height.
      - minor
-     - Listed in signoff/pending with its figure. The binding row keeps 7 dB there.
+     - Listed in signoff/pending with its figure, together with fast_hot (-43.1 dBc in CI
+       after the last adjustments). The binding row keeps 7 dB.
      - make crossings.
    * - M5
      - The integrator nets and vbnc had no estimated wire load outside the drawn core.

@@ -20,8 +20,8 @@ netlists: $(CELL_NETLISTS)
 # xschem takes that cell's port order and .subckt parameters from it. xschem
 # 3.4.7 writes no template parameters on a top-level .subckt line, but it does
 # copy the symbol format's tokens before @symname, so that format carries e.g.
-# @nseg=16 (an instance line drops the unknown token; extra="nseg" keeps a
-# hierarchical expansion from writing the template's nseg=16 a second time).
+# @nfix=10 (an instance line drops the unknown token; extra="nfix" keeps a
+# hierarchical expansion from writing the template's nfix a second time).
 $(patsubst cells/%.sym,build/cells/%.spice,$(wildcard $(NETLIST_CELLS:%=cells/%.sym))): \
   build/cells/%.spice: cells/%.sym
 

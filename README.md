@@ -36,13 +36,13 @@ Every transconductor is built from one unit: a 1 um / 0.2 um pair finger at 2.5 
 | gm_small | cells/gm_small.sch | Gm3, the damping: 4 units (10 uA a side) and 12 strips |
 | gm_input | cells/gm_input.sch | Gm5, the input: 6 units (15 uA a side) and 7 strips, sized for unity gain at F0 |
 | cmfb | cells/cmfb.sch | common-mode feedback, 1 MOhm rhigh sensing bridged by 200 fF, NMOS error pair, PMOS output diode |
-| cap_trim | cells/cap_trim.sch | grounded cap_cmim of 86 fF units: a fixed part (parameter nfix) and a 4-bit binary bank with NMOS switches |
+| cap_trim | cells/cap_trim.sch | grounded cap_cmim of 75 fF units: a fixed part (parameter nfix, 11 in the filter) and a 4-bit binary bank of 15 unit cells, each with its own NMOS switch |
 | buffer | cells/buffer.sch | NMOS source followers, 36 uA a side, into 1 pF a side |
 | bias | cells/bias.sch | reference diode on iref, PMOS load replica, and a pair replica that makes vcm track the pair's Vgs |
 | biquad_core | spice/biquad_core.spice, layout/biquad_core.tcl | Gm2, Gm3, the band-pass CMFB, Ca and Cb; drawn |
 | biquad | spice/biquad.spice | the core with Gm1, Gm5, the low-pass CMFB, the buffer and the bias |
 
-The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. Gm1 is not drawn, so spice/biquad.spice gives its inner nets the capacitance to ground that its drawn twin Gm2 extracts.
+The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, and the cap_trim sheet by cells/cap_trim_sheet.py, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. Gm1 is not drawn, so spice/biquad.spice gives its inner nets the wiring capacitance that its drawn twin Gm2 extracts.
 
 The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It places the kit's devices with common-centroid input pairs, the degeneration strips of Gm2 and Gm3 interdigitated in one array with dummies at both ends, and Ca and Cb as arrays of unit capacitors with the bank bits spread through them. The block is 60,343 um2 (signoff's area figure). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
 
@@ -60,30 +60,30 @@ The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make l
 
 ## Results
 
-Every figure below is from the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits, from `signoff sim signoff/biquad.toml BENCH -j 5` runs of the project's benches, the same decks and corners that `signoff run` judges. The mismatch figures are from 30 fixed seeds at typical. Nothing here is from a model yet.
+Every figure below is from the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits, from the `signoff run signoff/biquad.toml` of `.ci/run` on a clean clone. The mismatch figures are from its 30 fixed seeds at typical. Nothing here is from a model yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | 19.4 to 20.6 | 20.28 | 20.38 | 20.12 | 20.03 | 19.73 |
-| best trim code | | 7 | 4 | 3 | 13 | 11 |
-| F0 before trim, code 7 (MHz) | | 20.28 | 18.06 | 16.83 | 24.61 | 22.81 |
-| Q | 4.0 to 6.0 | 5.09 | 4.51 | 4.54 | 5.39 | 5.25 |
-| gain at F0 (dB) | -1.5 to 1.5 | 0.31 | -0.65 | -0.93 | 0.98 | 0.48 |
+| F0 at the best code (MHz) | 19.4 to 20.6 | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
+| best trim code | | 7 | 3 | 2 | 13 | 10 |
+| F0 before trim, code 7 (MHz) | | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
+| Q | 4.0 to 6.0 | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
+| gain at F0 (dB) | -1.5 to 1.5 | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
 | 20 MHz tone gain, transient (dB) | -1.5 to 1.5, typical | 0.22 | | | | |
-| 40 MHz rejection, transient (dB) | at least 15 | 17.8 | 16.6 | 17.1 | 18.4 | 18.5 |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 (stretch -44) | -46.2 | -46.4 | -45.6 | -44.8 | -44.0 |
-| band-pass CM loop margin (deg) | at least 45 | 77.1 | 79.1 | 79.6 | 75.0 | 74.2 |
-| low-pass CM loop margin (deg) | at least 45 | 63.2 | 65.2 | 67.7 | 59.6 | 62.3 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.54 | 2.16 | 1.88 | 1.08 | 0.88 |
+| 40 MHz rejection, transient (dB) | at least 15 | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 (stretch -44) | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| band-pass CM loop margin (deg) | at least 45 | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
+| low-pass CM loop margin (deg) | at least 45 | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
 | supply power (mW) | at most 1.0, typical | 0.571 | | | | |
-| input noise at F0 (nV/rtHz) | stretch, at most 200, typical | 177 | | | | |
-| sigma of Q over its mean | at most 4%, typical | 0.57% | | | | |
-| sigma of output offset (mV) | at most 4, typical | 3.60 | | | | |
+| input noise at F0 (nV/rtHz) | stretch, at most 200, typical | 179 | | | | |
+| sigma of Q over its mean | at most 4%, typical | 0.68% | | | | |
+| sigma of output offset (mV) | at most 4, typical | 2.58 | | | | |
 | model against filter on F0 | at most 2% | not built | | | | |
 
-The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. The offset sigma is 3.03 mV over the same 30 seeds with the core as a schematic, because the extraction deals every sample new draws, and the 200-seed figure is in doc/runs.md. Noise is judged at typical only; it reads 203 nV/rtHz at slow_hot.
+The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot by 0.9 dB, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
 
-The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction and the locked row core_q. The extraction puts 2.9 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, 200 mismatch seeds) are recorded in doc/runs.md.
+The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, 200 mismatch seeds) are recorded in doc/runs.md.
 
 ## Getting started
 
@@ -102,7 +102,7 @@ The specification also asks for a script of our own that measures two of the kit
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and gm_cells.py, which types out the three transconductor sheets |
+| cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and the two scripts that type out the transconductor and cap_trim sheets |
 | spice | hand-written SPICE of biquad_core and biquad |
 | layout | the Magic Tcl script that draws biquad_core, the marker step for the resistors, and the script that draws the layout picture |
 | benches | ngspice decks of the sign-off benches and the headroom run, their shared fixture and trim search, and measure.py, which reads the transient and loop-gain records |
@@ -114,4 +114,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. In short: the behavioural SystemVerilog model and its bench, the two planted circuit faults, and the stretch IM3 row at one crossing. The row core_q of the core's own configuration is also listed, because signoff reads it as met only on the schematic while the cells outside the core have no layout; the same Q, from the extracted core, is the binding row q of the filter. The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met or not built yet is listed in signoff/pending, which CI prints. In short: the behavioural SystemVerilog model and its bench, the two planted circuit faults, and the stretch IM3 row at fast_hot and at one crossing. The row core_q of the core's own configuration is also listed, because signoff reads it as met only on the schematic while the cells outside the core have no layout; the same Q, from the extracted core, is the binding row q of the filter. The filter has no logic, so it has no logic bench, reset test or synthesis flow.

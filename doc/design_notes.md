@@ -77,7 +77,7 @@ Three aims of this cut stand short of their targets after the attempts recorded 
 | Aim | Best figure | Attempts |
 |---|---|---|
 | every stack device 40 mV beyond saturation at rest | 31 mV at fast_hot, 15 mV at ff with wcs passives and 85 C | narrow-finger pair at 100 uA with a long cascode; at 70 uA with a vdd-to-vcm divider for vcasn; at 70 uA with wide-finger cascodes and the mirror chain |
-| gain at F0 within 0.75 dB | -0.85 to +1.02 dB (extracted core) | Gm3 strips 11, 12 and 12 of 9.9 um; Gm5 strips of 9.9, 10.4 and 10.1 um |
-| stretch IM3 at most -44 dBc at every crossing | -43.9 dBc at ff, 1.14 V, 85 C | the same three stack sizings as the first row |
+| gain at F0 within 0.75 dB | -0.85 to +1.02 dB (extracted core, CI) | Gm3 strips 11, 12 and 12 of 9.9 um; Gm5 strips of 9.9, 10.4 and 10.1 um |
+| stretch IM3 at most -44 dBc at every corner and crossing | -43.1 dBc at fast_hot, -43.9 dBc at ff, 1.14 V, 85 C | the same three stack sizings as the first row |
 
 The stack margin is bounded by the pair's Vgs at fast_hot, which the pair and its cascode must share, against the headroom the PMOS loads need at slow_hot. The gain spread follows the spread of Q, which the PMOS loads' loss sets.

@@ -2,7 +2,7 @@
 
 Runs made outside CI, with their figures and the command that made them. Each target runs `signoff sim` on the project's decks, so signoff supplies the models, temperature and supply of each corner. Unless a section says otherwise, the filter is simulated with the core drawn and extracted and every other cell as a schematic, exactly as in CI. Single-cell benches and runs that read device operating points by name use the schematic and say so. The targets of `mk/extra.mk` keep each corner's run in `build/extra/corners/NAME` and fail when a figure is missing or not a number.
 
-The runs were made on this cut before its last two adjustments: Gm1's estimated wire loads gained the couplings between its own nets that Gm2 extracts, and Gm5's strips went from 9.9 um to 10.1 um. Together these moved Q by about +1% and the gain by about -0.1 dB at every corner (ac bench, before and after). The closed-loop phase run was repeated after them. The figures of every row in CI come from CI's own run.
+The runs were made on this cut before its last two adjustments: Gm1's estimated wire loads gained the couplings between its own nets that Gm2 extracts, and Gm5's strips went from 9.9 um to 10.1 um. Together these moved Q by about +1% and the gain by about -0.1 dB at every corner (ac bench, before and after). The closed-loop phase run, the trim step and the 200 mismatch seeds were made after them, and the other runs before. The single-cell phase run and the operating points do not depend on either. The figures of every row in CI come from CI's own run.
 
 ## Operating-point headroom
 
@@ -62,7 +62,7 @@ The bias group's least margin is the PMOS (M7) that feeds the vcasn and vcm chai
 | fs_low_cold | 7 | 20.25 | 20.25 | 5.05 | 0.33 | -46.42 | 51.6 | gm2_tail_cascode |
 | fs_low_hot | 5 | 18.85 | 20.23 | 5.04 | -0.00 | -45.56 | 26.6 | gm2_tail_cascode |
 
-Every binding row holds at every crossing, with codes from 2 to 12. The stretch IM3 row (-44 dBc) is missed by 0.1 dB at ff, 1.14 V, 85 C, where the stacks have the least height. It is listed in signoff/pending.
+Every binding row holds at every crossing, with codes from 2 to 12. The stretch IM3 row (-44 dBc) is missed by 0.1 dB at ff, 1.14 V, 85 C, where the stacks have the least height. It is listed in signoff/pending, with fast_hot.
 
 ## IM3 against tone level
 
@@ -77,7 +77,15 @@ Both fall by 2 dB for every dB of tone level, so the figure in CI is real third-
 
 ## IM3 over mismatch
 
-IM3MISMATCH
+`make im3-mismatch` runs the CI two-tone bench at fast_hot over 30 fixed mismatch seeds. It runs on the schematic, because a two-tone run of the extracted core takes about ten minutes.
+
+| Figure | Value |
+|---|---|
+| im3_dbc, mean | -43.42 dBc |
+| im3_dbc, sigma | 0.36 dB |
+| im3_dbc, worst seed | -42.72 dBc |
+
+The worst seed keeps 6.7 dB to the -36 dBc row. The stretch row of -44 dBc is missed at fast_hot on the schematic by about 0.6 dB on average, and by 0.9 dB on the extracted core without mismatch (CI).
 
 ## Integrator phase
 
@@ -187,7 +195,22 @@ The second section's input is AC-coupled with its gates at its own vcm, so the f
 
 `make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value.
 
-TRIMSTEP
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `code_from` | 7 | 7 | 7 |
+| `code_to` | 8 | 8 | 8 |
+| `bp_peak1_mv` | -219 | -243 | -156 |
+| `lp_peak1_mv` | -254 | -280 | -184 |
+| `bp_settle1_us` | 0.652 | 0.97 | 0.407 |
+| `lp_settle1_us` | 0.0824 | 0.0728 | 0.088 |
+| `out_step1_mv` | 1.59 | 1.46 | 1.55 |
+| `bp_peak2_mv` | 66.9 | 57.8 | 72.3 |
+| `lp_peak2_mv` | -5.08 | -4.43 | -7.62 |
+| `bp_settle2_us` | 0.662 | 0.948 | 0.419 |
+| `lp_settle2_us` | 0.0505 | 0 | 0.0675 |
+| `out_step2_mv` | 1.05 | 1.04 | 1.16 |
+
+On the first change the switches of bit 3 pull their floating plates from the node voltage to ground, and the charge this takes drops the band-pass and low-pass common modes by 156 to 280 mV. The low-pass loop brings its node back within 5 mV in under 0.1 us and the band-pass loop within 0.4 to 1.0 us. The return to code 7 moves the band-pass node by 58 to 72 mV. The differential output steps by 1.0 to 1.6 mV, because the two sides of the drawn nodes differ by a few femtofarads. Both are transient, and no row is hit.
 
 ## Input common-mode steps
 
@@ -247,4 +270,13 @@ Gm1 and Gm2 make 85% of the output noise. In each, the two tails come first, the
 
 ## Mismatch over 200 seeds
 
-MISMATCH200
+`make mismatch200` runs the CI mismatch bench (Q and output offset at code 7, typical) over 200 fixed seeds, on the schematic as the rows hold it.
+
+| Figure | 200 seeds, schematic | 30 seeds in CI, core extracted | Limit |
+|---|---|---|---|
+| sigma of Q over its mean | 0.68% | 0.68% | 4% |
+| sigma of the differential output offset | 2.92 mV | 2.58 mV | 4 mV |
+| output offset, range | -7.14 to +8.29 mV | | |
+| Q, range | 5.11 to 5.28 | | |
+
+The 30 seeds of CI read 12% below the 200-seed sigma, inside the scatter of 30 samples. Any change of the netlist deals every sample new draws: an earlier state of this cut read 3.60 mV over the same 30 seeds.
