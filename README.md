@@ -83,7 +83,7 @@ Every figure below is from the filter with the core drawn and extracted (Gm2, Gm
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot by 0.9 dB, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
 
-The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, 200 mismatch seeds) are recorded in doc/runs.md.
+The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions and 200 mismatch seeds) are recorded in doc/runs.md.
 
 ## Getting started
 
