@@ -17,13 +17,12 @@ T {four tail cascode fingers (1 um / 0.2 um) on vbnc,
 so the copy sees a tail's drain voltage} 175 380 0 0 0.25 0.25 {layer=11}
 T {reference diode} 520 320 0 0 0.35 0.35 {layer=4}
 T {the iref pin is the tails' gate line vbn} 520 342 0 0 0.25 0.25 {layer=8}
+T {as M1, copy for the load line} 175 590 0 0 0.25 0.25 {layer=11}
 T {four 8 um / 2 um tail fingers at 10 uA, diode
 connected with no cascode: a cascode would leave
 the saturation it needs at fast_hot, and the
 copies see the same error, so the loads still
-balance the tails} 775 380 0 0 0.25 0.25 {layer=11}
-T {as M1, copy for the load line} 175 590 0 0 0.25 0.25 {layer=11}
-T {as M1, 10 uA into the PMOS replica} 775 590 0 0 0.25 0.25 {layer=11}
+balance the tails} 775 590 0 0 0.25 0.25 {layer=11}
 N 0 -30 0 -50 {lab=vdd}
 N 0 30 0 50 {lab=lr}
 N -20 210 -60 210 {lab=vbp}
@@ -128,14 +127,16 @@ C {devices/lab_pin.sym} 620 580 0 1 {name=l32 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 730 630 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {wide and in weak inversion, no source resistor:
-its copy M7 keeps a few tens of mV beyond
-saturation at slow_hot with vcasn near 1 V} 1375 170 0 0 0.25 0.25 {layer=11}
+its copy M7 keeps 9 mV beyond saturation at
+slow_hot with vcasn near 1 V, the least margin
+in the design, enough for a bias source} 1375 170 0 0 0.25 0.25 {layer=11}
 T {sources the chain current into vcasn} 1975 170 0 0 0.25 0.25 {layer=11}
 T {as M1, the chain current} 1375 590 0 0 0.25 0.25 {layer=11}
 T {36 um: vcasn about 0.12 V above vcm. The wide
 cascode fingers sit about 0.1 V below the pair's
 Vgs, so the pair keeps its saturation voltage
-plus 35 to 80 mV and the cascode takes the rest} 1975 380 0 0 0.25 0.25 {layer=11}
+plus 38 to 105 mV at the corners and the
+cascode takes the rest} 1975 380 0 0 0.25 0.25 {layer=11}
 T {four of the pair's 1 um / 0.2 um fingers at its
 current density, so vcm tracks the pair's Vgs
 over process and temperature} 1975 590 0 0 0.25 0.25 {layer=11}

@@ -81,3 +81,7 @@ Three aims of this cut stand short of their targets after the attempts recorded 
 | stretch IM3 at most -44 dBc at every corner and crossing | -43.1 dBc at fast_hot, -43.9 dBc at ff, 1.14 V, 85 C | the same three stack sizings as the first row |
 
 The stack margin is bounded by the pair's Vgs at fast_hot, which the pair and its cascode must share, against the headroom the PMOS loads need at slow_hot. The gain spread follows the spread of Q, which the PMOS loads' loss sets.
+
+## Gm1's estimated wire loads pulled Q down by 10%
+
+Gm1 is not drawn, so its inner nets get the wiring capacitance that its drawn twin Gm2 extracts. Taking Gm2's whole capacitance on each net as capacitance to ground (105 fF on each source) put a source lead into Gm1 that Gm2 does not show, and Q fell from 5.09 to 4.60 at typical. Most of Gm2's capacitance couples nets of the same cell that move together. Gm1 now gets Gm2's couplings between its own nets as couplings, and only Gm2's capacitance to ground as ground (18 fF on each source), which moves Q by about +1% against the schematic.
