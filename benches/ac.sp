@@ -14,6 +14,9 @@ xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
 .include $ROOT/benches/trim_search.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 if $fraw > 0
   echo f0_untrimmed_mhz = $fraw
 end
@@ -22,6 +25,8 @@ if $best >= 0
   alterparam code = $best
   reset
   ac lin 1201 10e6 40e6
+  let vdiff = v(outp) - v(outn)
+  wrdata ac_response.dat vdiff
   let hm = mag(v(outp) - v(outn))
   let dh = deriv(hm)
   let f0 = -1
