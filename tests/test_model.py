@@ -1,0 +1,156 @@
+"""Tests of the SystemVerilog model of the filter under Icarus."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+CASES = ROOT / "tests" / "cases" / "model"
+TYPICAL = CASES / "typical.params"
+SWEEP_ARGS = ["+code=7", "+points=3", "+fstart_hz=19e6", "+fstop_hz=21e6"]
+NUMBER = r"-?\d\.\d{9}e[+-]\d\d"
+TONE = re.compile(rf"tone ({NUMBER}) ({NUMBER}) ({NUMBER})")
+
+
+# helpers
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed, so the model cannot be tested"
+    return path
+
+
+def build(folder, top, *overrides):
+    out = folder / f"{top}.vvp"
+    cmd = [tool("iverilog"), "-g2012", "-s", top, *(f"-P{top}.{o}" for o in overrides),
+           "-o", str(out), str(MODEL / "biquad.sv"), str(MODEL / f"{top}.sv")]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return out
+
+
+def run(program, *plusargs):
+    return subprocess.run([tool("vvp"), "-n", str(program), *plusargs],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def stops(p, message):
+    out = p.stdout + p.stderr
+    assert p.returncode != 0, out
+    assert "FATAL" in out and message in out, out
+    assert "tone " not in p.stdout
+
+
+def read_params(path):
+    values, table = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "f0_code":
+            table[int(words[1])] = float(words[2])
+        elif words and words[0] != "corner":
+            values[words[0]] = float(words[1])
+    return values, table
+
+
+def sweep_peak(program, code, ratio=1.04, points=9):
+    """Sweep around the code's F0 and return (table F0, K, peak F0, gain at the top point)."""
+    values, table = read_params(TYPICAL)
+    f0 = table[code]
+    p = run(program, f"+params={TYPICAL}", f"+code={code}", f"+points={points}",
+            f"+fstart_hz={f0 / ratio:.9e}", f"+fstop_hz={f0 * ratio:.9e}")
+    assert p.returncode == 0, p.stdout + p.stderr
+    lines = p.stdout.splitlines()
+    assert lines[-1] == "done", p.stdout
+    assert len(lines) == points + 1, p.stdout
+    tones = [TONE.fullmatch(line) for line in lines[:-1]]
+    assert all(tones), p.stdout
+    freqs = [float(t.group(1)) for t in tones]
+    gains = [float(t.group(2)) for t in tones]
+
+    # vertex of the parabola through the top three points, in log f
+    top = gains.index(max(gains))
+    assert 0 < top < points - 1, p.stdout
+    x = [math.log(f) for f in freqs[top - 1:top + 2]]
+    y = gains[top - 1:top + 2]
+    step = x[1] - x[0]
+    vertex = x[1] + step / 2 * (y[0] - y[2]) / (y[0] - 2 * y[1] + y[2])
+    return f0, 10 ** (values["gain_db"] / 20), math.exp(vertex), gains[top]
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("model"), "sweep")
+
+
+# testbench
+
+
+def test_testbench_passes(tmp_path):
+    p = run(build(tmp_path, "tb_biquad"))
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert re.search(r"^PASS all \d+ checks$", p.stdout, re.M), out
+    assert "FAIL" not in out
+    assert "X or Z on trim2," in out and "X or Z on trim0," in out
+
+
+# bad parameters
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_key", "key vocm_v missing"),
+    ("unknown_key", "line 26: unknown key 'a5_per_v4'"),
+    ("table_15", "f0_code table has 15 entries, code 11 missing"),
+    ("duplicate_code", "line 10: code 4 given twice"),
+    ("negative_f0", "line 14: F0 of code 9 is not positive"),
+    ("zero_q", "q 0 is not positive"),
+    ("bad_number", "line 23: '0.3x6' is not a number"),
+    ("no_such_file", "cannot open parameter file"),
+])
+def test_bad_parameter_file_stops(sweep, case, message):
+    path = CASES / f"{case}.params"
+    assert path.exists() == (case != "no_such_file")
+    stops(run(sweep, f"+params={path}", *SWEEP_ARGS), message)
+
+
+@pytest.mark.parametrize("step, message", [
+    ("0", "STEP_NS 0 is not positive"),
+    ("2.0", "STEP_NS 2 gives 19.7 steps a period at F0 2.54e+07 Hz, at least 20 needed"),
+])
+def test_bad_step_stops(tmp_path, step, message):
+    stops(run(build(tmp_path, "sweep", f"STEP_NS={step}"), f"+params={TYPICAL}", *SWEEP_ARGS),
+          message)
+
+
+@pytest.mark.parametrize("drop, extra, message", [
+    ("+code=7", [], "+code missing"),
+    ("+points=3", ["+points=3x"], "+points=3x is not an integer"),
+    ("+fstop_hz=21e6", ["+fstop_hz=abc"], "+fstop_hz=abc is not a number"),
+    ("+code=7", ["+code=16"], "+code=16 is not 0 to 15"),
+])
+def test_bad_plusarg_stops(sweep, drop, extra, message):
+    args = [a for a in SWEEP_ARGS if a != drop] + extra
+    stops(run(sweep, f"+params={TYPICAL}", *args), message)
+
+
+# sweep
+
+
+def test_sweep_peak_at_table_f0(sweep):
+    f0, gain, peak, top = sweep_peak(sweep, 12)
+    assert abs(peak / f0 - 1) < 0.002, (peak, f0)
+    assert abs(top / gain - 1) < 0.005, (top, gain)
+
+
+def test_sweep_peak_at_table_f0_with_coarse_step(tmp_path):
+    # At 1.8 ns and code 0 the step leaves 22 steps a period, where the peak without
+    # the prewarp lands about 0.6% low.
+    f0, gain, peak, top = sweep_peak(build(tmp_path, "sweep", "STEP_NS=1.8"), 0)
+    assert abs(peak / f0 - 1) < 0.002, (peak, f0)
+    assert abs(top / gain - 1) < 0.005, (top, gain)
