@@ -125,16 +125,19 @@ Second reading
      - The model's response to the trim pins is undefined, and a model compared only at
        the best code hides a chip that drives the wrong code.
      - serious
-     - The model is not built yet. Its pending row carries the rule: trim pins in the
-       model, per-code F0 from the corner's AC search, comparison at the best code and at
-       a distant, bit-asymmetric code, worse error reported.
-     - signoff/pending (biquad:spec:model_f0).
+     - The model takes the four trim pins and looks F0 up in a per-code table that the
+       model bench fills from an AC search of the filter over all 16 codes at each corner.
+       The bench measures the model's F0 at the best code and at the code farthest from it
+       whose bit pattern is not its own reversal, and reports the worse error. X or Z on a
+       trim pin makes the model's outputs NaN.
+     - model_f0 at every corner (bench model); the model's testbench checks two codes
+       that catch any swap of two trim pins, and the X pin.
    * - R3
      - A signed f0_error_pct lets a model that is far too low pass the upper limit.
      - serious
-     - The model is not built yet. Its pending row defines the figure as
-       100 * abs(model - filter) / filter, tested with the model above and below.
-     - signoff/pending (biquad:spec:model_f0).
+     - f0_error_pct is 100 * abs(model - filter) / filter.
+     - tests/test_model_bench.py runs the model 3% above and 3% below the filter's
+       table in Icarus, and both read 3.0%, over the 2% limit.
 
 Found in the first cut
 ----------------------

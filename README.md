@@ -2,31 +2,13 @@
 
 savanna-biquad is a differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2 at 1.2 V. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, and works from 1.14 to 1.26 V and from -20 to 85 C.
 
-Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift. This repository holds the whole filter as transistors, with the Q-setting core drawn in Magic and simulated from its extraction, its benches and its sign-off configurations. The behavioural model is not written yet (see [Open items](#open-items)).
+Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift. This repository holds the whole filter as transistors, with the Q-setting core drawn in Magic and simulated from its extraction, a timed real-number SystemVerilog model for the chip's simulations, the benches and the sign-off configurations.
 
-## Block diagram
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, ports, operating conditions, trim table, every figure at every corner and the model's use. This file covers the design and how to build and check it.
 
-```
-            +------ Gm2 (gm_large, inverting) <-------+
-            |                                         |
- in -||-> Gm5 ---> [bp node, Ca] ---> Gm1 (gm_large) ---> [lp node, Cb]
- (1 pF a side) ^        |
- (AC coupled)  +- Gm3 (gm_small, bp to bp), damping
-                        |
-                     buffer (NMOS followers) ---> out, 1 pF a side
+## Design
 
- drawn core (biquad_core): Gm2, Gm3, the band-pass CMFB, Ca and Cb with their banks
- each node: CMFB amplifier (cmfb) on part of every load on that node
- bias: iref -> tail line vbn, tail cascode line vbnc, load line vbp, vcasn and vcm
-```
-
-The band-pass transfer function at the buffered output is
-
-    H(s) = A_buf * Gm5 * s * Cb / (s^2 * Ca * Cb + s * Cb * Gd + Gm1 * Gm2)
-
-with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb)) and Q = w0 Ca / Gd. Ca and Cb are 1 pF differential, built as about 2 pF of grounded capacitance a side.
-
-Every transconductor is built from one unit: a 1 um / 0.2 um pair finger at 2.5 uA a side, with its tail, tail cascode and load fingers and rppd degeneration strips. gm_large has 28 units, Gm3 4 and Gm5 6, so all three share the pair density and the 2/gm share, and Q and the gain follow strip ratios.
+The band-pass node (Ca) is driven by the input transconductor Gm5 and damped by Gm3, Gm1 integrates it onto the low-pass node (Cb), and Gm2 feeds the low-pass node back, so w0 = sqrt(Gm1 Gm2 / (Ca Cb)) and Q = w0 Ca / Gd, with Gd the damping of Gm3 plus the node losses. Ca and Cb are 1 pF differential, built as about 2 pF of grounded capacitance a side. Every transconductor is built from one unit: a 1 um / 0.2 um pair finger at 2.5 uA a side, with its tail, tail cascode and load fingers and rppd degeneration strips. gm_large has 28 units, Gm3 4 and Gm5 6, so all three share the pair density and the 2/gm share, and Q and the gain follow strip ratios.
 
 ## Cells
 
@@ -48,42 +30,18 @@ The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make l
 
 ![layout of biquad_core](doc/core_layout.png)
 
-## Ports of biquad
-
-| Port | Direction | Description |
-|---|---|---|
-| inp, inn | input | differential input, AC-coupled, any common mode from 0.1 to 1.1 V |
-| outp, outn | output | buffered band-pass output, 0.49 to 0.53 V common mode over the corners, 1 pF a side |
-| trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd |
-| iref | input | 10 uA reference current flowing into the pin |
-| vdd, vss | supply | 1.2 V nominal |
-
 ## Results
 
-Every figure below is from the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits, from the `signoff run signoff/biquad.toml` of `.ci/run` on a clean clone. The mismatch figures are from its 30 fixed seeds at typical. Nothing here is from a model yet.
+The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | 19.4 to 20.6 | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
-| best trim code | | 7 | 3 | 2 | 13 | 10 |
-| F0 before trim, code 7 (MHz) | | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
-| Q | 4.0 to 6.0 | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
-| gain at F0 (dB) | -1.5 to 1.5 | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
-| 20 MHz tone gain, transient (dB) | -1.5 to 1.5, typical | 0.22 | | | | |
-| 40 MHz rejection, transient (dB) | at least 15 | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 (stretch -44) | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| band-pass CM loop margin (deg) | at least 45 | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
-| low-pass CM loop margin (deg) | at least 45 | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
-| supply power (mW) | at most 1.0, typical | 0.571 | | | | |
-| input noise at F0 (nV/rtHz) | stretch, at most 200, typical | 179 | | | | |
-| sigma of Q over its mean | at most 4%, typical | 0.68% | | | | |
-| sigma of output offset (mV) | at most 4, typical | 2.58 | | | | |
-| model against filter on F0 | at most 2% | not built | | | | |
+<!-- tables.py: results -->
+<!-- end -->
 
-The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot by 0.9 dB, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
+RUN_LINE
 
-The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions and 200 mismatch seeds) are recorded in doc/runs.md.
+The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
+
+The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction, the planted layout fault and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions, 200 mismatch seeds and the sweeps on the model) are recorded in doc/runs.md.
 
 ## Getting started
 

@@ -1,0 +1,122 @@
+# savanna-biquad datasheet
+
+savanna-biquad is a fully differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, runs from one 1.2 V supply and a 10 uA reference current, and drives 1 pF a side. A 4-bit trim code on static pins sets F0 against process and temperature. The filter contains no logic and no clock.
+
+Every transconductor is a cascoded NMOS pair with rppd degeneration, so F0 follows an rppd-times-cap_cmim product and Q and the gain follow ratios of rppd strips. The trim switches binary-weighted cap_cmim units onto both integrating capacitors.
+
+## Block diagram
+
+```
+            +------ Gm2 (gm_large, inverting) <-------+
+            |                                         |
+ in -||-> Gm5 ---> [bp node, Ca] ---> Gm1 (gm_large) ---> [lp node, Cb]
+ (1 pF a side) ^        |
+ (AC coupled)  +- Gm3 (gm_small, bp to bp), damping
+                        |
+                     buffer (NMOS followers) ---> out, 1 pF a side
+
+ drawn core (biquad_core): Gm2, Gm3, the band-pass CMFB, Ca and Cb with their banks
+ each node: CMFB amplifier (cmfb) on part of every load on that node
+ bias: iref -> tail line vbn, tail cascode line vbnc, load line vbp, vcasn and vcm
+```
+
+The transfer function at the buffered output is
+
+    H(s) = A_buf * Gm5 * s * Cb / (s^2 * Ca * Cb + s * Cb * Gd + Gm1 * Gm2)
+
+with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb)), Q = w0 Ca / Gd and the gain at F0 is A_buf Gm5 / Gd.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, AC-coupled through about 1 pF a side, any common mode from 0.1 to 1.1 V |
+| outp, outn | output | buffered band-pass output, 0.49 to 0.53 V common mode over the corners, for 1 pF a side |
+| trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd; a higher code adds capacitance and lowers F0 |
+| iref | input | 10 uA reference current flowing into the pin |
+| vdd, vss | supply | 1.2 V nominal |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| supply | 1.14 to 1.26 V |
+| temperature | -20 to 85 C |
+| reference current | 10 uA into iref |
+| load | 1 pF a side |
+| input level | 100 mV peak-to-peak differential a tone for the IM3 row |
+| source | 1 kOhm a side in every bench, like a follower output |
+
+The corners of every table are those of the specification: typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives), fast_cold (ff, 1.26 V, -20 C, bcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives).
+
+## Figures
+
+Every figure in this section comes from one sign-off run, `signoff run signoff/biquad.toml`, named at the end of the section. Its benches simulate the filter in ngspice with the core (Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn and extracted, and every other cell as a schematic with junction areas and estimated wire loads. The mismatch rows use 30 fixed seeds at typical, in the same netlist. The model row compares the model with those transistor runs.
+
+<!-- tables.py: results -->
+<!-- end -->
+
+The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of a 1 us supply ramp until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
+
+![AC response at every corner](ac_response.png)
+
+The stretch IM3 row (-44 dBc) is missed at fast_hot, where the transconductor stacks keep the least height at rest. The two-tone spectrum there shows third-order products only, and a run at half the tone level (make im3-slope, in the record of runs) falls by 2 dB for every dB.
+
+![two-tone spectrum at the worst corner](two_tone.png)
+
+## Trim
+
+The chip chooses the trim code. In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
+
+<!-- tables.py: trim -->
+<!-- end -->
+
+F0 at every code at typical, from the model bench's AC search:
+
+<!-- tables.py: codes -->
+<!-- end -->
+
+Adjacent codes are 2.8 to 4.4% apart, so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
+
+![gain at every trim code, typical](trim_response.png)
+
+## Power, noise and area
+
+Power and noise are in the table of figures. The drawn core measures 251.3 um by 240.2 um (60,343 um2), and its extraction puts 3.4 pF of wiring capacitance on its nets. The other cells (Gm1, Gm5, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
+
+![layout of biquad_core](core_layout.png)
+
+## Model
+
+`model/biquad.sv` is a timed real-number SystemVerilog model of the filter with the ports of `biquad`: the inputs and outputs and the supply as reals (iref in amperes), the trim pins as logic. It steps two integrators by the trapezoidal rule with w0 prewarped, so the discrete peak lies exactly at the table's F0, and adds a cubic term, the offset and the common mode at the output:
+
+    dx1/dt = (w0/Q) (K u - x1) - w0 x2,   dx2/dt = w0 x1,   y = x1 + a3 x1^3
+
+The parameter file of a corner holds the F0 of every code, Q, the gain at F0, the output offset, a3 and the output common mode. The model bench writes one at every corner from runs of the filter (build/signoff/biquad/spec/model/CORNER/model.params). Give it as the parameter `PARAM_FILE` or the plusarg `+params=FILE`; the step is the parameter `STEP_NS` (0.1 ns by default, at least 20 steps a period at the highest F0). The model stops with a message on a bad file or step. An X or Z on a trim pin makes both outputs NaN, and below `VDD_MIN` (1.0 V) or `IREF_MIN` (5 uA) the outputs sit at vss.
+
+The bench compares the model's F0, measured from its own output in Icarus, with the filter's at the best code and at the code farthest from it whose bit pattern is not its own reversal:
+
+<!-- tables.py: model -->
+<!-- end -->
+
+a3 is set from the worse of the two-tone products of the transistor run at the corner's best code, and the model then repeats that IM3. Its sign is taken as compressive and is not measured, because in the filter the distortion arises inside the loop and the phases of the two products fit no memoryless cubic. The model has no noise, no mismatch, no common-mode behaviour and no start-up time, and its offset is the systematic one (zero within 1 uV in a circuit with no mismatch); the random offset has a sigma of about 2.6 mV. Runs on the model alone (make model-sweep) are in the record of runs.
+
+## Runs outside CI
+
+These runs are too long for CI or need device names, and are recorded with their commands in the record of runs (doc/runs.md), where each says whether it used the schematic or the extracted core.
+
+| Run | Result |
+|---|---|
+| make headroom | every device is in saturation at rest at every corner and crossing; the stacks keep at least 15 mV (pair cascode at ff, wcs passives, 85 C) and the bias 8.8 mV (schematic) |
+| make crossings | every binding row holds at the eight crossings of process, supply and temperature, with codes 2 to 12 (extracted core) |
+| make im3-mismatch | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
+| make mismatch200 | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
+| make cascade | two filters in series keep their bias and gain at slow_cold and fast_hot |
+| make trimstep | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
+| make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
+| make noise-parts | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
+| make model-sweep | IM3 against tone level and the response at every code, on the model |
+
+## Known limits
+
+The stretch IM3 row is missed at fast_hot and at ff, 1.14 V, 85 C, by 0.1 to 0.9 dB. Two design aims were missed after three attempts each: 40 mV of saturation margin in every stack at the fast and hot corners, and a gain at F0 within 0.75 dB at every corner. The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner.
