@@ -45,14 +45,16 @@ The core's own configuration, signoff/core.toml, holds its DRC (zero errors in t
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen and KLayout with its Python module, GNU make, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs the benches at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen and KLayout with its Python module, Icarus Verilog, GNU make, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: it runs the benches at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The plots of the datasheet also need matplotlib, which CI does not install because it draws no plots.
 
 On a fresh machine, each of these two commands does all the set-up and then its job:
 
     bash .ci/run ac      # the main job: AC response at typical, prints F0, Q and gain at the best code
     bash .ci/run         # the tests: the project's own tests, then signoff run on every configuration
 
-Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. The runs outside CI are `make headroom`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make mismatch200` and `make im3-slope`.
+Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make headroom`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
+
+After a whole `signoff run signoff/biquad.toml`, `make plots` draws the datasheet's plots from its folder and `python3 doc/tables.py` types its figures into the tables of this file and of the datasheet, so both come from the same run.
 
 The specification also asks for a script of our own that measures two of the kit's rules, LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. That script is not written. The kit's KLayout deck, which signoff's DRC check runs on the core, holds both rules, and the project writes no check that its sign-off already makes.
 
@@ -63,12 +65,13 @@ The specification also asks for a script of our own that measures two of the kit
 | cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and the two scripts that type out the transconductor and cap_trim sheets |
 | spice | hand-written SPICE of biquad_core and biquad |
 | layout | the Magic Tcl script that draws biquad_core, the marker step for the resistors, and the script that draws the layout picture |
-| benches | ngspice decks of the sign-off benches and the headroom run, their shared fixture and trim search, and measure.py, which reads the transient and loop-gain records |
+| benches | ngspice decks of the sign-off benches and the headroom run, their shared fixture and trim search, measure.py, which reads the transient and loop-gain records, and model.py with its decks in benches/model, the model bench |
 | benches/extra | decks, configuration and runner of the runs outside CI |
-| runs | the configuration of the crossings and the script that tabulates them |
+| model | the real-number SystemVerilog model, its testbench, and the tone and two-tone harnesses that the model bench and the model sweep drive |
+| runs | the configuration of the crossings, the script that tabulates them, and the sweep on the model |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | tests of measure.py and of the crossings script, their inputs in tests/cases, and the planted layout fault in tests/faults |
-| doc | design review, design notes, recorded runs and the layout picture |
+| tests | tests of the measurement scripts and of the model, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc | datasheet with its plots and table generator, design review, design notes, recorded runs and the layout picture |
 
 ## Open items
 

@@ -85,3 +85,11 @@ The stack margin is bounded by the pair's Vgs at fast_hot, which the pair and it
 ## Gm1's estimated wire loads pulled Q down by 10%
 
 Gm1 is not drawn, so its inner nets get the wiring capacitance that its drawn twin Gm2 extracts. Taking Gm2's whole capacitance on each net as capacitance to ground (105 fF on each source) put a source lead into Gm1 that Gm2 does not show, and Q fell from 5.09 to 4.60 at typical. Most of Gm2's capacitance couples nets of the same cell that move together. Gm1 now gets Gm2's couplings between its own nets as couplings, and only Gm2's capacitance to ground as ground (18 fF on each source), which moves Q by about +1% against the schematic.
+
+## The model's third-order coefficient has no measurable sign
+
+The model bench first took a3's sign from the phase of the larger two-tone product against 2 phi1 - phi2. At typical the products at 17 and 23 MHz sit at -38 and -145 degrees against that reference, and the output's own tones move in opposite directions (+0.4% at 19 MHz, -1.2% at 21 MHz against the small-signal gain). The distortion arises inside the loop and shifts the peak, so no memoryless cubic fits its phase. The bench now takes a3 as compressive and sets its size from the worse product, after taking the cubic's own compression of the tones back out. The model then repeats the filter's IM3 figure, and the datasheet says that the sign is not measured.
+
+## A model testbench at codes 7 and 12 missed swapped trim pins
+
+The model's first testbench checked F0 at codes 7 and 12. Both codes have trim0 equal to trim1, so a model that swapped those two pins passed. It now uses codes 6 and 12, which together catch a swap of any two pins, and the model bench compares the filter and the model at a code whose bit pattern is not its own reversal.
