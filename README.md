@@ -41,7 +41,7 @@ RUN_LINE
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
 
-The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction, the planted layout fault and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions, 200 mismatch seeds and the sweeps on the model) are recorded in doc/runs.md.
+Two planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration typed as 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0, and the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp. The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction, the planted layout fault and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions, 200 mismatch seeds and the sweeps on the model) are recorded in doc/runs.md.
 
 ## Getting started
 
