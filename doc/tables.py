@@ -133,7 +133,7 @@ def results_table(folder: Path, rows: list[dict], values) -> str:
 
 def model_table(folder: Path) -> str:
     head = ("| Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | "
-            "filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | IM3 (dBc) |")
+            "filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | filter IM3 (dBc) |")
     lines = [head, "|" + "---|" * 12]
     for corner in CORNERS:
         path = folder / "spec" / "model" / corner / "command.log"

@@ -35,9 +35,28 @@ The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make l
 The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs.
 
 <!-- tables.py: results -->
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
+| best trim code | | 7 | 3 | 2 | 13 | 10 |
+| F0 before trim, code 7 (MHz) | | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
+| Q | at least 4, at most 6 | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
+| sigma of Q over its mean (%) | at most 4, typical | 0.68 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | 2.58 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| supply power (mW) | at most 1, typical | 0.571 |  |  |  |  |
+| model against filter on F0 (%) | at most 2 | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | 0.22 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
+| band-pass CM loop margin (deg) | at least 45 | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
+| low-pass CM loop margin (deg) | at least 45 | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
+| IM3, stretch (dBc) | at most -44 (stretch) | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | 179 |  |  |  |  |
 <!-- end -->
 
-RUN_LINE
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit differs from the one that carries these tables only in documents and plots.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
 
@@ -52,7 +71,7 @@ On a fresh machine, each of these two commands does all the set-up and then its 
     bash .ci/run ac      # the main job: AC response at typical, prints F0, Q and gain at the best code
     bash .ci/run         # the tests: the project's own tests, then signoff run on every configuration
 
-Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make headroom`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
+Once set up, the test command is `make test` (about 33 minutes on eight cores, most of it in the two-tone runs), and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make headroom`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
 
 After a whole `signoff run signoff/biquad.toml`, `make plots` draws the datasheet's plots from its folder and `python3 doc/tables.py` types its figures into the tables of this file and of the datasheet, so both come from the same run.
 
@@ -75,4 +94,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. In short: the behavioural SystemVerilog model and its bench, the two planted circuit faults, and the stretch IM3 row at fast_hot and at one crossing. The row core_q of the core's own configuration is also listed, because signoff reads it as met only on the schematic while the cells outside the core have no layout; the same Q, from the extracted core, is the binding row q of the filter. The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met is listed in signoff/pending, which CI prints. The stretch IM3 row (-44 dBc) is missed at fast_hot and at one crossing, where the transconductor stacks keep the least height at rest; it gates nothing, and the binding -36 dBc row keeps about 7 dB at fast_hot. The row core_q of the core's own configuration is also listed, with a reason that starts with 'tool:', because signoff reads it as met only on the schematic while the cells outside the core have no layout; the same Q, from the extracted core, is the binding row q of the filter. Two design aims were missed after three attempts each (doc/design_notes.md). The filter has no logic, so it has no logic bench, reset test or synthesis flow.

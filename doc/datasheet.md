@@ -51,16 +51,37 @@ The corners of every table are those of the specification: typical (tt, 1.20 V, 
 
 ## Figures
 
-Every figure in this section comes from one sign-off run, `signoff run signoff/biquad.toml`, named at the end of the section. Its benches simulate the filter in ngspice with the core (Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn and extracted, and every other cell as a schematic with junction areas and estimated wire loads. The mismatch rows use 30 fixed seeds at typical, in the same netlist. The model row compares the model with those transistor runs.
+Every figure in this section comes from one sign-off run, `signoff run signoff/biquad.toml`, named below the table. Its benches simulate the filter in ngspice with the core (Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn and extracted, and every other cell as a schematic with junction areas and estimated wire loads. The mismatch rows use 30 fixed seeds at typical, in the same netlist. The model row compares the model with those transistor runs.
 
 <!-- tables.py: results -->
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
+| best trim code | | 7 | 3 | 2 | 13 | 10 |
+| F0 before trim, code 7 (MHz) | | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
+| Q | at least 4, at most 6 | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
+| sigma of Q over its mean (%) | at most 4, typical | 0.68 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | 2.58 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| supply power (mW) | at most 1, typical | 0.571 |  |  |  |  |
+| model against filter on F0 (%) | at most 2 | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | 0.22 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
+| band-pass CM loop margin (deg) | at least 45 | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
+| low-pass CM loop margin (deg) | at least 45 | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
+| IM3, stretch (dBc) | at most -44 (stretch) | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | 179 |  |  |  |  |
 <!-- end -->
+
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit differs from the one that carries these tables only in documents and plots.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of a 1 us supply ramp until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
 
 ![AC response at every corner](ac_response.png)
 
-The stretch IM3 row (-44 dBc) is missed at fast_hot, where the transconductor stacks keep the least height at rest. The two-tone spectrum there shows third-order products only, and a run at half the tone level (make im3-slope, in the record of runs) falls by 2 dB for every dB.
+The stretch IM3 row (-44 dBc) is missed at fast_hot, where the transconductor stacks keep the least height at rest. The two-tone spectrum there shows third-order products at 17 and 23 MHz, and a run at half the tone level (make im3-slope, in the record of runs) falls by 2 dB for every dB. The bins beside each tone (16, 18, 20, 22 and 24 MHz) hold the Hann window's spill, not distortion.
 
 ![two-tone spectrum at the worst corner](two_tone.png)
 
@@ -69,14 +90,26 @@ The stretch IM3 row (-44 dBc) is missed at fast_hot, where the transconductor st
 The chip chooses the trim code. In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
 
 <!-- tables.py: trim -->
+| Corner | F0 at code 7, before trim (MHz) | chosen code | F0 at the chosen code (MHz) |
+|---|---|---|---|
+| typical | 19.66 | 7 | 19.66 |
+| slow_cold | 17.48 | 3 | 20.31 |
+| slow_hot | 16.29 | 2 | 19.72 |
+| fast_cold | 23.89 | 13 | 19.94 |
+| fast_hot | 22.15 | 10 | 20.15 |
 <!-- end -->
 
 F0 at every code at typical, from the model bench's AC search:
 
 <!-- tables.py: codes -->
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| F0 (MHz) | 25.87 | 24.74 | 23.71 | 22.76 | 21.90 | 21.10 | 20.35 | 19.66 |
+| Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+| F0 (MHz) | 19.00 | 18.39 | 17.84 | 17.31 | 16.80 | 16.33 | 15.89 | 15.48 |
 <!-- end -->
 
-Adjacent codes are 2.8 to 4.4% apart, so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
+Adjacent codes are 2.8 to 4.4% apart at typical, slow_hot and fast_cold (make trimsweep, extracted core), so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
 
 ![gain at every trim code, typical](trim_response.png)
 
@@ -97,9 +130,16 @@ The parameter file of a corner holds the F0 of every code, Q, the gain at F0, th
 The bench compares the model's F0, measured from its own output in Icarus, with the filter's at the best code and at the code farthest from it whose bit pattern is not its own reversal:
 
 <!-- tables.py: model -->
+| Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | filter IM3 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 7 | 19.658 | 19.660 | 14 | 15.893 | 15.891 | 0.010 | 5.19 | 0.36 | -2.27 | -47.9 |
+| slow_cold | 3 | 20.308 | 20.307 | 14 | 14.082 | 14.080 | 0.013 | 4.62 | -0.59 | -3.08 | -46.6 |
+| slow_hot | 2 | 19.716 | 19.716 | 14 | 13.127 | 13.127 | 0.005 | 4.65 | -0.85 | -3.55 | -46.3 |
+| fast_cold | 13 | 19.935 | 19.933 | 1 | 29.878 | 29.877 | 0.010 | 5.49 | 1.02 | -2.93 | -45.0 |
+| fast_hot | 10 | 20.149 | 20.150 | 1 | 27.690 | 27.694 | 0.016 | 5.40 | 0.55 | -3.86 | -43.1 |
 <!-- end -->
 
-a3 is set from the worse of the two-tone products of the transistor run at the corner's best code, and the model then repeats that IM3. Its sign is taken as compressive and is not measured, because in the filter the distortion arises inside the loop and the phases of the two products fit no memoryless cubic. The model has no noise, no mismatch, no common-mode behaviour and no start-up time, and its offset is the systematic one (zero within 1 uV in a circuit with no mismatch); the random offset has a sigma of about 2.6 mV. Runs on the model alone (make model-sweep) are in the record of runs.
+a3 is set from the worse of the two-tone products of the transistor run at the corner's best code, and the model then repeats that IM3. Its sign is taken as compressive and is not measured, because in the filter the distortion arises inside the loop and the phases of the two products fit no memoryless cubic. The model has no noise, no mismatch, no common-mode behaviour and no start-up time, and its offset is the systematic one, below 0.1 uV at every corner in a circuit with no mismatch, while the random offset has a sigma of 2.58 mV (mismatch row). Runs on the model alone (make model-sweep) are in the record of runs.
 
 ## Runs outside CI
 
@@ -115,7 +155,7 @@ These runs are too long for CI or need device names, and are recorded with their
 | make trimstep | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
 | make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
 | make noise-parts | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
-| make model-sweep | IM3 against tone level and the response at every code, on the model |
+| make model-sweep | on the model: IM3 rises 2 dB for every dB of tone level and reaches -36 dBc at 149 mV pp a tone at fast_hot (192 mV at typical); F0 follows the table within 0.002% at all 16 codes |
 
 ## Known limits
 

@@ -280,3 +280,20 @@ Gm1 and Gm2 make 85% of the output noise. In each, the two tails come first, the
 | Q, range | 5.11 to 5.28 | | |
 
 The 30 seeds of CI read 12% below the 200-seed sigma, inside the scatter of 30 samples. Any change of the netlist deals every sample new draws: an earlier state of this cut read 3.60 mV over the same 30 seeds.
+
+## Sweeps on the model
+
+`make model-sweep` runs the real-number model under Icarus on the parameter file that the model bench wrote at each corner, here from the sign-off run of `.ci/run` on a clean clone of commit 9b7d6a0 (filter runs with the core extracted). Every figure in this section is a model figure. The full tables are in build/model-sweep/table.md after the run, and took 257 s for the five corners.
+
+Two tones at 19 and 21 MHz at the corner's best code, from 25 to 200 mV peak-to-peak differential a tone:
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| a3 (1/V2) | -2.27 | -3.08 | -3.55 | -2.93 | -3.86 |
+| IM3 at 100 mV pp a tone (dBc) | -47.6 | -46.7 | -46.1 | -45.2 | -43.1 |
+| IM3 at 25 mV pp a tone (dBc) | -71.8 | -70.8 | -70.3 | -69.4 | -67.4 |
+| tone level where IM3 reaches -36 dBc (mV pp) | 192 | 182 | 176 | 167 | 149 |
+
+IM3 rises by 2.00 to 2.08 dB for every dB of tone level, as a cubic must, and the model agrees with the closed form within 0.01 dB at 25 mV and at the -36 dBc level. At 100 mV the model repeats the filter's IM3 within 0.25 dB; the difference is the output tones, whose small-signal gains in the model come from the ideal band-pass. So the specification's -36 dBc holds up to about 150 mV pp a tone at fast_hot and 190 mV at typical, on the model.
+
+At every code the model's measured F0 lies within 0.002% of its table at every corner, with the peak gain and Q of the parameter file, so the model follows the trim pins over all 16 codes and not only at the two codes that the model bench compares.
