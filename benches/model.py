@@ -28,6 +28,9 @@ FINE_SPAN = 0.03
 FINE_POINTS = 31
 SWEEP_AMP_V = 0.01
 
+# each tone of the two-tone run, differential peak (runs.sp)
+TONE_V = 0.05
+
 FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 TONE_RE = re.compile(r"^tone\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -326,9 +329,12 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
     gain_db = need(found, "gain_db", "runs.log")
     offset_v = need(found, "offset_v", "runs.log")
     vocm_v = need(found, "vocm_v", "runs.log")
-    need(found, "twotone", "runs.log")
     tones = read_wrdata(work / "twotone.dat", "time")
     x17, x19, x21, x23 = window_spectrum(tones.scale, [tones.real("vout")], IM3_FREQS)[0]
+    # A failed two-tone run leaves the offset run's record behind, with no tones in it.
+    if min(abs(x19), abs(x21)) < 0.1 * TONE_V:
+        raise BenchError(f"twotone.dat: output tones of {abs(x19):.3g} and {abs(x21):.3g} V "
+                         f"for {TONE_V} V tones at the input")
     a3, im3 = a3_from_tones(x17, x19, x21, x23)
 
     params = work / "model.params"

@@ -33,8 +33,9 @@ def sheet():
         x = -440 if kind == "ipin" else -470
         sh.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 {{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
 
-    sh.text(f"fixed part, nfix units of {num(UNIT)} um (about 75 fF) a side; with the\n"
-            "node's own capacitance and code 7 it gives 20 MHz at typical", 175, -100)
+    sh.text(f"fixed part, nfix units of {num(UNIT)} um (about 75 fF) a side; 11 units\n"
+            "on the extracted node put typical on code 7 (19.66 MHz, the code\n"
+            "nearest 20 MHz) and keep every corner off the end codes", 175, -100)
     for row, side in enumerate("pn"):
         y = 420 * row
         cap(sh, f"Cf{side}", 0, y, side, "vss", m="\\{nfix\\}")

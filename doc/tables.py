@@ -10,11 +10,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-PROG = "tables.py"
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from model import figures  # noqa: E402
+
+PROG = "tables.py"
 LIMITS = ROOT / "signoff" / "biquad.limits.toml"
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 BLOCK_RE = re.compile(r"(<!-- tables\.py: (\w+) -->\n)(.*?)(<!-- end -->)", re.DOTALL)
 
 # row: label, decimals, scale (the figure times scale is printed)
@@ -48,12 +50,7 @@ def read_text(path: Path) -> str:
 
 
 def log_figures(path: Path) -> dict[str, float]:
-    out = {}
-    for line in read_text(path).splitlines():
-        m = FIGURE_RE.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return figures(read_text(path))
 
 
 def need(found: dict[str, float], name: str, where: Path) -> float:
@@ -99,8 +96,8 @@ def limit_text(row: dict, scale: float) -> str:
 
 
 def results_table(folder: Path, rows: list[dict], values) -> str:
-    head = "| Row | Limit | " + " | ".join(CORNERS) + " |"
-    lines = [head, "|" + "---|" * (len(CORNERS) + 2)]
+    head = "| Row | Limit | Source | " + " | ".join(CORNERS) + " |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 3)]
     for row in rows:
         name = row["name"]
         if name not in ROWS:
@@ -118,7 +115,8 @@ def results_table(folder: Path, rows: list[dict], values) -> str:
                     continue
                 raise TableError(f"{folder}: no figure of row {name} at {corner}")
             cells.append(fmt(values[key] * scale, decimals))
-        lines.append(f"| {label} | {limit_text(row, scale)} | " + " | ".join(cells) + " |")
+        source = "model against extracted core" if name == "model_f0" else "extracted core"
+        lines.append(f"| {label} | {limit_text(row, scale)} | {source} | " + " | ".join(cells) + " |")
         if name == "f0_trimmed":
             codes, raw = [], []
             for corner in CORNERS:
@@ -126,8 +124,8 @@ def results_table(folder: Path, rows: list[dict], values) -> str:
                 found = log_figures(path)
                 codes.append(str(int(need(found, "code", path))))
                 raw.append(fmt(need(found, "f0_untrimmed_mhz", path), 2))
-            lines.append("| best trim code | | " + " | ".join(codes) + " |")
-            lines.append("| F0 before trim, code 7 (MHz) | | " + " | ".join(raw) + " |")
+            lines.append("| best trim code | | extracted core | " + " | ".join(codes) + " |")
+            lines.append("| F0 before trim, code 7 (MHz) | | extracted core | " + " | ".join(raw) + " |")
     return "\n".join(lines) + "\n"
 
 

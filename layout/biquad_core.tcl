@@ -1,6 +1,7 @@
 # Layout of biquad_core, drawn by Magic in batch (make layout)
 
-# sizes (um); finger widths are per finger, so W = w * nf
+# sizes (um), copied from the cells' schematics, which give the reason for each, so that
+# LVS matches; finger widths are per finger, so W = w * nf
 array set size {
   g2_pair   {w 1    l 0.2 nf 28}
   g2_casc   {w 4    l 0.3 nf 14}

@@ -12,6 +12,9 @@ xgm1 bpp bpn lpp lpn iref vbnc vbp cmfb_lp_in vcasn vdd vss gm_large
 xcml lpp lpn vcm cmfb_lp_out iref vdd vss cmfb
 
 * input, AC-coupled, gates held at vcm
+* 25.8 um squares are 1.0 pF a side, so Gm5's gates and their wiring (a few tens of fF) take
+* only about 2% of the signal; 500 kOhm of rhigh (368 squares) puts the high-pass corner near
+* 0.3 MHz, far below F0
 xcip inp gp cap_cmim w=25.8u l=25.8u
 xcin inn gn cap_cmim w=25.8u l=25.8u
 xrgp gp vcm vss rhigh w=0.5u l=184u b=0

@@ -11,7 +11,8 @@ xgm3 bpp bpn bpn bpp vbn vbnc vbp cmfb_in vcasn vdd vss gm_small
 * band-pass common mode, loop leaves on cmfb_out and returns on cmfb_in
 xcm bpp bpn vcm cmfb_out vbn vdd vss cmfb
 
-* integrating capacitors with trim
+* integrating capacitors with trim; 11 fixed units a side put typical on code 7 with the
+* extracted node's own capacitance
 xca bpp bpn trim0 trim1 trim2 trim3 vss cap_trim nfix=11
 xcb lpp lpn trim0 trim1 trim2 trim3 vss cap_trim nfix=11
 

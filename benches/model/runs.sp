@@ -65,6 +65,5 @@ save outp outn
 tran 0.1n 2u 0 0.1n
 let vout = v(outp) - v(outn)
 wrdata twotone.dat vout
-echo twotone = 1
 .endc
 .end

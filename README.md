@@ -32,31 +32,31 @@ The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make l
 
 ## Results
 
-The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs.
+The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs. The Source column says which netlist each figure comes from.
 
 <!-- tables.py: results -->
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | at least 19.4, at most 20.6 | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
-| best trim code | | 7 | 3 | 2 | 13 | 10 |
-| F0 before trim, code 7 (MHz) | | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
-| Q | at least 4, at most 6 | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
-| gain at F0 (dB) | at least -1.5, at most 1.5 | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
-| sigma of Q over its mean (%) | at most 4, typical | 0.68 |  |  |  |  |
-| sigma of output offset (mV) | at most 4, typical | 2.58 |  |  |  |  |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| supply power (mW) | at most 1, typical | 0.571 |  |  |  |  |
-| model against filter on F0 (%) | at most 2 | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
-| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | 0.22 |  |  |  |  |
-| 40 MHz rejection, transient (dB) | at least 15 | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
-| band-pass CM loop margin (deg) | at least 45 | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
-| low-pass CM loop margin (deg) | at least 45 | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
-| IM3, stretch (dBc) | at most -44 (stretch) | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | 179 |  |  |  |  |
+| Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
+| best trim code | | extracted core | 7 | 3 | 2 | 13 | 10 |
+| F0 before trim, code 7 (MHz) | | extracted core | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
+| Q | at least 4, at most 6 | extracted core | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
+| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.68 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | extracted core | 2.58 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| supply power (mW) | at most 1, typical | extracted core | 0.571 |  |  |  |  |
+| model against filter on F0 (%) | at most 2 | model against extracted core | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.22 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
+| band-pass CM loop margin (deg) | at least 45 | extracted core | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
+| low-pass CM loop margin (deg) | at least 45 | extracted core | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
+| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
+| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 179 |  |  |  |  |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit differs from the one that carries these tables only in documents and plots.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit and the one that carries these tables differ only in documents, plots, comments and size notes, and in a check of the model bench that refuses a two-tone record without its tones.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
 

@@ -93,3 +93,7 @@ The model bench first took a3's sign from the phase of the larger two-tone produ
 ## A model testbench at codes 7 and 12 missed swapped trim pins
 
 The model's first testbench checked F0 at codes 7 and 12. Both codes have trim0 equal to trim1, so a model that swapped those two pins passed. It now uses codes 6 and 12, which together catch a swap of any two pins, and the model bench compares the filter and the model at a code whose bit pattern is not its own reversal.
+
+## Model bench bring-up
+
+Three faults of the model bench itself showed on its first runs at typical. ngspice read `code$c.dat` in a `wrdata` line as the variable `c.dat`, so every code's response went to one file named `code`; the name is now written `code{$c}.dat`. The first estimate of a3 read 2.31 against a true 2.40 in a synthetic test, because the cubic also compresses the output's own tones; the bench now takes that compression back out before it divides. A two-tone run that fails would leave the offset run's record in place, so the bench now refuses output tones below a tenth of the input tones instead of fitting a3 to noise. The planted faults were checked with `signoff run --only faults`, which also reruns the whole clean spec on one core and stopped at signoff's time-out after 60 minutes; in the whole run the faults check reuses the clean figures and takes about 3 minutes.
