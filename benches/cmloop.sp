@@ -8,7 +8,7 @@ vsn sn vss dc 0.3 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref cmfb_bp_y cmfb_bp_x cmfb_lp_y cmfb_lp_x vdd vss biquad_open
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd cmfb_bp_y cmfb_bp_x cmfb_lp_y cmfb_lp_x vdd vss biquad_open
 
 * Breaks at the CMFB outputs: y is the CMFB output, x the loads' gate line, and the
 * current is injected into the junction between the two sensing sources.

@@ -10,6 +10,9 @@ iref vdd iref 10u
 rref vdd iref 20meg
 cref iref vss 0.2p
 
+* power-down pin, low: on
+vpd pd vss 0
+
 * static trim pins
 vt0 trim0 vss {vdd*(code%2)}
 vt1 trim1 vss {vdd*(floor(code/2)%2)}

@@ -9,7 +9,7 @@ vsn sn vss dc 0.3
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
 .control
 set num_threads=1
@@ -17,12 +17,12 @@ op
 
 * figure, device under xdut.xf, type; a group's devices stand together
 set devices = (
-+ gm1_pair xgm1.xm1 nmos  gm1_pair xgm1.xm2 nmos
-+ gm1_cascode xgm1.xm9 nmos  gm1_cascode xgm1.xm10 nmos
-+ gm1_tail xgm1.xm3 nmos  gm1_tail xgm1.xm4 nmos
-+ gm1_tail_cascode xgm1.xm11 nmos  gm1_tail_cascode xgm1.xm12 nmos
-+ gm1_load xgm1.xm5 pmos  gm1_load xgm1.xm6 pmos
-+ gm1_controlled_load xgm1.xm7 pmos  gm1_controlled_load xgm1.xm8 pmos
++ gm1_pair xcore.xgm1.xm1 nmos  gm1_pair xcore.xgm1.xm2 nmos
++ gm1_cascode xcore.xgm1.xm9 nmos  gm1_cascode xcore.xgm1.xm10 nmos
++ gm1_tail xcore.xgm1.xm3 nmos  gm1_tail xcore.xgm1.xm4 nmos
++ gm1_tail_cascode xcore.xgm1.xm11 nmos  gm1_tail_cascode xcore.xgm1.xm12 nmos
++ gm1_load xcore.xgm1.xm5 pmos  gm1_load xcore.xgm1.xm6 pmos
++ gm1_controlled_load xcore.xgm1.xm7 pmos  gm1_controlled_load xcore.xgm1.xm8 pmos
 + gm2_pair xcore.xgm2.xm1 nmos  gm2_pair xcore.xgm2.xm2 nmos
 + gm2_cascode xcore.xgm2.xm9 nmos  gm2_cascode xcore.xgm2.xm10 nmos
 + gm2_tail xcore.xgm2.xm3 nmos  gm2_tail xcore.xgm2.xm4 nmos

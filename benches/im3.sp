@@ -12,7 +12,7 @@ vsn2 sn2 sn sin(0 {-amp} 21e6)
 rsp sp2 inp 1k
 rsn sn2 inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
 .include $ROOT/benches/trim_search.inc
 

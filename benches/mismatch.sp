@@ -8,7 +8,7 @@ vsn sn vss dc 0.3 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 20meg
 cref iref vss 0.2p
+vpd pd vss 0
 
 * trim pins follow the supply
 bt0 trim0 vss v = v(vdd) * {bit0}
@@ -24,7 +25,7 @@ vsn sn vss sin(0.3 -5m 20e6)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 cop outp vss 1p
 con outn vss 1p
 

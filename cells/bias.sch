@@ -16,7 +16,7 @@ T {four of the 16 um / 2 um PMOS load fingers at
 T {four tail cascode fingers (1 um / 0.2 um) on vbnc,
 so the copy sees a tail's drain voltage} 175 380 0 0 0.25 0.25 {layer=11}
 T {reference diode} 520 320 0 0 0.35 0.35 {layer=4}
-T {the iref pin is the tails' gate line vbn} 520 342 0 0 0.25 0.25 {layer=8}
+T {the tails' gate line vbn, joined to the iref pin while pd is low} 520 342 0 0 0.25 0.25 {layer=8}
 T {as M1, copy for the load line} 175 590 0 0 0.25 0.25 {layer=11}
 T {four 8 um / 2 um tail fingers at 10 uA, diode
 connected with no cascode: a cascode would leave
@@ -33,20 +33,20 @@ N -20 420 -60 420 {lab=vbnc}
 N 20 390 20 370 {lab=vbp}
 N 20 450 20 470 {lab=nc}
 N 20 420 130 420 {lab=vss}
-N -20 630 -60 630 {lab=iref}
+N -20 630 -60 630 {lab=vbn}
 N 20 600 20 580 {lab=nc}
 N 20 660 20 680 {lab=vss}
 N 20 630 130 630 {lab=vss}
-N 580 630 540 630 {lab=iref}
-N 620 600 620 580 {lab=iref}
+N 580 630 540 630 {lab=vbn}
+N 620 600 620 580 {lab=vbn}
 N 620 660 620 680 {lab=vss}
 N 620 630 730 630 {lab=vss}
 C {devices/iopin.sym} -470 -130 0 0 {name=p1 lab=iref sim_pinnumber=1}
-C {devices/opin.sym} -470 -80 0 0 {name=p2 lab=vbp sim_pinnumber=3}
-C {devices/opin.sym} -470 -50 0 0 {name=p3 lab=vcasn sim_pinnumber=4}
-C {devices/opin.sym} -470 -20 0 0 {name=p4 lab=vcm sim_pinnumber=5}
-C {devices/iopin.sym} -470 30 0 0 {name=p5 lab=vdd sim_pinnumber=6}
-C {devices/iopin.sym} -470 60 0 0 {name=p6 lab=vss sim_pinnumber=7}
+C {devices/opin.sym} -470 -80 0 0 {name=p2 lab=vbp sim_pinnumber=5}
+C {devices/opin.sym} -470 -50 0 0 {name=p3 lab=vcasn sim_pinnumber=6}
+C {devices/opin.sym} -470 -20 0 0 {name=p4 lab=vcm sim_pinnumber=7}
+C {devices/iopin.sym} -470 30 0 0 {name=p5 lab=vdd sim_pinnumber=8}
+C {devices/iopin.sym} -470 60 0 0 {name=p6 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 630 0 0 {name=M1
 l=2u
 w=32u
@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} -60 420 0 0 {name=l17 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 130 420 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -60 630 0 0 {name=l27 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -60 630 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l28 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 130 630 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l31 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 620 580 0 1 {name=l32 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l31 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 620 580 0 1 {name=l32 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 730 630 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {wide and in weak inversion, no source resistor:
@@ -150,7 +150,7 @@ N 1780 210 1740 210 {lab=vbq}
 N 1820 180 1820 160 {lab=vdd}
 N 1820 240 1820 260 {lab=vcasn}
 N 1820 210 1930 210 {lab=vdd}
-N 1180 630 1140 630 {lab=iref}
+N 1180 630 1140 630 {lab=vbn}
 N 1220 600 1220 580 {lab=vbq}
 N 1220 660 1220 680 {lab=vss}
 N 1220 630 1330 630 {lab=vss}
@@ -209,7 +209,7 @@ pd=33.52u
 ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 1140 630 0 0 {name=l108 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1140 630 0 0 {name=l108 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1220 580 0 1 {name=l109 sig_type=std_logic lab=vbq}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1330 630 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -252,7 +252,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1800 790 0 1 {name=l118 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1800 890 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {devices/opin.sym} -470 -115 0 0 {name=p7 lab=vbnc sim_pinnumber=2}
+C {devices/opin.sym} -470 -115 0 0 {name=p7 lab=vbnc sim_pinnumber=4}
 T {61 um: vcm about 0.2 V above vbnc, the tail
 cascodes' drain-source voltage} 2575 380 0 0 0.25 0.25 {layer=11}
 N 2400 390 2400 370 {lab=vcm}
@@ -268,3 +268,97 @@ m=1
 }
 C {devices/lab_pin.sym} 2400 370 0 1 {name=l120 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2400 470 0 1 {name=l121 sig_type=std_logic lab=vbnc}
+C {devices/ipin.sym} -440 -150 0 0 {name=p8 lab=pd sim_pinnumber=2}
+C {devices/opin.sym} -470 -100 0 0 {name=p9 lab=vbn sim_pinnumber=3}
+T {power-down} -80 1100 0 0 0.35 0.35 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M20
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.17p
+as=0.17p
+pd=1.68u
+ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l901 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l902 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l903 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1410 0 0 {name=M21
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.102p
+as=0.102p
+pd=1.28u
+ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {devices/lab_pin.sym} -20 1410 0 0 {name=l905 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1380 0 1 {name=l906 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l908 sig_type=std_logic lab=vss}
+T {minimum inverter for the static pd pin} 175 1160 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M22
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=1.36p
+as=1.36p
+pd=8.68u
+ps=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l909 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l910 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l911 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l912 sig_type=std_logic lab=vss}
+T {joins the iref pin to the tails' gate line;
+4 um so its drop is well under 1 mV at 10 uA} 775 1160 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1410 0 0 {name=M23
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.34p
+as=0.34p
+pd=2.68u
+ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {devices/lab_pin.sym} 580 1410 0 0 {name=l913 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 620 1380 0 1 {name=l914 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 620 1440 0 1 {name=l915 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1410 0 1 {name=l916 sig_type=std_logic lab=vss}
+T {holds the tails' gate line at vss in power-down} 775 1370 0 0 0.25 0.25 {layer=11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M24
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.34p
+as=0.34p
+pd=2.68u
+ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l917 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l918 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l919 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l920 sig_type=std_logic lab=vdd}
+T {holds the iref pin at vdd in power-down, so the
+reference that feeds it carries no current} 1375 1160 0 0 0.25 0.25 {layer=11}

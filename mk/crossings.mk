@@ -10,7 +10,7 @@ CROSSINGS_CORNERS := ss_bcs_cold,ff_wcs_hot,ff_low_hot,ss_high_cold,sf_low_cold,
 IM3_MISMATCH_SAMPLES ?= 30
 
 # operating point at rest, every corner of the limits and every crossing
-headroom: netlists
+headroom: $(SIGNOFF_BUILD)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) headroom --corner $(CROSSINGS_LIMIT_CORNERS),$(CROSSINGS_CORNERS) \
 	  --schematic -j 2 --out build/runs/headroom
 	$(CROSSINGS_SCRIPT) headroom build/runs/headroom --corners $(CROSSINGS_LIMIT_CORNERS),$(CROSSINGS_CORNERS) \
@@ -18,7 +18,7 @@ headroom: netlists
 
 # ac and im3 at every crossing on the extracted core, headroom on the schematic
 # (it reads device parameters by name), one row a corner
-crossings: netlists
+crossings: $(SIGNOFF_BUILD)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) crossing_ac crossing_im3 --corner $(CROSSINGS_CORNERS) \
 	  -j $(CROSSINGS_JOBS) --out build/runs/crossings
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) headroom --corner $(CROSSINGS_CORNERS) \
@@ -28,7 +28,7 @@ crossings: netlists
 
 # im3 over fixed mismatch seeds at fast_hot, on the schematic: a two-tone run of the
 # extracted core takes about ten minutes, too long for 30 seeds
-im3-mismatch: netlists
+im3-mismatch: $(SIGNOFF_BUILD)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) crossing_im3 --corner fast_hot --samples $(IM3_MISMATCH_SAMPLES) \
 	  --schematic -j $(CROSSINGS_JOBS) --out build/runs/im3-mismatch
 	$(CROSSINGS_SCRIPT) stats build/runs/im3-mismatch --bench crossing_im3 --corner fast_hot \

@@ -23,5 +23,3 @@ $(CORE_GDS): layout/biquad_core.tcl layout/gds_marks.py mk/layout.mk
 layout-png: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/core_png.py $(CORE_GDS) doc/core_layout.png
 
-# sign-off of the core reads the GDS
-test: layout

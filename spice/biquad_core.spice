@@ -1,6 +1,9 @@
-* biquad_core: the Q-setting core (Gm2, Gm3, band-pass CMFB, Ca, Cb)
+* biquad_core: the Q-setting core (Gm1, Gm2, Gm3, band-pass CMFB, Ca, Cb)
 
-.subckt biquad_core bpp bpn lpp lpn trim0 trim1 trim2 trim3 vbn vbnc vbp vcasn vcm cmfb_out cmfb_in vdd vss
+.subckt biquad_core bpp bpn lpp lpn trim0 trim1 trim2 trim3 vbn vbnc vbp vcasn vcm cmfb_out cmfb_in cmfb_lp vdd vss
+
+* forward integrator, Gm2's mirror twin; its loads follow the low-pass CMFB
+xgm1 bpp bpn lpp lpn vbn vbnc vbp cmfb_lp vcasn vdd vss gm_large
 
 * integrator feedback, inverting
 xgm2 lpp lpn bpn bpp vbn vbnc vbp cmfb_in vcasn vdd vss gm_large

@@ -14,6 +14,7 @@ cref1 iref1 vss 0.2p
 iref2 vdd iref2 10u
 rref2 vdd iref2 20meg
 cref2 iref2 vss 0.2p
+vpd pd vss 0
 
 * source, 0.3 V common mode through 1 kOhm a side into each input
 vsp sp vss dc 0.3 ac 0.5
@@ -23,11 +24,11 @@ rsn sn inn 1k
 rrp sp refp 1k
 rrn sn refn 1k
 
-xref refp refn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xref refp refn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
 * the first section drives the second's input directly
-x1 inp inn midp midn trim0 trim1 trim2 trim3 iref1 vdd vss biquad
-x2 midp midn lastp lastn trim0 trim1 trim2 trim3 iref2 vdd vss biquad
+x1 inp inn midp midn trim0 trim1 trim2 trim3 iref1 pd vdd vss biquad
+x2 midp midn lastp lastn trim0 trim1 trim2 trim3 iref2 pd vdd vss biquad
 clp lastp vss 1p
 cln lastn vss 1p
 

@@ -12,7 +12,7 @@ vsn sn cm dc 0 ac -0.5 sin(0 -5m 20e6)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
 .include $ROOT/benches/trim_search.inc
 

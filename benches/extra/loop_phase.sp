@@ -14,11 +14,12 @@ voff off vss 0
 iref vdd iref 10u
 rref vdd iref 20meg
 cref iref vss 0.2p
+vpd pd vss 0
 vsp sp vss dc 0.3 ac 0.5
 vsn sn vss dc 0.3 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
-xdut inp inn outp outn on on on off iref vdd vss biquad
+xdut inp inn outp outn on on on off iref pd vdd vss biquad
 cop outp vss 1p
 con outn vss 1p
 

@@ -12,6 +12,7 @@ vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
 rref vdd iref 20meg
 cref iref vss 0.2p
+vpd pd vss 0
 
 * code to next at 4 us and back at 8 us, every bit with 1 ns edges
 vsel sel vss pwl(0 0 4u 0 4.001u 1 8u 1 8.001u 0)
@@ -28,7 +29,7 @@ vsn sn vss 0.3
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut inp inn outp outn trim0 trim1 trim2 trim3 iref vdd vss biquad
+xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 cop outp vss 1p
 con outn vss 1p
 
