@@ -1,25 +1,27 @@
 # Layout of biquad_core, drawn by Magic in batch (make layout)
 
 # sizes (um), copied from the cells' schematics, which give the reason for each, so that
-# LVS matches; finger widths are per finger, so W = w * nf
+# LVS matches; finger widths are per finger, so W = w * nf. L_ is gm_large (Gm1, Gm2),
+# S_ is gm_small (Gm3).
 array set size {
-  g2_pair   {w 1    l 0.2 nf 28}
-  g2_casc   {w 4    l 0.3 nf 14}
-  g2_tailc  {w 1    l 0.2 nf 28}
-  g2_tail   {w 8    l 2   nf 28}
-  g2_load   {w 16   l 2   nf 19}
-  g2_cmload {w 8    l 1   nf 9}
-  g2_rload  {w 11.4 l 46}
-  g2_rcm    {w 5.4  l 46}
-  g3_pair   {w 1    l 0.2 nf 4}
-  g3_casc   {w 4    l 0.3 nf 2}
-  g3_tailc  {w 1    l 0.2 nf 4}
-  g3_tail   {w 8    l 2   nf 4}
-  g3_load   {w 16   l 2   nf 2}
-  g3_cmload {w 8    l 1   nf 2}
-  g3_rload  {w 1.2  l 46}
-  g3_rcm    {w 1.2  l 46}
-  deg       {w 1    l 9.5 l3 9.9 g2 2 g3 12}
+  L_pair    {w 1    l 0.2 nf 28}
+  L_casc    {w 4    l 0.3 nf 14}
+  L_tailc   {w 1    l 0.2 nf 28}
+  L_tail    {w 8    l 2   nf 28}
+  L_load    {w 16   l 2   nf 19}
+  L_cmload  {w 8    l 1   nf 9}
+  L_rload   {w 11.4 l 46}
+  L_rcm     {w 5.4  l 46}
+  L_deg     {w 1    l 9.5 n 2}
+  S_pair    {w 1    l 0.2 nf 4}
+  S_casc    {w 4    l 0.3 nf 2}
+  S_tailc   {w 1    l 0.2 nf 4}
+  S_tail    {w 8    l 2   nf 4}
+  S_load    {w 16   l 2   nf 2}
+  S_cmload  {w 8    l 1   nf 2}
+  S_rload   {w 1.2  l 46}
+  S_rcm     {w 1.2  l 46}
+  S_deg     {w 1    l 9.9 n 12}
   cm_pair   {w 2    l 1   nf 2}
   cm_tail3  {w 8    l 2   nf 4}
   cm_tail4  {w 8    l 2   nf 3}
@@ -27,9 +29,22 @@ array set size {
   cm_rload  {w 2.4  l 46}
   cm_rsense {w 0.5  l 46  n 8}
   cm_cap    {w 11.5}
-  cap_unit  {w 7    fixed 11 cols 5}
+  cap_unit  {w 7    fixed 11}
   switch    {w 1.4  l 0.13 nf 1}
 }
+
+# The fixed count is also the nfix of spice/biquad_core.spice, which LVS compares.
+set fp [open [file join [file dirname [info script]] .. spice biquad_core.spice]]
+set core_spice [read $fp]
+close $fp
+if {![regexp {xca [^\n]*nfix=(\d+)} $core_spice - nfix_spice]} {
+  error "no nfix on xca in spice/biquad_core.spice"
+}
+dict set size(cap_unit) fixed $nfix_spice
+
+# Every rppd and rhigh load is drawn as two series pieces of half its length, which
+# keeps the resistor rows at half height; LVS merges the pieces back.
+set res_pieces 2
 
 # pitch and spacing
 set grid      0.005
@@ -42,9 +57,6 @@ set spine_w   0.6
 set spine_pw  2.0
 set spine_gap 0.6
 set cap_gap   0.6
-
-set left_nets  {lpp bpp g2_dn g2_sp g2_ta g2_lbp g2_lcp g3_dn g3_sp g3_ta g3_lbp g3_lcp vs_p}
-set right_nets {lpn bpn g2_dp g2_sn g2_tb g2_lbn g2_lcn g3_dp g3_sn g3_tb g3_lbn g3_lcn vs_n}
 set power_nets {vdd vss}
 
 proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
@@ -54,22 +66,43 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+# ---------------------------------------------------------------- net halves
+
+# twins of the inner nets of each transconductor, the load resistors' midpoints
+# and the two nodes
+set twin_pairs {bpp bpn lpp lpn}
+foreach g {g1 g2 g3} {
+  foreach {a b} {dn dp sp sn ta tb lbp lbn lcp lcn rbp rbn rcp rcn} {
+    lappend twin_pairs ${g}_$a ${g}_$b
+  }
+}
+foreach {a b} $twin_pairs {
+  set twin($a) $b
+  set twin($b) $a
+  set side($a) left
+  set side($b) right
+}
+
 # the other half's name of a differential net, or "" for a shared one
 proc mirror {net} {
-  set i [lsearch -exact $::left_nets $net]
-  if {$i >= 0} { return [lindex $::right_nets $i] }
-  set i [lsearch -exact $::right_nets $net]
-  if {$i >= 0} { return [lindex $::left_nets $i] }
-  if {[regsub {_rp_} $net {_rn_} other]} { return $other }
-  if {[regsub {_rn_} $net {_rp_} other]} { return $other }
+  if {[info exists ::twin($net)]} { return $::twin($net) }
+  if {[regexp {^cm_rp_(\d+)$} $net - k]} { return cm_rn_$k }
+  if {[regexp {^cm_rn_(\d+)$} $net - k]} { return cm_rp_$k }
+  if {[regexp {^(g\d)_sm(\d+)$} $net - g k]} {
+    set n [expr {$g eq "g3" ? [dict get $::size(S_deg) n] : [dict get $::size(L_deg) n]}]
+    if {2 * $k != $n} { return ${g}_sm[expr {$n - $k}] }
+  }
   return ""
 }
 
 proc net_side {net} {
-  if {[lsearch -exact $::left_nets $net] >= 0} { return left }
-  if {[lsearch -exact $::right_nets $net] >= 0} { return right }
-  if {[regexp {_rp_} $net]} { return left }
-  if {[regexp {_rn_} $net]} { return right }
+  if {[info exists ::side($net)]} { return $::side($net) }
+  if {[regexp {^cm_rp_} $net]} { return left }
+  if {[regexp {^cm_rn_} $net]} { return right }
+  if {[regexp {^(g\d)_sm(\d+)$} $net - g k] && [mirror $net] ne ""} {
+    set n [expr {$g eq "g3" ? [dict get $::size(S_deg) n] : [dict get $::size(L_deg) n]}]
+    return [expr {2 * $k < $n ? "left" : "right"}]
+  }
   return both
 }
 
@@ -83,6 +116,8 @@ proc rail_width {net} {
   if {[lsearch -exact $::power_nets $net] >= 0} { return $::power_w }
   return $::rail_w
 }
+
+# ---------------------------------------------------------------- devices
 
 # device cells, made once for each parameter set
 proc dev_cell {kind params} {
@@ -139,6 +174,11 @@ proc place_cell {cell x y} {
   return [list [expr {$x - [lindex $bb 0]}] [expr {$y - [lindex $bb 1]}]]
 }
 
+proc cell_size {cell} {
+  set bb $::cellbb($cell)
+  return [list [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+}
+
 proc mos_params {spec top} {
   set p [list w [dict get $spec w] l [dict get $spec l] nf [dict get $spec nf] m 1 \
     guard 0 viasrc 0 viadrn 0 viagate 0 full_metal 1]
@@ -146,25 +186,36 @@ proc mos_params {spec top} {
   return $p
 }
 
+proc res_cell {kind w l} {
+  return [dev_cell $kind [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0]]
+}
+
 # row items
 #   mos KIND SPEC D G S        (KIND nmos or pmos)
 #   res KIND W L TOP BOTTOM    (KIND rppd or rhigh)
+#   cap W TOPPLATE BOTTOMPLATE (cap_cmim, both plates leave downwards)
 #   tap NET
+#   gap W                      (room that keeps a row symmetric)
+# The capacitor item keeps 5 um under its plate for the top plate's tap, which
+# must leave the MIM on TopMetal1 before it can come down.
+set cap_tap_room 5.0
+
 proc item_size {item top} {
   switch [lindex $item 0] {
     mos {
       lassign $item - kind spec
-      set cell [dev_cell sg13_lv_$kind [mos_params $::size($spec) $top]]
-      set bb $::cellbb($cell)
-      return [list [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+      return [cell_size [dev_cell sg13_lv_$kind [mos_params $::size($spec) $top]]]
     }
     res {
       lassign $item - kind w l
-      set cell [dev_cell $kind [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0]]
-      set bb $::cellbb($cell)
-      return [list [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+      return [cell_size [res_cell $kind $w $l]]
+    }
+    cap {
+      set cw [lindex [cell_size [dev_cell cap_cmim [list w [lindex $item 1] l [lindex $item 1] nx 1 ny 1]]] 0]
+      return [list $cw [expr {$cw + $::cap_tap_room}]]
     }
     tap { return {1.0 0} }
+    gap { return [list [lindex $item 1] 0] }
   }
 }
 
@@ -187,7 +238,12 @@ proc row_terms {item top} {
       lassign $item - kind w l tn bn
       return [list [list $tn up] [list $bn down]]
     }
+    cap {
+      lassign $item - w tn bn
+      return [list [list $tn down] [list $bn down]]
+    }
     tap { return [list [list [lindex $item 1] $sd]] }
+    gap { return {} }
   }
 }
 
@@ -251,13 +307,44 @@ proc draw_item {item top x y h} {
     }
     res {
       lassign $item - kind w l tn bn
-      set cell [dev_cell $kind [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0]]
+      set cell [res_cell $kind $w $l]
+      set rh [lindex [cell_size $cell] 1]
+      if {$top} { set y [expr {$y + $h - $rh}] }
       lassign [place_cell $cell $x $y] ox oy
       set lab $::celllab($cell)
       set t [dict get $lab R1]
       set b [dict get $lab R2]
       m1_drop [expr {$ox + [lindex $t 0]}] [expr {$oy + [lindex $t 1] - 0.1}] $tn up
       m1_drop [expr {$ox + [lindex $b 0]}] [expr {$oy + [lindex $b 1] + 0.1}] $bn down
+    }
+    cap {
+      lassign $item - u tn bn
+      set cell [dev_cell cap_cmim [list w $u l $u nx 1 ny 1]]
+      set cw [lindex [cell_size $cell] 0]
+      set cy [expr {$y + $::cap_tap_room}]
+      # offsets from the item's left edge, mirrored on the right-hand half
+      set ix [list apply {{x cw flip off} { expr {$flip ? $x + $cw - $off : $x + $off} }} $x $cw $::flip]
+      lassign [place_cell $cell $x $cy] ox oy
+      if {$::flip} { sideways }
+      # bottom plate through the rim, down on Metal4 to a Metal3 drop
+      set bx [{*}$ix 2.9]
+      set yb [expr {$cy - 1.3}]
+      rect via4 [expr {$bx - 0.15}] [expr {$cy + 0.15}] [expr {$bx + 0.15}] [expr {$cy + 0.45}]
+      rect metal4 [expr {$bx - 0.2}] $yb [expr {$bx + 0.2}] [expr {$cy + 0.45}]
+      rect via3 [expr {$bx - 0.15}] $yb [expr {$bx + 0.15}] [expr {$yb + 0.3}]
+      lappend ::drops [list $bx [expr {$yb + 0.15}] $bn down m3]
+      # top plate on TopMetal1, tapped under the plate
+      set tx [{*}$ix 1.62]
+      set ys [expr {$y + 0.8}]
+      set a [{*}$ix 0.8]
+      set b [{*}$ix [expr {$cw - 0.8}]]
+      rect metal6 [expr {min($a, $b)}] [expr {$cy + 0.8}] [expr {max($a, $b)}] [expr {$cy + $cw - 0.8}]
+      rect metal6 [expr {$tx - 0.82}] [expr {$ys - 0.82}] [expr {$tx + 0.82}] [expr {$cy + 1.6}]
+      rect via5 [expr {$tx - 0.5}] [expr {$ys - 0.5}] [expr {$tx + 0.5}] [expr {$ys + 0.5}]
+      rect via4 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+      rect via3 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+      rect metal4 [expr {$tx - 0.3}] [expr {$ys - 0.3}] [expr {$tx + 0.3}] [expr {$ys + 0.3}]
+      lappend ::drops [list $tx $ys $tn down m3]
     }
     tap {
       set net [lindex $item 1]
@@ -283,22 +370,24 @@ proc draw_item {item top x y h} {
 
 # ---------------------------------------------------------------- rows
 
-proc gm_side {g side} {
-  # nets of one half of a transconductor: pair gate, output, pair drain, source, tail,
-  # load sources
-  if {$g eq "g2"} {
-    set in [expr {$side eq "p" ? "lpp" : "lpn"}]
-  } else {
-    set in [expr {$side eq "p" ? "bpp" : "bpn"}]
+proc mos {kind spec d g s} { return [list mos $kind $spec $d $g $s] }
+
+# nets of one half of a transconductor: pair gate, output, pair drain, source, tail,
+# load sources and the load resistors' midpoints
+proc gm_half {g half} {
+  set p [expr {$half eq "p"}]
+  switch $g {
+    g1 { set in [expr {$p ? "bpp" : "bpn"}]; set out [expr {$p ? "lpn" : "lpp"}] }
+    g2 { set in [expr {$p ? "lpp" : "lpn"}]; set out [expr {$p ? "bpp" : "bpn"}] }
+    g3 { set in [expr {$p ? "bpp" : "bpn"}]; set out [expr {$p ? "bpp" : "bpn"}] }
   }
-  set out [expr {$side eq "p" ? "bpp" : "bpn"}]
-  set d [expr {$side eq "p" ? "dn" : "dp"}]
-  set s [expr {$side eq "p" ? "sp" : "sn"}]
-  set t [expr {$side eq "p" ? "ta" : "tb"}]
-  set lb [expr {$side eq "p" ? "lbp" : "lbn"}]
-  set lc [expr {$side eq "p" ? "lcp" : "lcn"}]
-  return [list in $in out $out d ${g}_$d s ${g}_$s t ${g}_$t lb ${g}_$lb lc ${g}_$lc]
+  set r [dict create in $in out $out]
+  foreach {key a b} {d dn dp s sp sn t ta tb lb lbp lbn lc lcp lcn rb rbp rbn rc rcp rcn} {
+    dict set r $key ${g}_[expr {$p ? $a : $b}]
+  }
+  return $r
 }
+proc nn {g half key} { return [dict get [gm_half $g $half] $key] }
 
 proc split_fingers {spec parts} {
   set n [dict get $::size($spec) nf]
@@ -309,125 +398,171 @@ proc split_fingers {spec parts} {
   return $out
 }
 
-# pair sub-devices: each side split in two, placed A B ... B A
-foreach g {g2 g3} {
-  lassign [split_fingers ${g}_pair 2] n1 n2
-  foreach {k n} [list a $n1 b $n2] {
-    set size(${g}_pair_$k) [dict replace $size(${g}_pair) nf $n]
-  }
+# pair halves of each side, and gm_large's fixed load in two with a well tie
+# between, for LU.a
+foreach c {L S} {
+  lassign [split_fingers ${c}_pair 2] n1 n2
+  set size(${c}_pair_a) [dict replace $size(${c}_pair) nf $n1]
+  set size(${c}_pair_b) [dict replace $size(${c}_pair) nf $n2]
 }
+lassign [split_fingers L_load 2] n2 n1
+set size(L_load_a) [dict replace $size(L_load) nf $n1]
+set size(L_load_b) [dict replace $size(L_load) nf $n2]
 
-# Gm2's fixed load in two halves with a well tie between, for LU.a
-lassign [split_fingers g2_load 2] n2 n1
-set size(g2_load_a) [dict replace $size(g2_load) nf $n1]
-set size(g2_load_b) [dict replace $size(g2_load) nf $n2]
-
-foreach g {g2 g3} {
-  foreach side {p n} {
-    set N($g$side) [gm_side $g $side]
-  }
-}
-proc nn {g side key} { return [dict get $::N($g$side) $key] }
-
-set rows {}
-
-# degeneration strips of Gm2 and Gm3, interleaved, one dummy at each end
-set deg $size(deg)
-set n2 [dict get $deg g2]
-set n3 [dict get $deg g3]
-set total [expr {$n2 + $n3}]
-set pattern {}
-for {set i 0} {$i < $total} {incr i} { lappend pattern g3 }
-for {set k 0} {$k < $n2} {incr k} {
-  set pos [expr {int(($k + 0.5) * $total / double($n2))}]
-  lset pattern $pos g2
-}
-set strips {}
-set count(g2) 0
-set count(g3) 0
-set jump 0
-foreach g $pattern {
-  set n [dict get $deg $g]
-  set k [incr count($g)]
-  # chain runs sp -> sn; odd strips enter at the bottom
-  set a [expr {$k == 1 ? "${g}_sp" : "${g}_sm[expr {$k - 1}]"}]
-  set b [expr {$k == $n ? "${g}_sn" : "${g}_sm$k"}]
-  if {$k % 2} { set bot $a; set tp $b } else { set tp $a; set bot $b }
-  set length [dict get $deg [expr {$g eq "g2" ? "l" : "l3"}]]
-  lappend strips [list res rppd [dict get $deg w] $length $tp $bot]
-}
-set dummy [list res rppd [dict get $deg w] [dict get $deg l] vss vss]
-lappend rows [list deg 0 [concat [list $dummy] $strips [list $dummy]]]
-
-proc mos {kind spec d g s} { return [list mos $kind $spec $d $g $s] }
-
-# tails
-lappend rows [list tail 0 [list \
-  {tap vss} [mos nmos g2_tail [nn g2 p t] vbn vss] {tap vss} [mos nmos g3_tail [nn g3 p t] vbn vss] {tap vss} \
-  [mos nmos g3_tail [nn g3 n t] vbn vss] {tap vss} [mos nmos g2_tail [nn g2 n t] vbn vss] {tap vss}]]
-
-# tail cascodes
-lappend rows [list tailc 1 [list \
-  {tap vss} [mos nmos g2_tailc [nn g2 p s] vbnc [nn g2 p t]] {tap vss} [mos nmos g3_tailc [nn g3 p s] vbnc [nn g3 p t]] {tap vss} \
-  [mos nmos g3_tailc [nn g3 n s] vbnc [nn g3 n t]] {tap vss} [mos nmos g2_tailc [nn g2 n s] vbnc [nn g2 n t]] {tap vss}]]
-
-# input pairs, common centroid: A B of Gm2, A B of Gm3, mirrored
-proc pair_dev {g side part} {
-  return [mos nmos ${g}_pair_$part [nn $g $side d] [nn $g $side in] [nn $g $side s]]
-}
-lappend rows [list pair 0 [list \
-  {tap vss} [pair_dev g2 p a] [pair_dev g2 n a] {tap vss} [pair_dev g3 p a] [pair_dev g3 n a] {tap vss} \
-  [pair_dev g3 n b] [pair_dev g3 p b] {tap vss} [pair_dev g2 n b] [pair_dev g2 p b] {tap vss}]]
-
-# cascodes, with the CMFB pair and its tails between the halves
-lappend rows [list casc 1 [list \
-  {tap vss} [mos nmos g2_casc [nn g2 p out] vcasn [nn g2 p d]] {tap vss} [mos nmos g3_casc [nn g3 p out] vcasn [nn g3 p d]] {tap vss} \
-  [mos nmos cm_tail3 cm_sa vbn vss] [mos nmos cm_pair vdd vs cm_sa] [mos nmos cm_pair cmfb_out vcm cm_sa] [mos nmos cm_tail4 cm_sa vbn vss] {tap vss} \
-  [mos nmos g3_casc [nn g3 n out] vcasn [nn g3 n d]] {tap vss} [mos nmos g2_casc [nn g2 n out] vcasn [nn g2 n d]] {tap vss}]]
-
-# PMOS loads
-lappend rows [list pmos 0 [list \
-  {tap vdd} [mos pmos g2_load_a [nn g2 p out] vbp [nn g2 p lb]] {tap vdd} [mos pmos g2_load_b [nn g2 p out] vbp [nn g2 p lb]] [mos pmos g2_cmload [nn g2 p out] cmfb_in [nn g2 p lc]] \
-  {tap vdd} [mos pmos g3_load [nn g3 p out] vbp [nn g3 p lb]] [mos pmos g3_cmload [nn g3 p out] cmfb_in [nn g3 p lc]] \
-  {tap vdd} [mos pmos cm_load cmfb_out cmfb_out cm_lb] {tap vdd} \
-  [mos pmos g3_cmload [nn g3 n out] cmfb_in [nn g3 n lc]] [mos pmos g3_load [nn g3 n out] vbp [nn g3 n lb]] {tap vdd} \
-  [mos pmos g2_cmload [nn g2 n out] cmfb_in [nn g2 n lc]] [mos pmos g2_load_b [nn g2 n out] vbp [nn g2 n lb]] {tap vdd} [mos pmos g2_load_a [nn g2 n out] vbp [nn g2 n lb]] {tap vdd}]]
-
-# load resistors and the CMFB sensing strings
-proc rstrip {spec top bot} {
-  return [list res rppd [dict get $::size($spec) w] [dict get $::size($spec) l] $top $bot]
-}
-proc rsense {side} {
-  set s $::size(cm_rsense)
-  set n [dict get $s n]
-  set in [expr {$side eq "p" ? "bpp" : "bpn"}]
-  set out [list]
+# degeneration strips of one cell in a row, a dummy at each end; the chain runs
+# sp -> sn, odd strips entering at the bottom, so strip k mirrors strip n+1-k
+proc deg_strips {g c} {
+  set deg $::size(${c}_deg)
+  set n [dict get $deg n]
+  set out [list [list res rppd [dict get $deg w] [dict get $deg l] vss vss]]
   for {set k 1} {$k <= $n} {incr k} {
-    set a [expr {$k == 1 ? $in : "cm_r${side}_[expr {$k - 1}]"}]
-    set b [expr {$k == $n ? "vs" : "cm_r${side}_$k"}]
+    set a [expr {$k == 1 ? "${g}_sp" : "${g}_sm[expr {$k - 1}]"}]
+    set b [expr {$k == $n ? "${g}_sn" : "${g}_sm$k"}]
     if {$k % 2} { set bot $a; set tp $b } else { set tp $a; set bot $b }
-    lappend out [list res rhigh [dict get $s w] [dict get $s l] $tp $bot]
+    lappend out [list res rppd [dict get $deg w] [dict get $deg l] $tp $bot]
   }
-  if {$side eq "n"} { set out [lreverse $out] }
+  lappend out [lindex $out 0]
   return $out
 }
-lappend rows [list rload 0 [concat [rsense p] [list \
-  [rstrip g2_rload vdd [nn g2 p lb]] [rstrip g2_rcm vdd [nn g2 p lc]] \
-  [rstrip g3_rload vdd [nn g3 p lb]] [rstrip g3_rcm vdd [nn g3 p lc]] \
-  [rstrip cm_rload vdd cm_lb] \
-  [rstrip g3_rcm vdd [nn g3 n lc]] [rstrip g3_rload vdd [nn g3 n lb]] \
-  [rstrip g2_rcm vdd [nn g2 n lc]] [rstrip g2_rload vdd [nn g2 n lb]]] [rsense n]]]
 
-# ---------------------------------------------------------------- capacitor array
+# A load resistor from vdd to NET in series pieces: both ends at the bottom, the
+# midpoint MID at the top. The right-hand half comes out reversed.
+proc load_pieces {spec net mid kind half} {
+  set w [dict get $::size($spec) w]
+  set l [expr {[dict get $::size($spec) l] / double($::res_pieces)}]
+  set out [list [list res $kind $w $l $mid vdd] [list res $kind $w $l $mid $net]]
+  if {$half eq "n"} { set out [lreverse $out] }
+  return $out
+}
+
+# The CMFB's sensing string from a node to vs, in pieces of half a strip; an even
+# count puts both ends at the bottom.
+proc rsense {half} {
+  set s $::size(cm_rsense)
+  set n [expr {[dict get $s n] * $::res_pieces}]
+  set l [expr {[dict get $s l] / double($::res_pieces)}]
+  set in [expr {$half eq "p" ? "bpp" : "bpn"}]
+  set out [list]
+  for {set k 1} {$k <= $n} {incr k} {
+    set a [expr {$k == 1 ? $in : "cm_r${half}_[expr {$k - 1}]"}]
+    set b [expr {$k == $n ? "vs" : "cm_r${half}_$k"}]
+    if {$k % 2} { set bot $a; set tp $b } else { set tp $a; set bot $b }
+    lappend out [list res rhigh [dict get $s w] $l $tp $bot]
+  }
+  if {$half eq "n"} { set out [lreverse $out] }
+  return $out
+}
+
+proc pair_dev {g c half part} {
+  return [mos nmos ${c}_pair_$part [nn $g $half d] [nn $g $half in] [nn $g $half s]]
+}
+
+# Rows of one gm_large, bottom up. The pair is a cross-coupled quad over two rows,
+# so it is common-centroid and its halves are still mirror images.
+proc large_rows {g} {
+  set rows {}
+  lappend rows [list tail 0 [concat [list \
+    {tap vss} [mos nmos L_tail [nn $g p t] vbn vss] {tap vss}] [deg_strips $g L] [list \
+    {tap vss} [mos nmos L_tail [nn $g n t] vbn vss] {tap vss}]]]
+  lappend rows [list tailc 1 [list \
+    {tap vss} [mos nmos L_tailc [nn $g p s] vbnc [nn $g p t]] {tap vss} \
+    [mos nmos L_tailc [nn $g n s] vbnc [nn $g n t]] {tap vss}]]
+  lappend rows [list pair_a 0 [list {tap vss} [pair_dev $g L p a] [pair_dev $g L n a] {tap vss}]]
+  lappend rows [list pair_b 1 [list {tap vss} [pair_dev $g L n b] [pair_dev $g L p b] {tap vss}]]
+  lappend rows [list casc 1 [list \
+    {tap vss} [mos nmos L_casc [nn $g p out] vcasn [nn $g p d]] {tap vss} \
+    [mos nmos L_casc [nn $g n out] vcasn [nn $g n d]] {tap vss}]]
+  set cm [expr {$g eq "g1" ? "cmfb_lp" : "cmfb_in"}]
+  lappend rows [list pmos 0 [list \
+    {tap vdd} [mos pmos L_load_a [nn $g p out] vbp [nn $g p lb]] {tap vdd} \
+    [mos pmos L_load_b [nn $g p out] vbp [nn $g p lb]] [mos pmos L_cmload [nn $g p out] $cm [nn $g p lc]] {tap vdd} \
+    [mos pmos L_cmload [nn $g n out] $cm [nn $g n lc]] [mos pmos L_load_b [nn $g n out] vbp [nn $g n lb]] {tap vdd} \
+    [mos pmos L_load_a [nn $g n out] vbp [nn $g n lb]] {tap vdd}]]
+  lappend rows [list rload 0 [concat \
+    [load_pieces L_rload [nn $g p lb] [nn $g p rb] rppd p] [load_pieces L_rcm [nn $g p lc] [nn $g p rc] rppd p] \
+    [load_pieces L_rcm [nn $g n lc] [nn $g n rc] rppd n] [load_pieces L_rload [nn $g n lb] [nn $g n rb] rppd n]]]
+  return $rows
+}
+
+# the same rows turned upside down, for Gm1 under the block's middle
+proc flip_rows {rows} {
+  set out {}
+  foreach row [lreverse $rows] {
+    lassign $row name top items
+    set flipped {}
+    foreach it $items {
+      if {[lindex $it 0] eq "res"} {
+        lassign $it - kind w l tn bn
+        set it [list res $kind $w $l $bn $tn]
+      }
+      lappend flipped $it
+    }
+    lappend out [list $name [expr {!$top}] $flipped]
+  }
+  return $out
+}
+
+# Gm3 with the band-pass CMFB, whose pair and tails sit between the cascodes
+proc small_rows {} {
+  set g g3
+  set rows {}
+  lappend rows [list tail 0 [concat [list \
+    {tap vss} [mos nmos S_tail [nn $g p t] vbn vss] {tap vss}] [deg_strips $g S] [list \
+    {tap vss} [mos nmos S_tail [nn $g n t] vbn vss] {tap vss}]]]
+  lappend rows [list tailc 1 [list \
+    {tap vss} [mos nmos S_tailc [nn $g p s] vbnc [nn $g p t]] {tap vss} \
+    [mos nmos S_tailc [nn $g n s] vbnc [nn $g n t]] {tap vss}]]
+  lappend rows [list pair_a 0 [list {tap vss} [pair_dev $g S p a] [pair_dev $g S n a] {tap vss}]]
+  lappend rows [list pair_b 1 [list {tap vss} [pair_dev $g S n b] [pair_dev $g S p b] {tap vss}]]
+  # the CMFB's tails differ by a finger, so the shorter one gets the difference as room
+  set tail3 [mos nmos cm_tail3 cm_sa vbn vss]
+  set tail4 [mos nmos cm_tail4 cm_sa vbn vss]
+  set room [expr {[lindex [item_size $tail3 1] 0] - [lindex [item_size $tail4 1] 0] - $::item_gap}]
+  lappend rows [list casc 1 [list \
+    {tap vss} [mos nmos S_casc [nn $g p out] vcasn [nn $g p d]] {tap vss} \
+    $tail3 [mos nmos cm_pair vdd vs cm_sa] [mos nmos cm_pair cmfb_out vcm cm_sa] \
+    $tail4 [list gap $room] {tap vss} \
+    [mos nmos S_casc [nn $g n out] vcasn [nn $g n d]] {tap vss}]]
+  lappend rows [list pmos 0 [list \
+    {tap vdd} [mos pmos S_load [nn $g p out] vbp [nn $g p lb]] [mos pmos S_cmload [nn $g p out] cmfb_in [nn $g p lc]] \
+    {tap vdd} [mos pmos cm_load cmfb_out cmfb_out cm_lb] {tap vdd} \
+    [mos pmos S_cmload [nn $g n out] cmfb_in [nn $g n lc]] [mos pmos S_load [nn $g n out] vbp [nn $g n lb]] {tap vdd}]]
+  set cap [list cap [dict get $::size(cm_cap) w]]
+  lappend rows [list rload 0 [concat \
+    [list [concat $cap bpp vs]] [rsense p] \
+    [load_pieces S_rload [nn $g p lb] [nn $g p rb] rppd p] [load_pieces S_rcm [nn $g p lc] [nn $g p rc] rppd p] \
+    [load_pieces cm_rload cm_lb cm_rl rppd p] \
+    [load_pieces S_rcm [nn $g n lc] [nn $g n rc] rppd n] [load_pieces S_rload [nn $g n lb] [nn $g n rb] rppd n] \
+    [rsense n] [list [concat $cap bpn vs]]]]
+  return $rows
+}
+
+# Stack, bottom up: Cb, Gm1, Gm3 with the CMFB, Gm2, Ca. Gm1 is Gm2 upside down,
+# so each sees its own capacitor array on one side and Gm3's group on the other.
+set rows {}
+set rowgroup {}
+foreach {g part} [list g1 [flip_rows [large_rows g1]] g3 [small_rows] g2 [large_rows g2]] {
+  foreach row $part {
+    lappend rows $row
+    lappend rowgroup $g
+  }
+}
+
+# ---------------------------------------------------------------- capacitor arrays
 
 set unit [dict get $size(cap_unit) w]
 set nfix [dict get $size(cap_unit) fixed]
-set ncols [dict get $size(cap_unit) cols]
 set nunits [expr {$nfix + 15}]
+
+# Each array holds both halves in columns: from the middle outwards the left side
+# runs p n n p p n n p and the right side is its mirror image with p and n swapped,
+# so both halves have their centroid on the axis.
+set col_pattern {p n n p p n n p}
+set ncols [llength $col_pattern]
 set nrows [expr {($nunits + $ncols - 1) / $ncols}]
 
-# bank units spread over the array: walk the slots with a stride coprime to
-# their count, and hand out the units of bit 3, 2, 1, 0 and then the fixed part
+# bank units spread over the slots of one half: walk the slots with a stride coprime
+# to their count, and hand out the units of bit 3, 2, 1, 0 and then the fixed part
 proc spread {nslots nfix} {
   set stride [expr {int($nslots * 0.618)}]
   while {1} {
@@ -447,22 +582,14 @@ proc spread {nslots nfix} {
   }
   return $slot
 }
-
-# sub-arrays left to right: name top-plate-net unit cols rows kinds prefix
-set arrays [list \
-  [list cb_p lpp $unit $ncols $nrows [spread [expr {$ncols * $nrows}] $nfix] cb p] \
-  [list ca_p bpp $unit $ncols $nrows [spread [expr {$ncols * $nrows}] $nfix] ca p] \
-  [list cm_p bpp [dict get $size(cm_cap) w] 1 1 {s} cm p] \
-  [list cm_n bpn [dict get $size(cm_cap) w] 1 1 {s} cm n] \
-  [list ca_n bpn $unit $ncols $nrows [spread [expr {$ncols * $nrows}] $nfix] ca n] \
-  [list cb_n lpn $unit $ncols $nrows [spread [expr {$ncols * $nrows}] $nfix] cb n]]
+set slot_kinds [spread [expr {$ncols * $nrows}] $nfix]
 
 # trim line of a bank unit: unit 0 is bit 0, units 1-2 bit 1, 3-6 bit 2, 7-14 bit 3
 proc unit_bit {unit} {
   return [expr {$unit == 0 ? 0 : $unit <= 2 ? 1 : $unit <= 6 ? 2 : 3}]
 }
 
-# Unit cell, in um from the capacitor's lower left corner on the P side: the
+# Unit cell, in um from the capacitor's lower left corner on the left side: the
 # switch sits under the capacitor's own bottom plate, and every column carries
 # the same Metal3 tracks (trim0 to trim3, then vss) under all of its units.
 set switch_at {1.55 2.4}
@@ -476,6 +603,7 @@ box values 0 0 0 0
 
 # row sizes and x positions, centred on x = 0
 set nrow [llength $rows]
+set rows_half 0
 for {set r 0} {$r < $nrow} {incr r} {
   lassign [lindex $rows $r] name top items
   set widths {}
@@ -498,18 +626,33 @@ for {set r 0} {$r < $nrow} {incr r} {
   set rowflip($r) $flips
   set rowh($r) $hmax
   set rowhalf($r) [expr {$total / 2.0}]
+  set rows_half [expr {max($rows_half, $total / 2.0)}]
 }
 
-# capacitor array width
-set cx 0
-set cap_xs {}
-foreach a $arrays {
-  lassign $a name net u nc nr
-  set p [expr {$u + 1.2 + $cap_gap}]
-  lappend cap_xs $cx
-  set cx [expr {$cx + $nc * $p + 2.0}]
+# capacitor columns: left-side x of each column's lower left corner, its half, and
+# whether it is drawn mirrored on the right
+set cap_cell [dev_cell cap_cmim [list w $unit l $unit nx 1 ny 1]]
+set cap_w [lindex [cell_size $cap_cell] 0]
+set cap_p [expr {$cap_w + $cap_gap}]
+# the middle of each array is kept free for the shared nets' spines
+set cap_mid 11.5
+set columns {}
+for {set k 0} {$k < $ncols} {incr k} {
+  set x0 [expr {-$cap_mid - ($k + 1) * $cap_p + $cap_gap}]
+  set half [lindex $col_pattern $k]
+  lappend columns [list $x0 $half 0]
+  lappend columns [list $x0 [expr {$half eq "p" ? "n" : "p"}] 1]
 }
-set cap_total [expr {$cx - 2.0}]
+set cap_half [expr {$cap_mid + $ncols * $cap_p}]
+
+# The p half's columns in x order index its slots; the n half uses the mirror image
+# of each p column, so both halves see the same bits in the same places.
+set pcols {}
+foreach col $columns {
+  lassign $col x0 half right
+  if {$half eq "p"} { lappend pcols [list [expr {$right ? -$x0 : $x0}] $x0 $right] }
+}
+set pcols [lsort -real -index 0 $pcols]
 
 # channel nets from the terminal lists; channel c lies above row c
 proc add_net {c part net} {
@@ -525,22 +668,22 @@ for {set r 0} {$r < $nrow} {incr r} {
     }
   }
 }
-# the capacitor array comes down on Metal3 into the channel above the last row
-set capc [expr {$nrow - 1}]
-foreach a $arrays {
-  lassign $a name net u nc nr kinds prefix side
-  if {$kinds eq "s"} { lappend capnets vs } else { lappend capnets {*}$track_nets }
-  lappend capnets $net
-}
-foreach net [lsort -unique $capnets] {
-  if {[info exists chan($capc,lo)] && [lsearch -exact $chan($capc,lo) $net] >= 0} continue
-  add_net $capc hi $net
+# the arrays come down (Ca) and up (Cb) on Metal3 into the outer channels
+set top_chan [expr {$nrow - 1}]
+foreach net [concat bpp bpn $track_nets] { add_net $top_chan hi $net }
+foreach net [concat lpp lpn $track_nets] { add_net -1 lo $net }
+
+# a vss shield between the channels' halves where two groups meet
+set shields {}
+for {set r 0} {$r < $nrow - 1} {incr r} {
+  if {[lindex $rowgroup $r] ne [lindex $rowgroup [expr {$r + 1}]]} {
+    lappend shields $r
+  }
 }
 
-# Order each channel's rails as P nets, shared nets, then the N nets in the
-# reverse order, so that most rails of one half run beside the mirror images
-# of their twin's neighbours. The stack itself is not mirrored in y, so the
-# two halves still differ a little where they meet the shared nets.
+# Order each part's rails as P nets, shared nets, then the N nets in the reverse
+# order, so that most rails of one half run beside the mirror images of their
+# twin's neighbours.
 proc nested {nets} {
   set left {}
   set shared {}
@@ -572,6 +715,14 @@ proc nested {nets} {
 }
 foreach key [array names chan] { set chan($key) [nested $chan($key)] }
 
+# Gm1's channels are Gm2's upside down: their parts run in the reverse order
+foreach key [array names chan] {
+  set c [lindex [split $key ,] 0]
+  set below [expr {$c < 0 ? "g1" : [lindex $rowgroup $c]}]
+  set above [expr {$c + 1 >= $nrow ? "g2" : [lindex $rowgroup [expr {$c + 1}]]}]
+  if {$below eq "g1" && $above eq "g1"} { set chan($key) [lreverse $chan($key)] }
+}
+
 # rails: y of each (channel, part, net), bottom up
 set y 0
 for {set c -1} {$c < $nrow} {incr c} {
@@ -579,8 +730,16 @@ for {set c -1} {$c < $nrow} {incr c} {
     set rowy($c) $y
     set y [expr {$y + $rowh($c) + $row_gap}]
   }
-  foreach part {lo hi} {
+  set parts {lo hi}
+  if {[lsearch -exact $shields $c] >= 0} {
+    set chan($c,shield) {vss}
+    set parts {lo shield hi}
+  }
+  foreach part $parts {
     if {![info exists chan($c,$part)]} continue
+    if {$part eq "shield"} {
+      set shieldy($c) [expr {$y + $power_w / 2.0}]
+    }
     foreach net $chan($c,$part) {
       set w [rail_width $net]
       set raily($c,$part,$net) [expr {$y + $w / 2.0}]
@@ -591,8 +750,7 @@ for {set c -1} {$c < $nrow} {incr c} {
   }
   set y [expr {$y + $row_gap - 0.4}]
 }
-# the top-plate taps sit 4.2 um under the array and must clear the top rail
-set cap_y [expr {$y + 4.2}]
+set top_y $y
 
 # devices
 set drops {}
@@ -607,25 +765,34 @@ for {set r 0} {$r < $nrow} {incr r} {
       [expr {$rowhalf($r) + 1.0}] [expr {$rowy($r) + $rowh($r) + 1.0}]
   }
 }
-
-# capacitor units with their switches, top plates on TopMetal1
-# The N arrays are drawn as mirror images of the P arrays, cells flipped.
-set capx0 [expr {-$cap_total / 2.0}]
 set flip 0
+
+# ---------------------------------------------------------------- capacitor arrays
+
+# Both arrays are drawn from one description on the left side: flip mirrors a
+# shape to the right-hand half, yflip mirrors Cb under the block about yaxis.
+set yflip 0
+set yaxis 0
 proc fx {x} { return [expr {$::flip ? -$x : $x}] }
+proc fy {y} { return [expr {$::yflip ? 2 * $::yaxis - $y : $y}] }
 proc frect {layer x1 y1 x2 y2} {
   set a [fx $x1]
   set b [fx $x2]
-  rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+  set c [fy $y1]
+  set d [fy $y2]
+  rect $layer [expr {min($a, $b)}] [expr {min($c, $d)}] [expr {max($a, $b)}] [expr {max($c, $d)}]
 }
 proc place_mirrored {cell x y} {
-  set bb $::cellbb($cell)
-  if {$::flip} {
-    place_cell $cell [expr {-$x - ([lindex $bb 2] - [lindex $bb 0])}] $y
-    sideways
-  } else {
-    place_cell $cell $x $y
-  }
+  lassign [cell_size $cell] w h
+  set px [expr {$::flip ? -$x - $w : $x}]
+  set py [expr {$::yflip ? 2 * $::yaxis - $y - $h : $y}]
+  place_cell $cell $px $py
+  if {$::flip} { sideways }
+  if {$::yflip} { upsidedown }
+}
+proc fdrop {x y net dir} {
+  if {$::yflip} { set dir [expr {$dir eq "up" ? "down" : "up"}] }
+  lappend ::drops [list [fx $x] [fy $y] $net $dir m3]
 }
 
 # The switch keeps gate contacts at both ends: with only one, the PCell draws
@@ -690,65 +857,63 @@ proc bank_unit {cap xc yc unit} {
   frect via2 [expr {$tx - 0.15}] [expr {$gy - 0.13}] [expr {$tx + 0.15}] [expr {$gy + 0.13}]
 }
 
-set narrays [llength $arrays]
-for {set ai 0} {$ai < $narrays} {incr ai} {
-  lassign [lindex $arrays $ai] name net u nc nr kinds prefix side
-  set flip [expr {$side eq "n"}]
-  set ax [lindex $cap_xs [expr {$flip ? $narrays - 1 - $ai : $ai}]]
-  set cell [dev_cell cap_cmim [list w $u l $u nx 1 ny 1]]
-  set bb $cellbb($cell)
-  set cw [expr {[lindex $bb 2] - [lindex $bb 0]}]
-  set p [expr {$cw + $cap_gap}]
-  set x0 [expr {$capx0 + $ax}]
-  set ytop [expr {$cap_y + ($nr - 1) * $p + $cw}]
-
-  if {$kinds eq "s"} {
-    # the CMFB's capacitor, bottom plate on one Metal4 track to vs
-    set tx [expr {$x0 + 2.9}]
-    set yb [expr {$cap_y - 1.3}]
-    place_mirrored $cell $x0 $cap_y
-    frect via4 [expr {$tx - 0.15}] [expr {$cap_y + 0.15}] [expr {$tx + 0.15}] [expr {$cap_y + 0.45}]
-    frect metal4 [expr {$tx - 0.2}] $yb [expr {$tx + 0.2}] [expr {$cap_y + 0.45}]
-    frect via3 [expr {$tx - 0.15}] $yb [expr {$tx + 0.15}] [expr {$yb + 0.3}]
-    lappend drops [list [fx $tx] [expr {$yb + 0.15}] vs down m3]
-  } else {
-    for {set col 0} {$col < $nc} {incr col} {
-      set xc [expr {$x0 + $col * $p}]
-      for {set row 0} {$row < $nr} {incr row} {
-        set k [lindex $kinds [expr {$row * $nc + $col}]]
-        if {$k eq ""} continue
-        bank_unit $cell $xc [expr {$cap_y + $row * $p}] $k
-      }
-      # tracks run the full column, so that every unit has the same ones under it
-      foreach tx $track_x tn $track_nets {
-        lappend drops [list [fx [expr {$xc + $tx}]] $ytop $tn down m3]
-      }
-    }
-  }
-
-  # top plates joined on TopMetal1, tapped below the first column
-  set x1 [expr {$x0 + 0.8}]
-  set x2 [expr {$x0 + ($nc - 1) * $p + $cw - 0.8}]
-  set y2 [expr {$cap_y + ($nr - 1) * $p + $cw - 0.8}]
-  set tx [expr {$x0 + 1.62}]
+# one array: Ca over the top channel, Cb the same drawing mirrored under the
+# bottom channel; the top-plate taps sit 4.2 um outside the array, clear of the
+# outer rails
+proc draw_array {pnet nnet} {
+  set cap_y [expr {$::top_y + 4.2}]
+  set ytop [expr {$cap_y + ($::nrows - 1) * $::cap_p + $::cap_w}]
   set ys [expr {$cap_y - 4.2}]
-  frect metal6 $x1 [expr {$cap_y + 0.8}] $x2 $y2
-  frect metal6 [expr {$tx - 0.82}] [expr {$ys - 0.82}] [expr {$tx + 0.82}] [expr {$cap_y + 1.6}]
-  frect via5 [expr {$tx - 0.5}] [expr {$ys - 0.5}] [expr {$tx + 0.5}] [expr {$ys + 0.5}]
-  frect via4 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
-  frect via3 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
-  frect metal4 [expr {$tx - 0.3}] [expr {$ys - 0.3}] [expr {$tx + 0.3}] [expr {$ys + 0.3}]
-  lappend drops [list [fx $tx] $ys $net down m3]
+  foreach col $::columns {
+    lassign $col x0 half right
+    set ::flip $right
+    set net [expr {$half eq "p" ? $pnet : $nnet}]
+    # slot index of this column among the p half's columns
+    set key [expr {$half eq "p" ? ($right ? -$x0 : $x0) : ($right ? $x0 : -$x0)}]
+    set j 0
+    foreach pc $::pcols {
+      if {abs([lindex $pc 0] - $key) < 0.01} break
+      incr j
+    }
+    set used 0
+    for {set row 0} {$row < $::nrows} {incr row} {
+      set k [lindex $::slot_kinds [expr {$row * $::ncols + $j}]]
+      if {$k eq ""} continue
+      bank_unit $::cap_cell $x0 [expr {$cap_y + $row * $::cap_p}] $k
+      set used [expr {$row + 1}]
+    }
+    # tracks run the full column, so that every unit has the same ones under it
+    foreach tx $::track_x tn $::track_nets {
+      fdrop [expr {$x0 + $tx}] $ytop $tn down
+    }
+    # top plates joined on TopMetal1 and tapped under the column
+    set tx [expr {$x0 + 1.62}]
+    frect metal6 [expr {$x0 + 0.8}] [expr {$cap_y + 0.8}] [expr {$x0 + $::cap_w - 0.8}] \
+      [expr {$cap_y + ($used - 1) * $::cap_p + $::cap_w - 0.8}]
+    frect metal6 [expr {$tx - 0.82}] [expr {$ys - 0.82}] [expr {$tx + 0.82}] [expr {$cap_y + 1.6}]
+    frect via5 [expr {$tx - 0.5}] [expr {$ys - 0.5}] [expr {$tx + 0.5}] [expr {$ys + 0.5}]
+    frect via4 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+    frect via3 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+    frect metal4 [expr {$tx - 0.3}] [expr {$ys - 0.3}] [expr {$tx + 0.3}] [expr {$ys + 0.3}]
+    fdrop $tx $ys $net down
+  }
+  set ::flip 0
 }
-set flip 0
+
+draw_array bpp bpn
+# Cb: the bottom channel starts at y = 0, so its taps land 0.7 um under it
+set yflip 1
+set yaxis [expr {($top_y - 0.7) / 2.0}]
+draw_array lpp lpn
+set yflip 0
 
 # ---------------------------------------------------------------- routing
 
-# Every row brings its terminals out on Metal1 (the array on Metal3) into the
-# channels between rows, where each net has a Metal2 rail. Nets that leave
-# their channel go to Metal3 spines at the block's sides, with P-side nets on
-# the left, N-side nets on the right and shared nets on both, so the two
-# halves of a differential net see mirrored wiring.
+# Every row brings its terminals out on Metal1 (the arrays on Metal3) into the
+# channels between rows, where each net has a Metal2 rail. A net with more than one
+# rail gets a Metal3 spine: a P-side net on the left of the rows, an N-side net on
+# the right at the mirror image, a shared net in the bundle on the axis, which the
+# arrays leave free.
 
 # verticals from every terminal to its rail
 foreach d $drops {
@@ -756,8 +921,6 @@ foreach d $drops {
   set c ""
   foreach cp $railsof($net) {
     lassign $cp ch part
-    # a terminal going up lands in the channel above its row, one going down
-    # in the channel below; the array's Metal3 lands in the top channel
     if {$dir eq "up" && $y0 < $raily($ch,$part,$net) && ($c eq "" || $raily($ch,$part,$net) < $ry)} {
       set c $ch; set pt $part; set ry $raily($ch,$part,$net)
     }
@@ -781,84 +944,157 @@ foreach d $drops {
   lappend railx($c,$pt,$net) [expr {$x - $hw}] [expr {$x + $hw}]
 }
 
-# nets in more than one channel get spines; a net in both halves of one
-# channel gets a Metal3 link at the rail's end
-set xmin 0
-set xmax 0
-foreach key [array names railx] {
-  foreach v $railx($key) {
-    if {$v < $xmin} { set xmin $v }
-    if {$v > $xmax} { set xmax $v }
+# spine y span of every net with more than one rail
+foreach net [array names railsof] {
+  set ys {}
+  foreach cp $railsof($net) {
+    lassign $cp c part
+    lappend ys $raily($c,$part,$net)
   }
-}
-set xmax [expr {max(-$xmin, $xmax)}]
-set xmin [expr {-$xmax}]
-proc link_x {side} {
-  if {![info exists ::linkn($side)]} { set ::linkn($side) 0 }
-  set k [incr ::linkn($side)]
-  if {$side eq "right"} { return [expr {$::xmax + 0.3 + 0.7 * $k}] }
-  return [expr {$::xmin - 0.3 - 0.7 * $k}]
+  if {[llength $ys] < 2} continue
+  set w [rail_width $net]
+  set span($net) [list [expr {[::tcl::mathfunc::min {*}$ys] - $w / 2}] [expr {[::tcl::mathfunc::max {*}$ys] + $w / 2}]]
 }
 
-# Both halves of a pair get the same slot on their own side, and a shared
-# net gets one on each side.
+# Slots are columns of spines; a slot takes a spine when its span clears those
+# already in it by 2 um, so each group's inner nets reuse the slots of the others.
+proc fits {slot lo hi} {
+  foreach iv $slot {
+    lassign $iv a b
+    if {$lo < $b + 2.0 && $hi > $a - 2.0} { return 0 }
+  }
+  return 1
+}
 proc by_pair {a b} {
   set c [string compare [pair_key $a] [pair_key $b]]
   if {$c} { return $c }
   return [string compare $a $b]
 }
-set spined {}
-foreach net [lsort -command by_pair [array names railsof]] {
-  set chans {}
-  foreach cp $railsof($net) { lappend chans [lindex $cp 0] }
-  set chans [lsort -unique $chans]
-  if {[llength $chans] > 1 || [lsearch -exact $power_nets $net] >= 0} {
-    lappend spined $net
-  } elseif {[llength $railsof($net)] > 1} {
-    set linkof($net) {}
-    foreach side {left right} {
-      if {[net_side $net] ne [expr {$side eq "left" ? "right" : "left"}]} {
-        lappend linkof($net) [link_x $side]
-      }
+# inner nets first, so they take the slots next to the rows
+proc spine_order {a b} {
+  set ga [regexp {^(g\d|cm)_} $a]
+  set gb [regexp {^(g\d|cm)_} $b]
+  if {$ga != $gb} { return [expr {$gb - $ga}] }
+  return [by_pair $a $b]
+}
+set side_slots {}
+set mid_slots {}
+foreach net [lsort -command spine_order [array names span]] {
+  lassign $span($net) lo hi
+  switch [net_side $net] {
+    right {
+      if {[info exists span([mirror $net])]} continue
+      set which side
+    }
+    left { set which side }
+    default { set which mid }
+  }
+  if {$which eq "side"} {
+    # a pair takes one slot on each side
+    set t [mirror $net]
+    if {[info exists span($t)]} {
+      lassign $span($t) tlo thi
+      set lo [expr {min($lo, $tlo)}]
+      set hi [expr {max($hi, $thi)}]
+    }
+    set k 0
+    while {$k < [llength $side_slots] && ![fits [lindex $side_slots $k] $lo $hi]} { incr k }
+    if {$k == [llength $side_slots]} { lappend side_slots {} }
+    lset side_slots $k [concat [lindex $side_slots $k] [list [list $lo $hi]]]
+    set slotof($net) $k
+    if {[info exists span($t)]} { set slotof($t) $k }
+  } else {
+    set power [expr {[lsearch -exact $power_nets $net] >= 0}]
+    set k 0
+    while {$k < [llength $mid_slots] && !([fits [lindex $mid_slots $k] $lo $hi] && $power == [info exists midpower($k)])} { incr k }
+    if {$k == [llength $mid_slots]} {
+      lappend mid_slots {}
+      if {$power} { set midpower($k) 1 }
+    }
+    lset mid_slots $k [concat [lindex $mid_slots $k] [list [list $lo $hi]]]
+    set slotof($net) $k
+  }
+}
+
+# bundle on the axis: power slots in the middle, the others alternating outwards
+set order {}
+for {set k 0} {$k < [llength $mid_slots]} {incr k} {
+  if {[info exists midpower($k)]} { lappend order $k }
+}
+set others {}
+for {set k 0} {$k < [llength $mid_slots]} {incr k} {
+  if {![info exists midpower($k)]} { lappend others $k }
+}
+set widths {}
+foreach k $order { lappend widths $spine_pw }
+set left_end [expr {-([::tcl::mathop::+ 0 {*}$widths] + $spine_gap * max(0, [llength $order] - 1)) / 2.0}]
+set right_end [expr {-$left_end}]
+set x $left_end
+foreach k $order {
+  set midx($k) [expr {$x + $spine_pw / 2.0}]
+  set x [expr {$x + $spine_pw + $spine_gap}]
+}
+set i 0
+foreach k $others {
+  if {$i % 2 == 0} {
+    set right_end [expr {$right_end + $spine_gap + $spine_w}]
+    set midx($k) [expr {$right_end - $spine_w / 2.0}]
+  } else {
+    set left_end [expr {$left_end - $spine_gap - $spine_w}]
+    set midx($k) [expr {$left_end + $spine_w / 2.0}]
+  }
+  incr i
+}
+if {max(-$left_end, $right_end) > $cap_mid - 1.0} {
+  error "the spine bundle ([expr {$right_end - $left_end}] um) does not fit the arrays' middle"
+}
+
+# side slots start outside both the rows and the arrays
+set side0 [expr {max($rows_half, $cap_half) + 1.5}]
+foreach net [array names span] {
+  switch [net_side $net] {
+    left {
+      set x [expr {-$side0 - $slotof($net) * ($spine_w + $spine_gap) - $spine_w / 2.0}]
+      set spines($net) [list $spine_w [list $x]]
+    }
+    right {
+      set x [expr {$side0 + $slotof($net) * ($spine_w + $spine_gap) + $spine_w / 2.0}]
+      set spines($net) [list $spine_w [list $x]]
+    }
+    default {
+      set sw [expr {[lsearch -exact $power_nets $net] >= 0 ? $spine_pw : $spine_w}]
+      set spines($net) [list $sw [list $midx($slotof($net))]]
     }
   }
 }
-set lspine [expr {$xmin - 1.5 - 0.7 * ([info exists linkn(left)] ? $linkn(left) : 0)}]
-set rspine [expr {$xmax + 1.5 + 0.7 * ([info exists linkn(right)] ? $linkn(right) : 0)}]
-foreach net $spined {
-  set side [net_side $net]
-  set sw [expr {[lsearch -exact $power_nets $net] >= 0 ? $spine_pw : $spine_w}]
-  set sx {}
-  if {$side ne "right"} {
-    lappend sx [expr {$lspine - $sw / 2}]
-    set lspine [expr {$lspine - $sw - $spine_gap}]
+set block_half [expr {$side0 + [llength $side_slots] * ($spine_w + $spine_gap)}]
+
+# rails: each spans its own terminals, the mirror image of its twin's and its spine
+proc extent {c part net} {
+  set xs {}
+  if {[info exists ::railx($c,$part,$net)]} { set xs $::railx($c,$part,$net) }
+  set t [mirror $net]
+  if {$t eq ""} { set t $net }
+  if {[info exists ::railx($c,$part,$t)]} {
+    foreach v $::railx($c,$part,$t) { lappend xs [expr {-$v}] }
   }
-  if {$side ne "left"} {
-    lappend sx [expr {$rspine + $sw / 2}]
-    set rspine [expr {$rspine + $sw + $spine_gap}]
+  if {[info exists ::spines($net)]} {
+    lassign $::spines($net) sw sx
+    foreach x $sx { lappend xs [expr {$x - $sw / 2}] [expr {$x + $sw / 2}] }
   }
-  set spines($net) [list $sw $sx]
+  return $xs
 }
 
 foreach net [lsort [array names railsof]] {
   set w [rail_width $net]
-  set ext {}
-  set ys {}
-  if {[info exists spines($net)]} {
-    lassign $spines($net) sw sx
-    foreach x $sx { lappend ext [expr {$x - $sw / 2}] [expr {$x + $sw / 2}] }
-  }
   foreach cp $railsof($net) {
     lassign $cp c part
-    set xs {}
-    if {[info exists railx($c,$part,$net)]} { set xs $railx($c,$part,$net) }
     set yr $raily($c,$part,$net)
-    lappend ys $yr
-    set lx {}
-    if {[info exists linkof($net)]} {
-      foreach x $linkof($net) { lappend lx [expr {$x - 0.15}] [expr {$x + 0.15}] }
+    if {$part eq "shield"} {
+      set all [list [expr {-$block_half}] $block_half]
+    } else {
+      set all [extent $c $part $net]
     }
-    set all [concat $xs $ext $lx]
     if {[llength $all] == 0} continue
     set x1 [::tcl::mathfunc::min {*}$all]
     set x2 [::tcl::mathfunc::max {*}$all]
@@ -866,26 +1102,33 @@ foreach net [lsort [array names railsof]] {
     if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
     rect metal2 $x1 [expr {$yr - $w / 2}] $x2 [expr {$yr + $w / 2}]
     if {[info exists spines($net)]} {
+      lassign $spines($net) sw sx
       foreach x $sx { rect via2 [expr {$x - $sw / 2}] [expr {$yr - $w / 2}] [expr {$x + $sw / 2}] [expr {$yr + $w / 2}] }
     }
-    foreach {a b} $lx {
-      rect via2 $a [expr {$yr - $w / 2}] $b [expr {$yr + $w / 2}]
-    }
   }
-  set y1 [::tcl::mathfunc::min {*}$ys]
-  set y2 [::tcl::mathfunc::max {*}$ys]
   if {[info exists spines($net)]} {
-    foreach x $sx { rect metal3 [expr {$x - $sw / 2}] [expr {$y1 - $w / 2}] [expr {$x + $sw / 2}] [expr {$y2 + $w / 2}] }
-  } elseif {[info exists linkof($net)]} {
-    foreach x $linkof($net) {
-      rect metal3 [expr {$x - 0.15}] [expr {$y1 - $w / 2}] [expr {$x + 0.15}] [expr {$y2 + $w / 2}]
-    }
+    lassign $spines($net) sw sx
+    lassign $span($net) y1 y2
+    foreach x $sx { rect metal3 [expr {$x - $sw / 2}] $y1 [expr {$x + $sw / 2}] $y2 }
   }
+}
+
+# Under each shield rail a substrate tie runs the block's width, tied to it
+# through Via1, so the groups are parted in the substrate as well.
+foreach c $shields {
+  set yr $raily($c,shield,vss)
+  set x1 [expr {-$block_half + 0.3}]
+  set x2 [expr {$block_half - 0.3}]
+  rect psd $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}]
+  rect psc [expr {$x1 + 0.1}] [expr {$yr - 0.08}] [expr {$x2 - 0.1}] [expr {$yr + 0.08}]
+  rect metal1 $x1 [expr {$yr - 0.13}] $x2 [expr {$yr + 0.13}]
+  rect via1 [expr {$x1 + 0.1}] [expr {$yr - 0.13}] [expr {$x2 - 0.1}] [expr {$yr + 0.13}]
 }
 
 # ---------------------------------------------------------------- ports
 
-foreach net {bpp bpn lpp lpn trim0 trim1 trim2 trim3 vbn vbnc vbp vcasn vcm cmfb_out cmfb_in vdd vss} {
+foreach net {bpp bpn lpp lpn trim0 trim1 trim2 trim3 vbn vbnc vbp vcasn vcm cmfb_out cmfb_in cmfb_lp vdd vss} {
+  if {![info exists railsof($net)]} { error "port $net has no rail" }
   set cp [lindex $railsof($net) 0]
   set yr $raily([lindex $cp 0],[lindex $cp 1],$net)
   if {[info exists spines($net)]} {
