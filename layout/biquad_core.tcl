@@ -49,7 +49,7 @@ set res_pieces 2
 # pitch and spacing
 set grid      0.005
 set item_gap  0.8
-set row_gap   0.7
+set row_gap   0.4
 set rail_w    0.3
 set power_w   0.6
 set rail_gap  0.34
@@ -247,6 +247,12 @@ proc row_terms {item top} {
   }
 }
 
+# Resistor chains join their pieces with a Metal1 strap over the heads, so their
+# midpoints need no rail.
+proc strap_net {net} {
+  return [regexp {^cm_r[pn]_\d+$|_r[bc][pn]$|^cm_rl$|^g\d_sm\d+$} $net]
+}
+
 proc m1_drop {x yfrom net dir} {
   lappend ::drops [list $x $yfrom $net $dir m1]
 }
@@ -314,8 +320,20 @@ proc draw_item {item top x y h} {
       set lab $::celllab($cell)
       set t [dict get $lab R1]
       set b [dict get $lab R2]
-      m1_drop [expr {$ox + [lindex $t 0]}] [expr {$oy + [lindex $t 1] - 0.1}] $tn up
-      m1_drop [expr {$ox + [lindex $b 0]}] [expr {$oy + [lindex $b 1] + 0.1}] $bn down
+      set tx [expr {$ox + [lindex $t 0]}]
+      set ty [expr {$oy + [lindex $t 1]}]
+      set bx [expr {$ox + [lindex $b 0]}]
+      set by [expr {$oy + [lindex $b 1]}]
+      if {[strap_net $tn]} {
+        lappend ::straps($tn) [list $tx $ty up]
+      } else {
+        m1_drop $tx [expr {$ty - 0.1}] $tn up
+      }
+      if {[strap_net $bn]} {
+        lappend ::straps($bn) [list $bx $by down]
+      } else {
+        m1_drop $bx [expr {$by + 0.1}] $bn down
+      }
     }
     cap {
       lassign $item - u tn bn
@@ -635,7 +653,7 @@ set cap_cell [dev_cell cap_cmim [list w $unit l $unit nx 1 ny 1]]
 set cap_w [lindex [cell_size $cap_cell] 0]
 set cap_p [expr {$cap_w + $cap_gap}]
 # the middle of each array is kept free for the shared nets' spines
-set cap_mid 11.5
+set cap_mid 13.5
 set columns {}
 for {set k 0} {$k < $ncols} {incr k} {
   set x0 [expr {-$cap_mid - ($k + 1) * $cap_p + $cap_gap}]
@@ -654,24 +672,37 @@ foreach col $columns {
 }
 set pcols [lsort -real -index 0 $pcols]
 
-# channel nets from the terminal lists; channel c lies above row c
-proc add_net {c part net} {
+# channel nets from the terminal lists, with the halves of the block that their
+# terminals lie in (L, R, or C on the axis); channel c lies above row c
+proc add_net {c part net half} {
   if {![info exists ::chan($c,$part)]} { set ::chan($c,$part) {} }
   if {[lsearch -exact $::chan($c,$part) $net] < 0} { lappend ::chan($c,$part) $net }
+  if {![info exists ::halves($c,$part,$net)]} { set ::halves($c,$part,$net) {} }
+  if {[lsearch -exact $::halves($c,$part,$net) $half] < 0} { lappend ::halves($c,$part,$net) $half }
 }
 for {set r 0} {$r < $nrow} {incr r} {
   lassign [lindex $rows $r] name top items
-  foreach it $items flip $rowflip($r) {
+  foreach it $items flip $rowflip($r) x $rowx($r) {
+    set mid [expr {$x + [lindex [item_size $it $top] 0] / 2.0}]
+    set half [expr {$mid < -0.01 ? "L" : $mid > 0.01 ? "R" : "C"}]
     foreach t [row_terms $it $top] {
       lassign $t net dir
-      if {$dir eq "up"} { add_net $r lo $net } else { add_net [expr {$r - 1}] hi $net }
+      if {[strap_net $net]} continue
+      if {$dir eq "up"} { add_net $r lo $net $half } else { add_net [expr {$r - 1}] hi $net $half }
     }
   }
 }
-# the arrays come down (Ca) and up (Cb) on Metal3 into the outer channels
+# the arrays come down (Ca) and up (Cb) on Metal3 into the outer channels, the
+# nodes from columns in both halves
 set top_chan [expr {$nrow - 1}]
-foreach net [concat bpp bpn $track_nets] { add_net $top_chan hi $net }
-foreach net [concat lpp lpn $track_nets] { add_net -1 lo $net }
+foreach half {L R} {
+  foreach net {bpp bpn} { add_net $top_chan hi $net $half }
+  foreach net {lpp lpn} { add_net -1 lo $net $half }
+}
+foreach net $track_nets {
+  add_net $top_chan hi $net C
+  add_net -1 lo $net C
+}
 
 # a vss shield between the channels' halves where two groups meet
 set shields {}
@@ -681,74 +712,146 @@ for {set r 0} {$r < $nrow - 1} {incr r} {
   }
 }
 
-# Order each part's rails as P nets, shared nets, then the N nets in the reverse
-# order, so that most rails of one half run beside the mirror images of their
-# twin's neighbours.
-proc nested {nets} {
-  set left {}
-  set shared {}
-  set right {}
-  foreach net $nets {
-    switch [net_side $net] {
-      left { lappend left $net }
-      right { lappend right $net }
-      default { lappend shared $net }
+# Drops from the row below and from the row above must not overlap in y, so only
+# one net (vss where it can) may take a rail that both rows reach; any other net
+# that both reach gets a rail of each. A pair whose rails lie in different halves
+# of a channel gets a whole track each as a bridge between its two spines: the P
+# nets' bridges under the shared rail, the N nets' at the mirror places above.
+set nodes {bpp bpn lpp lpn}
+foreach key [array names chan *,lo] {
+  set c [lindex [split $key ,] 0]
+  if {[lsearch -exact $shields $c] >= 0 || ![info exists chan($c,hi)]} continue
+  set both {}
+  foreach net $chan($c,lo) {
+    if {[lsearch -exact $chan($c,hi) $net] >= 0 && [mirror $net] eq ""} { lappend both $net }
+  }
+  set mid [expr {[lsearch -exact $both vss] >= 0 ? "vss" : [lindex $both 0]}]
+  if {$mid ne ""} {
+    set halves($c,mid,$mid) C
+    set chan($c,mid) [list $mid]
+    foreach part {lo hi} {
+      set chan($c,$part) [lsearch -all -inline -not -exact $chan($c,$part) $mid]
     }
   }
-  set mirrored {}
-  foreach net $left {
-    if {[lsearch -exact $right [mirror $net]] >= 0} { lappend mirrored [mirror $net] }
+  set bridges {}
+  foreach net [concat $chan($c,lo) $chan($c,hi)] {
+    if {[net_side $net] ne "left" || [lsearch -exact $nodes $net] >= 0 || [lsearch -exact $bridges $net] >= 0} continue
+    set t [mirror $net]
+    set inside 0
+    set all {}
+    foreach part {lo hi} {
+      set h {}
+      foreach n [list $net $t] {
+        if {[lsearch -exact $chan($c,$part) $n] >= 0} {
+          set hn $halves($c,$part,$n)
+          if {$n eq $t} { set hn [string map {L R R L} $hn] }
+          set h [concat $h $hn]
+        }
+      }
+      set h [lsort -unique $h]
+      if {[llength $h] > 1} { set inside 1 }
+      set all [lsort -unique [concat $all $h]]
+    }
+    if {!$inside && [llength $all] > 1} { lappend bridges $net }
   }
-  foreach net $right {
-    if {[lsearch -exact $mirrored $net] < 0} { lappend mirrored $net }
+  if {[llength $bridges]} {
+    set chan($c,blo) $bridges
+    set chan($c,bhi) [lreverse [lmap net $bridges {mirror $net}]]
   }
-  # wide power rails go in the middle of the shared ones, so that both
-  # halves have rails of the same width beside them
+}
+
+# Tracks of one part of a channel. A net in one half and its twin in the other
+# share a track, the P net on the left and the N net at its mirror image on the
+# right. A pair that reaches both halves (the cross-coupled pairs' drains and
+# sources) gets two whole tracks, the P net's below the N net's, nested round the
+# shared nets, so that each sees the other's neighbours mirrored in y.
+proc make_tracks {c part} {
+  set nets $::chan($c,$part)
+  set cross {}
+  set split {}
+  set shared {}
+  set done {}
+  foreach net $nets {
+    if {[lsearch -exact $done $net] >= 0} continue
+    lappend done $net
+    set t [mirror $net]
+    set h $::halves($c,$part,$net)
+    if {$t eq ""} {
+      lappend shared $net
+      continue
+    }
+    set th {}
+    if {[lsearch -exact $nets $t] >= 0} {
+      set th $::halves($c,$part,$t)
+      lappend done $t
+    }
+    if {$h eq "L" && $th eq "R"} {
+      lappend split [list [list $net L] [list $t R]]
+    } elseif {$h eq "R" && $th eq "L"} {
+      lappend split [list [list $t L] [list $net R]]
+    } else {
+      set p [expr {[net_side $net] eq "left" ? $net : $t}]
+      lappend cross $p
+    }
+  }
+  # wide power rails go in the middle of the shared ones
   set power {}
   set signal {}
   foreach net $shared {
     if {[lsearch -exact $::power_nets $net] >= 0} { lappend power $net } else { lappend signal $net }
   }
   set half [expr {([llength $signal] + 1) / 2}]
-  set shared [concat [lrange $signal 0 [expr {$half - 1}]] $power [lrange $signal $half end]]
-  return [concat $left $shared [lreverse $mirrored]]
+  set middle $split
+  foreach net [concat [lrange $signal 0 [expr {$half - 1}]] $power [lrange $signal $half end]] {
+    lappend middle [list [list $net F]]
+  }
+  set below {}
+  set above {}
+  foreach net $cross {
+    if {[lsearch -exact $nets $net] >= 0} { lappend below [list [list $net F]] }
+    set t [mirror $net]
+    if {[lsearch -exact $nets $t] >= 0} { set above [concat [list [list [list $t F]]] $above] }
+  }
+  return [concat $below $middle $above]
 }
-foreach key [array names chan] { set chan($key) [nested $chan($key)] }
 
-# Gm1's channels are Gm2's upside down: their parts run in the reverse order
-foreach key [array names chan] {
-  set c [lindex [split $key ,] 0]
-  set below [expr {$c < 0 ? "g1" : [lindex $rowgroup $c]}]
-  set above [expr {$c + 1 >= $nrow ? "g2" : [lindex $rowgroup [expr {$c + 1}]]}]
-  if {$below eq "g1" && $above eq "g1"} { set chan($key) [lreverse $chan($key)] }
-}
-
-# rails: y of each (channel, part, net), bottom up
+# rails: y and half (L, R, or F for a whole track) of each (channel, part, net),
+# bottom up
 set y 0
 for {set c -1} {$c < $nrow} {incr c} {
   if {$c >= 0} {
     set rowy($c) $y
     set y [expr {$y + $rowh($c) + $row_gap}]
   }
-  set parts {lo hi}
+  set parts {lo blo mid bhi hi}
   if {[lsearch -exact $shields $c] >= 0} {
     set chan($c,shield) {vss}
+    set halves($c,shield,vss) C
     set parts {lo shield hi}
   }
   foreach part $parts {
-    if {![info exists chan($c,$part)]} continue
-    if {$part eq "shield"} {
-      set shieldy($c) [expr {$y + $power_w / 2.0}]
+    if {![info exists chan($c,$part)] || [llength $chan($c,$part)] == 0} continue
+    if {$part eq "blo" || $part eq "bhi"} {
+      set tracks [lmap net $chan($c,$part) {list [list $net F]}]
+    } else {
+      set tracks [make_tracks $c $part]
     }
-    foreach net $chan($c,$part) {
-      set w [rail_width $net]
-      set raily($c,$part,$net) [expr {$y + $w / 2.0}]
-      lappend railsof($net) [list $c $part]
+    # The upper row's first nets lie nearest to it, as the lower row's do, so
+    # Gm1's channels come out as Gm2's upside down.
+    if {$part eq "hi"} { set tracks [lreverse $tracks] }
+    foreach track $tracks {
+      set w 0
+      foreach e $track { set w [expr {max($w, [rail_width [lindex $e 0]])}] }
+      foreach e $track {
+        lassign $e net half
+        set raily($c,$part,$net) [expr {$y + $w / 2.0}]
+        set railside($c,$part,$net) $half
+        lappend railsof($net) [list $c $part]
+      }
       set y [expr {$y + $w + $rail_gap}]
     }
-    set y [expr {$y + 0.4}]
   }
-  set y [expr {$y + $row_gap - 0.4}]
+  set y [expr {$y - $rail_gap + $row_gap}]
 }
 set top_y $y
 
@@ -766,6 +869,21 @@ for {set r 0} {$r < $nrow} {incr r} {
   }
 }
 set flip 0
+
+# straps over the heads of each resistor chain's neighbouring pieces
+foreach net [array names straps] {
+  set xs {}
+  lassign [lindex $straps($net) 0] - y dir
+  foreach pt $straps($net) {
+    lassign $pt x yy d
+    if {abs($yy - $y) > 0.01 || $d ne $dir} { error "the pieces joined by $net do not line up" }
+    lappend xs $x
+  }
+  if {[llength $xs] < 2} { error "$net joins one piece only" }
+  set y1 [expr {$dir eq "up" ? $y - 0.08 : $y - 0.18}]
+  rect metal1 [expr {[::tcl::mathfunc::min {*}$xs] - 0.13}] $y1 \
+    [expr {[::tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y1 + 0.26}]
+}
 
 # ---------------------------------------------------------------- capacitor arrays
 
@@ -921,6 +1039,7 @@ foreach d $drops {
   set c ""
   foreach cp $railsof($net) {
     lassign $cp ch part
+    if {$part eq "blo" || $part eq "bhi"} continue
     if {$dir eq "up" && $y0 < $raily($ch,$part,$net) && ($c eq "" || $raily($ch,$part,$net) < $ry)} {
       set c $ch; set pt $part; set ry $raily($ch,$part,$net)
     }
@@ -944,16 +1063,44 @@ foreach d $drops {
   lappend railx($c,$pt,$net) [expr {$x - $hw}] [expr {$x + $hw}]
 }
 
-# spine y span of every net with more than one rail
+# Spines: the nodes have one on each side, which the arrays' whole tracks join; an
+# inner net has one on its own side, and on the other as well where a rail lies in
+# that half; a shared net has one in the bundle on the axis.
+set nodes {bpp bpn lpp lpn}
 foreach net [array names railsof] {
-  set ys {}
+  if {[llength $railsof($net)] < 2} continue
+  set sides {}
   foreach cp $railsof($net) {
     lassign $cp c part
-    lappend ys $raily($c,$part,$net)
+    set h $railside($c,$part,$net)
+    if {$h ne "F" && [lsearch -exact $sides $h] < 0} { lappend sides $h }
   }
-  if {[llength $ys] < 2} continue
-  set w [rail_width $net]
-  set span($net) [list [expr {[::tcl::mathfunc::min {*}$ys] - $w / 2}] [expr {[::tcl::mathfunc::max {*}$ys] + $w / 2}]]
+  switch [net_side $net] {
+    left { set home L }
+    right { set home R }
+    default { set home M }
+  }
+  if {[lsearch -exact $nodes $net] >= 0} { set sides {L R} }
+  if {[lsearch -exact $sides $home] < 0 && $home ne "M"} { lappend sides $home }
+  if {$home eq "M"} { set sides M }
+  if {[llength $sides] == 2} {
+    set whole 0
+    foreach cp $railsof($net) {
+      lassign $cp c part
+      if {$railside($c,$part,$net) eq "F"} { set whole 1 }
+    }
+    if {!$whole} { error "$net has rails in both halves and no whole track to join them" }
+  }
+  foreach h $sides {
+    set ys {}
+    foreach cp $railsof($net) {
+      lassign $cp c part
+      set rh $railside($c,$part,$net)
+      if {$rh eq "F" || $rh eq $h} { lappend ys $raily($c,$part,$net) }
+    }
+    set w [rail_width $net]
+    set span($net,$h) [list [expr {[::tcl::mathfunc::min {*}$ys] - $w / 2}] [expr {[::tcl::mathfunc::max {*}$ys] + $w / 2}]]
+  }
 }
 
 # Slots are columns of spines; a slot takes a spine when its span clears those
@@ -970,106 +1117,130 @@ proc by_pair {a b} {
   if {$c} { return $c }
   return [string compare $a $b]
 }
-# inner nets first, so they take the slots next to the rows
-proc spine_order {a b} {
-  set ga [regexp {^(g\d|cm)_} $a]
-  set gb [regexp {^(g\d|cm)_} $b]
-  if {$ga != $gb} { return [expr {$gb - $ga}] }
-  return [by_pair $a $b]
-}
+
+# The nodes and a vss shield between them take slots at the sides of the rows: the
+# band-pass node inside, the low-pass node outside. A node's spine on the left and
+# its twin's on the right take the same slot.
 set side_slots {}
-set mid_slots {}
-foreach net [lsort -command spine_order [array names span]] {
-  lassign $span($net) lo hi
-  switch [net_side $net] {
-    right {
-      if {[info exists span([mirror $net])]} continue
-      set which side
-    }
-    left { set which side }
-    default { set which mid }
-  }
-  if {$which eq "side"} {
-    # a pair takes one slot on each side
-    set t [mirror $net]
-    if {[info exists span($t)]} {
-      lassign $span($t) tlo thi
-      set lo [expr {min($lo, $tlo)}]
-      set hi [expr {max($hi, $thi)}]
-    }
-    set k 0
-    while {$k < [llength $side_slots] && ![fits [lindex $side_slots $k] $lo $hi]} { incr k }
-    if {$k == [llength $side_slots]} { lappend side_slots {} }
-    lset side_slots $k [concat [lindex $side_slots $k] [list [list $lo $hi]]]
-    set slotof($net) $k
-    if {[info exists span($t)]} { set slotof($t) $k }
+set total_lo 1e9
+set total_hi -1e9
+foreach key [array names span] {
+  lassign $span($key) lo hi
+  set total_lo [expr {min($total_lo, $lo)}]
+  set total_hi [expr {max($total_hi, $hi)}]
+}
+foreach net {bpp bpn shield lpp lpn} {
+  lappend side_slots [list [list $total_lo $total_hi]]
+  set k [expr {[llength $side_slots] - 1}]
+  if {$net eq "shield"} {
+    set shield_slot $k
   } else {
-    set power [expr {[lsearch -exact $power_nets $net] >= 0}]
-    set k 0
-    while {$k < [llength $mid_slots] && !([fits [lindex $mid_slots $k] $lo $hi] && $power == [info exists midpower($k)])} { incr k }
-    if {$k == [llength $mid_slots]} {
-      lappend mid_slots {}
-      if {$power} { set midpower($k) 1 }
-    }
-    lset mid_slots $k [concat [lindex $mid_slots $k] [list [list $lo $hi]]]
-    set slotof($net) $k
+    set slotof($net,L) $k
+    set slotof([mirror $net],R) $k
   }
 }
 
-# bundle on the axis: power slots in the middle, the others alternating outwards
-set order {}
-for {set k 0} {$k < [llength $mid_slots]} {incr k} {
-  if {[info exists midpower($k)]} { lappend order $k }
-}
-set others {}
-for {set k 0} {$k < [llength $mid_slots]} {incr k} {
-  if {![info exists midpower($k)]} { lappend others $k }
-}
-set widths {}
-foreach k $order { lappend widths $spine_pw }
-set left_end [expr {-([::tcl::mathop::+ 0 {*}$widths] + $spine_gap * max(0, [llength $order] - 1)) / 2.0}]
-set right_end [expr {-$left_end}]
-set x $left_end
-foreach k $order {
-  set midx($k) [expr {$x + $spine_pw / 2.0}]
-  set x [expr {$x + $spine_pw + $spine_gap}]
-}
-set i 0
-foreach k $others {
-  if {$i % 2 == 0} {
-    set right_end [expr {$right_end + $spine_gap + $spine_w}]
-    set midx($k) [expr {$right_end - $spine_w / 2.0}]
-  } else {
-    set left_end [expr {$left_end - $spine_gap - $spine_w}]
-    set midx($k) [expr {$left_end + $spine_w / 2.0}]
+# Every other spine runs in the bundle on the axis, which the arrays leave free.
+# Its columns hold a place on the left and one at its mirror image on the right:
+# vdd and vss share the middle one, an inner net's spine on the left and its twin's
+# on the right share one, and a shared net takes a place alone.
+
+proc bundle_take {lo hi sides} {
+  for {set k 1} {1} {incr k} {
+    while {[llength $::bundle] <= $k} { lappend ::bundle {{} {}} }
+    foreach side $sides {
+      set ok 1
+      foreach {h range} $side {
+        lassign $range a b
+        if {![fits [lindex $::bundle $k [expr {$h eq "L" ? 0 : 1}]] $a $b]} { set ok 0 }
+      }
+      if {$ok} {
+        foreach {h range} $side {
+          set i [expr {$h eq "L" ? 0 : 1}]
+          lset ::bundle $k $i [concat [lindex $::bundle $k $i] [list $range]]
+        }
+        return [list $k [lindex $side 0]]
+      }
+    }
   }
-  incr i
 }
-if {max(-$left_end, $right_end) > $cap_mid - 1.0} {
-  error "the spine bundle ([expr {$right_end - $left_end}] um) does not fit the arrays' middle"
+set bundle [list {{} {}}]
+set place(vdd,M) {0 L}
+set place(vss,M) {0 R}
+set shared {}
+set inner {}
+foreach key [array names span] {
+  lassign [split $key ,] net h
+  if {[lsearch -exact {bpp bpn lpp lpn vdd vss} $net] >= 0} continue
+  if {$h eq "M"} { lappend shared $net } elseif {$h eq "L"} { lappend inner $net }
+}
+# full-height nets first, so that the local ones fill in round them
+proc by_height {a b} {
+  lassign $::span($a,M) a1 a2
+  lassign $::span($b,M) b1 b2
+  set c [expr {($b2 - $b1) - ($a2 - $a1)}]
+  if {$c != 0} { return [expr {$c > 0 ? 1 : -1}] }
+  return [string compare $a $b]
+}
+foreach net [lsort -command by_height $shared] {
+  set place($net,M) [bundle_take {*}$span($net,M) [list [list L $span($net,M)] [list R $span($net,M)]]]
+}
+foreach net [lsort -command by_pair $inner] {
+  set t [mirror $net]
+  set pair [list L $span($net,L)]
+  if {[info exists span($t,R)]} { lappend pair R $span($t,R) }
+  lassign [bundle_take 0 0 [list $pair]] k
+  set place($net,L) [list $k L]
+  if {[info exists span($t,R)]} { set place($t,R) [list $k R] }
+}
+foreach key [array names span *,R] {
+  lassign [split $key ,] net
+  if {[lsearch -exact {bpp bpn lpp lpn} $net] >= 0 || [info exists place($key)]} continue
+  error "spine $key has no twin on the left"
+}
+proc bundle_x {k h} {
+  if {$k == 0} {
+    set x [expr {($::spine_gap + $::spine_pw) / 2.0}]
+  } else {
+    set x [expr {$::spine_gap / 2.0 + $::spine_pw + $::spine_gap + ($k - 1) * ($::spine_w + $::spine_gap) + $::spine_w / 2.0}]
+  }
+  return [expr {$h eq "L" ? -$x : $x}]
+}
+set bundle_half [expr {abs([bundle_x [expr {[llength $bundle] - 1}] R]) + $spine_w / 2.0}]
+if {$bundle_half > $cap_mid - 1.0} {
+  error "the spine bundle (2 x $bundle_half um) does not fit the arrays' middle"
 }
 
 # side slots start outside both the rows and the arrays
 set side0 [expr {max($rows_half, $cap_half) + 1.5}]
-foreach net [array names span] {
-  switch [net_side $net] {
-    left {
-      set x [expr {-$side0 - $slotof($net) * ($spine_w + $spine_gap) - $spine_w / 2.0}]
-      set spines($net) [list $spine_w [list $x]]
-    }
-    right {
-      set x [expr {$side0 + $slotof($net) * ($spine_w + $spine_gap) + $spine_w / 2.0}]
-      set spines($net) [list $spine_w [list $x]]
-    }
-    default {
-      set sw [expr {[lsearch -exact $power_nets $net] >= 0 ? $spine_pw : $spine_w}]
-      set spines($net) [list $sw [list $midx($slotof($net))]]
-    }
+proc side_x {half k} {
+  set x [expr {$::side0 + $k * ($::spine_w + $::spine_gap) + $::spine_w / 2.0}]
+  return [expr {$half eq "L" ? -$x : $x}]
+}
+foreach key [array names span] {
+  lassign [split $key ,] net h
+  if {[info exists slotof($key)]} {
+    set spine($key) [list $spine_w [side_x $h $slotof($key)]]
+  } else {
+    set sw [expr {[lsearch -exact $power_nets $net] >= 0 ? $spine_pw : $spine_w}]
+    set spine($key) [list $sw [bundle_x {*}$place($key)]]
   }
+  lappend spinesof($net) $key
 }
 set block_half [expr {$side0 + [llength $side_slots] * ($spine_w + $spine_gap)}]
 
-# rails: each spans its own terminals, the mirror image of its twin's and its spine
+# spines a rail joins: its own half's, or all of its net's for a whole track
+proc rail_spines {c part net} {
+  if {![info exists ::spinesof($net)]} { return {} }
+  set h $::railside($c,$part,$net)
+  set out {}
+  foreach key $::spinesof($net) {
+    if {$h eq "F" || [lindex [split $key ,] 1] eq $h} { lappend out $key }
+  }
+  return $out
+}
+
+# rails: each spans its own terminals, the mirror image of its twin's and its spines
 proc extent {c part net} {
   set xs {}
   if {[info exists ::railx($c,$part,$net)]} { set xs $::railx($c,$part,$net) }
@@ -1078,11 +1249,17 @@ proc extent {c part net} {
   if {[info exists ::railx($c,$part,$t)]} {
     foreach v $::railx($c,$part,$t) { lappend xs [expr {-$v}] }
   }
-  if {[info exists ::spines($net)]} {
-    lassign $::spines($net) sw sx
-    foreach x $sx { lappend xs [expr {$x - $sw / 2}] [expr {$x + $sw / 2}] }
+  foreach key [rail_spines $c $part $net] {
+    lassign $::spine($key) sw x
+    lappend xs [expr {$x - $sw / 2}] [expr {$x + $sw / 2}]
   }
   return $xs
+}
+
+# the shields' spines, one a side in their slot
+foreach h {L R} {
+  set spine(shield,$h) [list $spine_w [side_x $h $shield_slot]]
+  set span(shield,$h) [list $total_lo $total_hi]
 }
 
 foreach net [lsort [array names railsof]] {
@@ -1090,8 +1267,10 @@ foreach net [lsort [array names railsof]] {
   foreach cp $railsof($net) {
     lassign $cp c part
     set yr $raily($c,$part,$net)
+    set keys [rail_spines $c $part $net]
     if {$part eq "shield"} {
       set all [list [expr {-$block_half}] $block_half]
+      lappend keys shield,L shield,R
     } else {
       set all [extent $c $part $net]
     }
@@ -1101,16 +1280,16 @@ foreach net [lsort [array names railsof]] {
     # short rails keep the Metal2 minimum area
     if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
     rect metal2 $x1 [expr {$yr - $w / 2}] $x2 [expr {$yr + $w / 2}]
-    if {[info exists spines($net)]} {
-      lassign $spines($net) sw sx
-      foreach x $sx { rect via2 [expr {$x - $sw / 2}] [expr {$yr - $w / 2}] [expr {$x + $sw / 2}] [expr {$yr + $w / 2}] }
+    foreach key $keys {
+      lassign $spine($key) sw x
+      rect via2 [expr {$x - $sw / 2}] [expr {$yr - $w / 2}] [expr {$x + $sw / 2}] [expr {$yr + $w / 2}]
     }
   }
-  if {[info exists spines($net)]} {
-    lassign $spines($net) sw sx
-    lassign $span($net) y1 y2
-    foreach x $sx { rect metal3 [expr {$x - $sw / 2}] $y1 [expr {$x + $sw / 2}] $y2 }
-  }
+}
+foreach key [array names spine] {
+  lassign $spine($key) sw x
+  lassign $span($key) y1 y2
+  rect metal3 [expr {$x - $sw / 2}] $y1 [expr {$x + $sw / 2}] $y2
 }
 
 # Under each shield rail a substrate tie runs the block's width, tied to it
@@ -1131,9 +1310,9 @@ foreach net {bpp bpn lpp lpn trim0 trim1 trim2 trim3 vbn vbnc vbp vcasn vcm cmfb
   if {![info exists railsof($net)]} { error "port $net has no rail" }
   set cp [lindex $railsof($net) 0]
   set yr $raily([lindex $cp 0],[lindex $cp 1],$net)
-  if {[info exists spines($net)]} {
-    lassign $spines($net) sw sx
-    set x [lindex $sx 0]
+  set keys [rail_spines [lindex $cp 0] [lindex $cp 1] $net]
+  if {[llength $keys]} {
+    lassign $spine([lindex $keys 0]) sw x
     box values [snap [expr {$x - 0.1}]] [snap [expr {$yr - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$yr + 0.1}]]
     label $net c metal3
   } else {
