@@ -50,12 +50,12 @@ set res_pieces 2
 set grid      0.005
 set item_gap  0.8
 set row_gap   0.4
-set rail_w    0.3
+set rail_w    0.26
 set power_w   0.6
-set rail_gap  0.34
-set spine_w   0.6
+set rail_gap  0.24
+set spine_w   0.4
 set spine_pw  2.0
-set spine_gap 0.6
+set spine_gap 0.4
 set cap_gap   0.6
 set power_nets {vdd vss}
 
@@ -653,7 +653,7 @@ set cap_cell [dev_cell cap_cmim [list w $unit l $unit nx 1 ny 1]]
 set cap_w [lindex [cell_size $cap_cell] 0]
 set cap_p [expr {$cap_w + $cap_gap}]
 # the middle of each array is kept free for the shared nets' spines
-set cap_mid 13.5
+set cap_mid 10.5
 set columns {}
 for {set k 0} {$k < $ncols} {incr k} {
   set x0 [expr {-$cap_mid - ($k + 1) * $cap_p + $cap_gap}]
@@ -1054,13 +1054,16 @@ foreach d $drops {
   } else {
     set hw 0.15; set metal metal3; set via via2
   }
+  # The drop runs on past a narrow rail and the rail past the drop, so that each
+  # metal keeps its end enclosure of the via.
+  set over [expr {max($w / 2, 0.15)}]
   if {$dir eq "up"} {
-    rect $metal [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$ry + $w / 2}]
+    rect $metal [expr {$x - $hw}] $y0 [expr {$x + $hw}] [expr {$ry + $over}]
   } else {
-    rect $metal [expr {$x - $hw}] [expr {$ry - $w / 2}] [expr {$x + $hw}] $y0
+    rect $metal [expr {$x - $hw}] [expr {$ry - $over}] [expr {$x + $hw}] $y0
   }
   rect $via [expr {$x - $hw}] [expr {$ry - $w / 2}] [expr {$x + $hw}] [expr {$ry + $w / 2}]
-  lappend railx($c,$pt,$net) [expr {$x - $hw}] [expr {$x + $hw}]
+  lappend railx($c,$pt,$net) [expr {$x - $hw - 0.05}] [expr {$x + $hw + 0.05}]
 }
 
 # Spines: the nodes have one on each side, which the arrays' whole tracks join; an
@@ -1182,8 +1185,38 @@ proc by_height {a b} {
   if {$c != 0} { return [expr {$c > 0 ? 1 : -1}] }
   return [string compare $a $b]
 }
-foreach net [lsort -command by_height $shared] {
-  set place($net,M) [bundle_take {*}$span($net,M) [list [list L $span($net,M)] [list R $span($net,M)]]]
+# Shared nets go in twos, one on each side of a column and both drawn over the
+# union of their spans, so that the bundle stays a mirror image; one left over
+# gets a spine on both sides.
+set shared [lsort -command by_height $shared]
+while {[llength $shared]} {
+  set a [lindex $shared 0]
+  set shared [lrange $shared 1 end]
+  lassign $span($a,M) lo hi
+  # the partner that adds the least to the span
+  set b ""
+  set best 1e9
+  foreach c $shared {
+    lassign $span($c,M) clo chi
+    set grow [expr {max($hi, $chi) - min($lo, $clo) - ($hi - $lo)}]
+    if {$grow < $best} { set best $grow; set b $c }
+  }
+  set shared [lsearch -all -inline -not -exact $shared $b]
+  if {$b ne ""} {
+    lassign $span($b,M) blo bhi
+    set lo [expr {min($lo, $blo)}]
+    set hi [expr {max($hi, $bhi)}]
+  }
+  lassign [bundle_take 0 0 [list [list L [list $lo $hi] R [list $lo $hi]]]] k
+  set span($a,M) [list $lo $hi]
+  set place($a,M) [list $k L]
+  if {$b ne ""} {
+    set span($b,M) [list $lo $hi]
+    set place($b,M) [list $k R]
+  } else {
+    set span($a,MR) [list $lo $hi]
+    set place($a,MR) [list $k R]
+  }
 }
 foreach net [lsort -command by_pair $inner] {
   set t [mirror $net]
