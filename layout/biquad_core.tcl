@@ -1066,10 +1066,9 @@ foreach d $drops {
   lappend railx($c,$pt,$net) [expr {$x - $hw - 0.05}] [expr {$x + $hw + 0.05}]
 }
 
-# Spines: the nodes have one on each side, which the arrays' whole tracks join; an
-# inner net has one on its own side, and on the other as well where a rail lies in
-# that half; a shared net has one in the bundle on the axis.
-set nodes {bpp bpn lpp lpn}
+# Spines: the nodes have one at each side of the block, which the arrays' whole
+# tracks join; an inner net has one in its own half, and one in the other half as
+# well where a rail lies there; a shared net has one on the axis.
 foreach net [array names railsof] {
   if {[llength $railsof($net)] < 2} continue
   set sides {}
@@ -1106,8 +1105,7 @@ foreach net [array names railsof] {
   }
 }
 
-# Slots are columns of spines; a slot takes a spine when its span clears those
-# already in it by 2 um, so each group's inner nets reuse the slots of the others.
+# whether a column of spines can take one more over lo to hi, 2 um clear of the others
 proc fits {slot lo hi} {
   foreach iv $slot {
     lassign $iv a b
@@ -1121,9 +1119,9 @@ proc by_pair {a b} {
   return [string compare $a $b]
 }
 
-# The nodes and a vss shield between them take slots at the sides of the rows: the
-# band-pass node inside, the low-pass node outside. A node's spine on the left and
-# its twin's on the right take the same slot.
+# The nodes and a vss shield between them take the slots at the sides of the
+# block: the band-pass node inside, the low-pass node outside. A node's spine on
+# the left and its twin's on the right take the same slot.
 set side_slots {}
 set total_lo 1e9
 set total_hi -1e9
@@ -1145,13 +1143,15 @@ foreach net {bpp bpn shield lpp lpn} {
 
 # Every other spine runs in the bundle on the axis, which the arrays leave free.
 # Its columns hold a place on the left and one at its mirror image on the right:
-# vdd and vss share the middle one, an inner net's spine on the left and its twin's
-# on the right share one, and a shared net takes a place alone.
+# vdd and vss share the middle one, an inner net's spine and its twin's share one.
+# A column takes a spine where it fits, so each group's inner nets reuse the
+# columns of the others.
 
-proc bundle_take {lo hi sides} {
+# the first column where one of the choices fits, each choice a list of halves and spans
+proc bundle_take {choices} {
   for {set k 1} {1} {incr k} {
     while {[llength $::bundle] <= $k} { lappend ::bundle {{} {}} }
-    foreach side $sides {
+    foreach side $choices {
       set ok 1
       foreach {h range} $side {
         lassign $range a b
@@ -1207,7 +1207,7 @@ while {[llength $shared]} {
     set lo [expr {min($lo, $blo)}]
     set hi [expr {max($hi, $bhi)}]
   }
-  lassign [bundle_take 0 0 [list [list L [list $lo $hi] R [list $lo $hi]]]] k
+  lassign [bundle_take [list [list L [list $lo $hi] R [list $lo $hi]]]] k
   set span($a,M) [list $lo $hi]
   set place($a,M) [list $k L]
   if {$b ne ""} {
@@ -1222,7 +1222,7 @@ foreach net [lsort -command by_pair $inner] {
   set t [mirror $net]
   set pair [list L $span($net,L)]
   if {[info exists span($t,R)]} { lappend pair R $span($t,R) }
-  lassign [bundle_take 0 0 [list $pair]] k
+  lassign [bundle_take [list $pair]] k
   set place($net,L) [list $k L]
   if {[info exists span($t,R)]} { set place($t,R) [list $k R] }
 }

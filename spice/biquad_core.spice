@@ -16,7 +16,7 @@ xcm bpp bpn vcm cmfb_out vbn vdd vss cmfb
 
 * integrating capacitors with trim; 11 fixed units a side put typical on code 7 with the
 * extracted node's own capacitance
-xca bpp bpn trim0 trim1 trim2 trim3 vss cap_trim nfix=7
-xcb lpp lpn trim0 trim1 trim2 trim3 vss cap_trim nfix=7
+xca bpp bpn trim0 trim1 trim2 trim3 vss cap_trim nfix=8
+xcb lpp lpn trim0 trim1 trim2 trim3 vss cap_trim nfix=8
 
 .ends biquad_core
