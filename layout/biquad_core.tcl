@@ -29,18 +29,22 @@ array set size {
   cm_rload  {w 2.4  l 46}
   cm_rsense {w 0.5  l 46  n 8}
   cm_cap    {w 11.5}
-  cap_unit  {w 7    fixed 11}
+  cap_unit  {w 7}
   switch    {w 1.4  l 0.13 nf 1}
 }
 
-# The fixed count is also the nfix of spice/biquad_core.spice, which LVS compares.
+# The fixed unit count is read from the nfix of Ca and Cb in spice/biquad_core.spice,
+# which LVS compares; both arrays are drawn alike, so both must have the same.
 set fp [open [file join [file dirname [info script]] .. spice biquad_core.spice]]
 set core_spice [read $fp]
 close $fp
-if {![regexp {xca [^\n]*nfix=(\d+)} $core_spice - nfix_spice]} {
-  error "no nfix on xca in spice/biquad_core.spice"
+foreach inst {xca xcb} {
+  if {![regexp "\n$inst \[^\n\]*nfix=(\\d+)" $core_spice - count($inst)]} {
+    error "no nfix on $inst in spice/biquad_core.spice"
+  }
 }
-dict set size(cap_unit) fixed $nfix_spice
+if {$count(xca) != $count(xcb)} { error "Ca and Cb differ in nfix ($count(xca), $count(xcb))" }
+dict set size(cap_unit) fixed $count(xca)
 
 # Every rppd and rhigh load is drawn as two series pieces of half its length, which
 # keeps the resistor rows at half height; LVS merges the pieces back.
