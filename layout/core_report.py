@@ -252,7 +252,7 @@ def report(netlist, gds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("netlist", nargs="?", default="build/extracted/biquad_core.spice")
     parser.add_argument("--gds", default="build/layout/biquad_core.gds")
     args = parser.parse_args(argv)
