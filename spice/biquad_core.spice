@@ -14,8 +14,8 @@ xgm3 bpp bpn bpn bpp vbn vbnc vbp cmfb_in vcasn vdd vss gm_small
 * band-pass common mode, loop leaves on cmfb_out and returns on cmfb_in
 xcm bpp bpn vcm cmfb_out vbn vdd vss cmfb
 
-* integrating capacitors with trim; 11 fixed units a side put typical on code 7 with the
-* extracted node's own capacitance
+* integrating capacitors with trim; 8 fixed units a side put typical on code 7 with the
+* extracted node's own capacitance, and the other corners on codes 3 to 14
 xca bpp bpn trim0 trim1 trim2 trim3 vss cap_trim nfix=8
 xcb lpp lpn trim0 trim1 trim2 trim3 vss cap_trim nfix=8
 
