@@ -15,7 +15,9 @@ xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 set num_threads=1
 op
 
-* figure, device under xdut.xf, type; a group's devices stand together
+* figure, device under xdut.xf, type; a group's devices stand together. The bias
+* cell's diodes (M1, M4, M8, M30, M32) are left out: a diode's Vds is its Vgs, which in
+* weak inversion can sit below the model's vdss while the device is saturated.
 set devices = (
 + gm1_pair xcore.xgm1.xm1 nmos  gm1_pair xcore.xgm1.xm2 nmos
 + gm1_cascode xcore.xgm1.xm9 nmos  gm1_cascode xcore.xgm1.xm10 nmos
@@ -49,9 +51,9 @@ set devices = (
 + cmfb_lp_diode xcml.xm6 pmos
 + buffer_follower xbuf.xm1 nmos  buffer_follower xbuf.xm2 nmos
 + buffer_sink xbuf.xm3 nmos  buffer_sink xbuf.xm4 nmos
-+ bias xbias.xm1 nmos  bias xbias.xm2 nmos
-+ bias xbias.xm3 nmos  bias xbias.xm4 pmos  bias xbias.xm5 nmos
-+ bias xbias.xm6 pmos  bias xbias.xm7 pmos  bias xbias.xm8 nmos
++ bias xbias.xm2 nmos  bias xbias.xm3 nmos  bias xbias.xm31 nmos
++ bias xbias.xm33 pmos  bias xbias.xm40 pmos
++ bias xbias.xm41 nmos
 + )
 
 * walk the table, three words an entry

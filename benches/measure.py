@@ -453,20 +453,20 @@ def tone_through(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, stop: float) 
     return float(x_in), float(x_out)
 
 
-def measure_startup(d: Path, ramp_end: float, band: float, tone_band: float) -> dict[str, float]:
-    """Settling after the supply ramp: both common modes, the output offset and the tone.
+def record_settling(path: Path, start: float, band: float, tone_band: float) -> dict[str, float]:
+    """Settling of one record after start: both common modes, the output offset and the tone.
 
     The output offset and the tone's amplitude are taken over one-cycle
     windows; the tone settles within tone_band of its amplitude over the last
     microsecond, the rest within band volts of their means there.
     """
-    f = read_wrdata(d / "startup.dat", "time")
+    f = read_wrdata(path, "time")
     t = f.scale
     signals = {n: f.real(n) for n in ("vcm_bp", "vcm_lp", "vcm_gate", "vin", "vout")}
     t_final = t[-1] - FINAL_S
-    if not t[0] <= ramp_end < t_final:
+    if not t[0] <= start < t_final:
         raise MeasureError(
-            f"{f.path}: record too short: ramp end {ramp_end * 1e6:.4g} us must lie between "
+            f"{f.path}: record too short: start {start * 1e6:.4g} us must lie between "
             f"the start ({t[0] * 1e6:.4g} us) and the last microsecond ({t_final * 1e6:.4g} us on)")
 
     try:
@@ -482,21 +482,42 @@ def measure_startup(d: Path, ramp_end: float, band: float, tone_band: float) -> 
         ("output offset", ends, offset, band, None),
         ("output tone", ends, amp, tone_band * x_out, x_out),
     ]
-    last = ramp_end
+    last = start
     for name, scale, y, width, final in checks:
         try:
             tc, fin = settle_time(scale, y, width, t_final, final)
         except MeasureError as e:
             raise MeasureError(f"{f.path}: {name}: {e}") from None
         when = "never leaves its band" if tc is None else f"settles at {tc * 1e6:.4g} us"
-        print(f"{PROG}: note: {name} {when}, final {fin:.6g} V", file=sys.stderr)
+        print(f"{PROG}: note: {f.path.name}: {name} {when}, final {fin:.6g} V", file=sys.stderr)
         if tc is not None:
             last = max(last, tc)
 
     return {
-        "settle_us": (last - ramp_end) * 1e6,
+        "settle_us": (last - start) * 1e6,
         "gate_cm_v": final_value(t, signals["vcm_gate"], t_final),
         "tone_gain_db": 20 * math.log10(x_out / x_in),
+    }
+
+
+def measure_startup(d: Path, ramp_end: float, band: float, tone_band: float,
+                    wake_at: float | None = None) -> dict[str, float]:
+    """Settling after the supply ramp and, with wake_at, after the fall of pd.
+
+    startup.dat holds the supply ramp, wakeup.dat the wake-up with the supply
+    already up; settle_us is the worse of the two.
+    """
+    ramp = record_settling(d / "startup.dat", ramp_end, band, tone_band)
+    if wake_at is None:
+        return ramp
+    wake = record_settling(d / "wakeup.dat", wake_at, band, tone_band)
+    return {
+        "settle_us": max(ramp["settle_us"], wake["settle_us"]),
+        "ramp_settle_us": ramp["settle_us"],
+        "wake_settle_us": wake["settle_us"],
+        "gate_cm_v": ramp["gate_cm_v"],
+        "tone_gain_db": ramp["tone_gain_db"],
+        "wake_tone_gain_db": wake["tone_gain_db"],
     }
 
 
@@ -588,6 +609,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--ramp-end", type=float, metavar="SECONDS",
                     help="startup: end of the supply ramp")
+    ap.add_argument("--wake-at", type=float, metavar="SECONDS",
+                    help="startup: fall of pd in wakeup.dat, which is then measured too")
     ap.add_argument("--band", type=float, default=0.005, metavar="VOLTS",
                     help="startup: settling band either side of the final value (default 0.005)")
     ap.add_argument("--tone-band", type=float, default=0.01, metavar="FRACTION",
@@ -605,10 +628,15 @@ def main(argv: list[str] | None = None) -> int:
     if a.kind == "startup":
         if a.ramp_end is None or not math.isfinite(a.ramp_end):
             usage.append("startup needs --ramp-end SECONDS")
+        if a.wake_at is not None and not math.isfinite(a.wake_at):
+            usage.append("--wake-at must be a finite time")
         if not (math.isfinite(a.band) and a.band > 0):
             usage.append("--band must be a positive number of volts")
-    elif a.ramp_end is not None:
-        usage.append("--ramp-end applies to startup only")
+    else:
+        if a.ramp_end is not None:
+            usage.append("--ramp-end applies to startup only")
+        if a.wake_at is not None:
+            usage.append("--wake-at applies to startup only")
     if a.kind == "cmstep":
         if a.steps is None:
             usage.append("cmstep needs --steps SECONDS,...")
@@ -631,7 +659,7 @@ def main(argv: list[str] | None = None) -> int:
         elif a.kind == "cmloop":
             figures, errors = measure_cmloop(d)
         elif a.kind == "startup":
-            figures = measure_startup(d, a.ramp_end, a.band, a.tone_band)
+            figures = measure_startup(d, a.ramp_end, a.band, a.tone_band, a.wake_at)
         else:
             figures = measure_cmstep(d, a.steps, a.tone_band)
     except MeasureError as e:

@@ -1,17 +1,20 @@
-* startup: 1 us supply ramp with a 20 MHz pilot tone at the input from the start
+* startup: 1 us supply ramp, then a wake-up from power-down, with a 20 MHz pilot tone
 
 .include $ROOT/spice/biquad.spice
 
-.param code=7
+.param code=7 iref_ua=10
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2}
 
-* supply and reference current ramp together
-vdd vdd 0 pwl(0 0 1u {vdd})
+* wake=0: supply and reference ramp together with pd low; wake=1: supply up, pd high from
+* the start and falling at 0.5 us
+.param wake=0 wake_at=0.5u
+
+vdd vdd 0 pwl(0 {vdd*wake} 1u {vdd})
 vss vss 0 0
-iref vdd iref pwl(0 0 1u 10u)
+iref vdd iref pwl(0 {iref_ua*1u*wake} 1u {iref_ua*1u})
 rref vdd iref 20meg
 cref iref vss 0.2p
-vpd pd vss 0
+vpd pd vss pwl(0 {vdd*wake} {wake_at} {vdd*wake} {wake_at+2n} 0)
 
 * trim pins follow the supply
 bt0 trim0 vss v = v(vdd) * {bit0}
@@ -37,12 +40,24 @@ save sp sn outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn xdut.xf.gp 
 
 * A 0.5 ns step keeps the linear interpolation of the tone within 0.05 % of its
 * amplitude, well inside the 1 % settling band.
-tran 0.5n 10u 0 0.5n
+tran 0.5n 5u 0 0.5n
 let vcm_bp = (v(xdut.xf.bpp) + v(xdut.xf.bpn)) / 2
 let vcm_lp = (v(xdut.xf.lpp) + v(xdut.xf.lpn)) / 2
 let vcm_gate = (v(xdut.xf.gp) + v(xdut.xf.gn)) / 2
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 wrdata startup.dat vcm_bp vcm_lp vcm_gate vin vout
+
+* the wake-up starts from the operating point with pd high
+alterparam wake = 1
+reset
+save sp sn outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn xdut.xf.gp xdut.xf.gn
+tran 0.5n 5u 0 0.5n
+let vcm_bp = (v(xdut.xf.bpp) + v(xdut.xf.bpn)) / 2
+let vcm_lp = (v(xdut.xf.lpp) + v(xdut.xf.lpn)) / 2
+let vcm_gate = (v(xdut.xf.gp) + v(xdut.xf.gn)) / 2
+let vin = v(sp) - v(sn)
+let vout = v(outp) - v(outn)
+wrdata wakeup.dat vcm_bp vcm_lp vcm_gate vin vout
 .endc
 .end

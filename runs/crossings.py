@@ -142,6 +142,84 @@ def crossings_table(out: Path, corners: list[str], headroom_out: Path | None = N
     return "\n".join(lines) + "\n"
 
 
+# reference-current sweep
+
+# aims of the sweep: (least, most); None leaves a side open
+IREF_AIMS = {
+    "f0_mhz": (19.4, 20.6),
+    "q": (4.5, 5.5),
+    "gain_db": (-1.5, 1.5),
+    "im3_dbc": (None, -36.0),
+    "worst_headroom_mv": (30.0, None),
+}
+
+
+def swept_corner(corner: str, current: float) -> str:
+    """The folder name that signoff sim --at iref_ua=... gives a corner's run."""
+    return f"{corner}_iref_ua_{current:.1f}"
+
+
+def split_currents(text: str) -> list[float]:
+    try:
+        currents = [float(c) for c in text.split(",") if c.strip()]
+    except ValueError:
+        raise RunError(f"not a list of currents: {text!r}") from None
+    if not currents or not all(math.isfinite(c) and c > 0 for c in currents):
+        raise RunError(f"not a list of positive currents: {text!r}")
+    return currents
+
+
+def aim_cell(name: str, value: float) -> str:
+    low, high = IREF_AIMS.get(name, (None, None))
+    text = str(int(value)) if name == "code" else f"{value:.2f}"
+    missed = (low is not None and value < low) or (high is not None and value > high)
+    return text + " (missed)" if missed else text
+
+
+def iref_row(out: Path, headroom_out: Path, corner: str, current: float) -> tuple[list[str], int, int]:
+    """One row of the sweep: its cells, its failed runs and its missed aims."""
+    run = swept_corner(corner, current)
+    cells = [corner, f"{current:g}"]
+    failed = missed = 0
+    for bench in dict.fromkeys(bench for _, bench, _ in CROSSING_COLUMNS):
+        try:
+            found = read_figures(run_folder(out, bench, run))
+        except RunError:
+            found = None
+        for _, column_bench, name in CROSSING_COLUMNS:
+            if column_bench != bench:
+                continue
+            if found is None or name not in found:
+                cells.append("failed")
+                failed += 1
+                continue
+            cells.append(aim_cell(name, found[name]))
+            missed += cells[-1].endswith("(missed)")
+    try:
+        _, worst, group = headroom(headroom_out, run)
+        cells += [aim_cell("worst_headroom_mv", worst), group]
+        missed += cells[-2].endswith("(missed)")
+    except RunError:
+        cells += ["failed", ""]
+        failed += 1
+    return cells, failed, missed
+
+
+def iref_table(out: Path, corners: list[str], currents: list[float],
+               headroom_out: Path | None = None) -> tuple[str, int, int]:
+    header = (["corner", "iref_ua"] + [c for c, _, _ in CROSSING_COLUMNS]
+              + ["worst_headroom_mv", "worst_group"])
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    failed = missed = 0
+    for corner in corners:
+        for current in currents:
+            cells, row_failed, row_missed = iref_row(out, headroom_out or out, corner, current)
+            lines.append("| " + " | ".join(cells) + " |")
+            failed += row_failed
+            missed += row_missed
+    return "\n".join(lines) + "\n", failed, missed
+
+
 # mismatch statistics
 
 
@@ -178,6 +256,13 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--headroom-out", type=Path, help="folder of the headroom runs, if not out")
     p.add_argument("--table", type=Path, help="also write the table here")
 
+    p = sub.add_parser("iref", help="one row a corner and reference current from ac, im3 and headroom")
+    p.add_argument("out", type=Path, help="folder given to signoff sim --out")
+    p.add_argument("--corners", required=True)
+    p.add_argument("--currents", required=True, help="the iref_ua values of the sweep, with commas")
+    p.add_argument("--headroom-out", type=Path, help="folder of the headroom runs, if not out")
+    p.add_argument("--table", type=Path, help="also write the table here")
+
     p = sub.add_parser("stats", help="mean, sigma and worst of a figure over mismatch samples")
     p.add_argument("out", type=Path, help="folder given to signoff sim --out")
     p.add_argument("--bench", required=True)
@@ -199,6 +284,15 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"{args.figure}_{key} = {stats[key]:.4g}")
             return 0
         corners = split_corners(args.corners)
+        if args.kind == "iref":
+            table, failed, missed = iref_table(args.out, corners, split_currents(args.currents),
+                                               args.headroom_out)
+            if args.table:
+                args.table.parent.mkdir(parents=True, exist_ok=True)
+                args.table.write_text(table)
+            sys.stdout.write(table)
+            print(f"{PROG}: {failed} failed runs or figures, {missed} missed aims", file=sys.stderr)
+            return 1 if failed else 0
         if args.kind == "headroom":
             table = headroom_table(args.out, corners)
         else:

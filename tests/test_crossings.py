@@ -228,3 +228,56 @@ def test_stats_sample_without_figure_fails(tmp_path):
     (tmp_path / "spec" / "crossing_im3" / "fast_hot_sample_2" / "post.log").unlink()
     assert "im3_dbc" in fails("stats", tmp_path, "--bench", "crossing_im3", "--corner", "fast_hot",
                               "--figure", "im3_dbc", "--samples", "2", "--worst", "max")
+
+
+# reference-current sweep
+
+
+def write_swept(out, corner, current, **figures):
+    run = crossings.swept_corner(corner, current)
+    headroom = figures.pop("headroom", headroom_values(low=45.0))
+    write_crossing(out, run, **figures, headroom=headroom)
+
+
+def test_iref_rows_follow_corners_and_currents(tmp_path):
+    write_swept(tmp_path, "typical", 9, q=5.61)
+    write_swept(tmp_path, "typical", 11, im3=-35.2)
+    write_swept(tmp_path, "fast_hot", 9, headroom=headroom_values("gm2_cascode", 24.0))
+    write_swept(tmp_path, "fast_hot", 11, f0=20.31)
+    p = run("iref", tmp_path, "--corners", "typical,fast_hot", "--currents", "9,11",
+            "--table", tmp_path / "t.md")
+    assert p.returncode == 0, p.stderr
+    rows = table_rows(p.stdout)
+    assert [row[:2] for row in rows] == [["typical", "9"], ["typical", "11"], ["fast_hot", "9"], ["fast_hot", "11"]]
+    assert rows[0][5] == "5.61 (missed)"
+    assert rows[1][7] == "-35.20 (missed)"
+    assert rows[2][8:] == ["24.00 (missed)", "gm2_cascode"]
+    assert rows[3][4] == "20.31"
+    assert "3 missed aims" in p.stderr
+    assert (tmp_path / "t.md").read_text() == p.stdout
+
+
+def test_iref_failed_run_still_prints_its_row(tmp_path):
+    write_swept(tmp_path, "slow_hot", 9)
+    write_swept(tmp_path, "slow_hot", 11)
+    run_folder = tmp_path / "spec" / "crossing_im3" / crossings.swept_corner("slow_hot", 11)
+    (run_folder / "post.log").unlink()
+    p = run("iref", tmp_path, "--corners", "slow_hot", "--currents", "9,11")
+    assert p.returncode == 1
+    rows = table_rows(p.stdout)
+    assert rows[1][7] == "failed"
+    assert rows[0][7] == "-41.27"
+    assert "1 failed" in p.stderr
+
+
+def test_iref_missing_headroom_is_a_failure(tmp_path):
+    write_swept(tmp_path, "typical", 10)
+    other = tmp_path / "elsewhere"
+    p = run("iref", tmp_path, "--corners", "typical", "--currents", "10", "--headroom-out", other)
+    assert p.returncode == 1
+    assert table_rows(p.stdout)[0][8:] == ["failed", ""]
+
+
+def test_iref_needs_currents(tmp_path):
+    assert "currents" in fails("iref", tmp_path, "--corners", "typical", "--currents", "9,x")
+    assert "currents" in fails("iref", tmp_path, "--corners", "typical", "--currents", "-1")

@@ -365,7 +365,7 @@ TONE_PHASE = 0.7
 
 
 def startup_file(d, bp="fast", lp="mid", offset="early", tone="early",
-                 tone_start=1.0, lp_drift=0.0, names=None):
+                 tone_start=1.0, lp_drift=0.0, names=None, record="startup.dat"):
     knots = np.concatenate([np.array(SHAPES[s][0]) * US for s in (bp, lp, "mid")])
     t = nonuniform_time(10 * US, seed=3, hmin=0.05e-9, hmax=0.25e-9, extra=knots)
     cols = {"time": t}
@@ -379,7 +379,7 @@ def startup_file(d, bp="fast", lp="mid", offset="early", tone="early",
     cols["vout"] = (decaying(t, offset_jump, offset_tau * US, 1.0 * US)
                     + envelope(t, final, jump, tau * US, tone_start * US) * np.sin(OMEGA * t + TONE_PHASE))
     names = names or list(cols)
-    write_real(d / "startup.dat", names, [cols[n] for n in names])
+    write_real(d / record, names, [cols[n] for n in names])
 
 
 def tone_settles(tone, band=0.01, start=1.0):
@@ -460,6 +460,61 @@ def test_startup_garbled(tmp_path):
     lines[5000] = lines[5000][:40]
     (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
     assert "startup.dat:5001" in fails("startup", tmp_path, "--ramp-end", "1e-6")
+
+
+def wake_case(d, ramp, wake):
+    """A supply ramp and a wake-up record, both starting at 1 us; the known settling of each."""
+    for record, (bp, lp, tone) in (("startup.dat", ramp), ("wakeup.dat", wake)):
+        startup_file(d, bp=bp, lp=lp, tone=tone, record=record)
+    jump, tau = OFFSETS["early"]
+    offset = offset_entry(jump, tau * US, 1.0 * US, 0.005)
+    return [(max(SHAPES[bp][2] * US, SHAPES[lp][2] * US, offset, tone_settles(tone)) - 1 * US) / US
+            for bp, lp, tone in (ramp, wake)]
+
+
+@pytest.mark.parametrize("ramp, wake", [
+    (("slow", "fast", "early"), ("fast", "fast", "early")),
+    (("fast", "fast", "early"), ("slow", "fast", "early")),
+    (("fast", "mid", "early"), ("fast", "fast", "late")),
+])
+def test_wake_worst_of_two(tmp_path, ramp, wake):
+    ramp_us, wake_us = wake_case(tmp_path, ramp, wake)
+    assert abs(ramp_us - wake_us) > 0.2
+    fig = ok("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1e-6")
+    assert fig["ramp_settle_us"] == pytest.approx(ramp_us, abs=5e-4)
+    assert fig["wake_settle_us"] == pytest.approx(wake_us, abs=5e-4)
+    assert fig["settle_us"] == pytest.approx(max(ramp_us, wake_us), abs=5e-4)
+    assert fig["wake_tone_gain_db"] == pytest.approx(20 * math.log10(0.05 / TONE_IN), abs=0.005)
+
+
+def test_wake_start_counts(tmp_path):
+    # the same wake-up record, measured from a pd edge 0.5 us later
+    _, wake_us = wake_case(tmp_path, ("fast", "fast", "early"), ("slow", "fast", "early"))
+    fig = ok("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1.5e-6")
+    assert fig["wake_settle_us"] == pytest.approx(wake_us - 0.5, abs=5e-4)
+
+
+def test_wake_not_settled(tmp_path):
+    startup_file(tmp_path, bp="fast", lp="fast")
+    startup_file(tmp_path, bp="fast", lp="fast", tone="creeping", record="wakeup.dat")
+    err = fails("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1e-6")
+    assert "wakeup.dat: output tone: not settled" in err
+
+
+def test_wake_missing_or_garbled(tmp_path):
+    startup_file(tmp_path)
+    assert "wakeup.dat: missing file" in fails("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1e-6")
+    startup_file(tmp_path, names=["time", "vcm_bp", "vcm_gate", "vin", "vout"], record="wakeup.dat")
+    assert "missing column 'vcm_lp'" in fails("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1e-6")
+    startup_file(tmp_path, record="wakeup.dat")
+    lines = (tmp_path / "wakeup.dat").read_text().splitlines()
+    lines[7000] = lines[7000][:30]
+    (tmp_path / "wakeup.dat").write_text("\n".join(lines) + "\n")
+    assert "wakeup.dat:7001" in fails("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "1e-6")
+    startup_file(tmp_path, record="wakeup.dat")
+    assert "record too short" in fails("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "9.5e-6")
+    assert run("startup", tmp_path, "--ramp-end", "1e-6", "--wake-at", "nan").returncode == 2
+    assert run("tone", tmp_path, "--wake-at", "1e-6").returncode == 2
 
 
 STEPS = (1.5, 5.5)
