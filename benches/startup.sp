@@ -37,6 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save sp sn outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn xdut.xf.gp xdut.xf.gn
+save xdut.xf.xbias.rs
 
 * A 0.5 ns step keeps the linear interpolation of the tone within 0.05 % of its
 * amplitude, well inside the 1 % settling band.
@@ -48,10 +49,19 @@ let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 wrdata startup.dat vcm_bp vcm_lp vcm_gate vin vout
 
+* the PTAT generator's resistor drop at the end shows that its loop has started
+let rs_end = -1
+meas tran rs_end find v(xdut.xf.xbias.rs) at=4.9u
+if rs_end > -1
+  let ptat_ramp_mv = rs_end * 1e3
+  echo ptat_ramp_mv = $&ptat_ramp_mv
+end
+
 * the wake-up starts from the operating point with pd high
 alterparam wake = 1
 reset
 save sp sn outp outn xdut.xf.bpp xdut.xf.bpn xdut.xf.lpp xdut.xf.lpn xdut.xf.gp xdut.xf.gn
+save xdut.xf.xbias.rs
 tran 0.5n 5u 0 0.5n
 let vcm_bp = (v(xdut.xf.bpp) + v(xdut.xf.bpn)) / 2
 let vcm_lp = (v(xdut.xf.lpp) + v(xdut.xf.lpn)) / 2
@@ -59,5 +69,11 @@ let vcm_gate = (v(xdut.xf.gp) + v(xdut.xf.gn)) / 2
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 wrdata wakeup.dat vcm_bp vcm_lp vcm_gate vin vout
+let rs_end = -1
+meas tran rs_end find v(xdut.xf.xbias.rs) at=4.9u
+if rs_end > -1
+  let ptat_wake_mv = rs_end * 1e3
+  echo ptat_wake_mv = $&ptat_wake_mv
+end
 .endc
 .end

@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l43 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l44 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {four 8 um / 1 um fingers at 5 uA, weak inversion,
+T {four 8 um / 1 um fingers at 6 uA, weak inversion,
 so M31's source sits near Ut ln 8 above vss} 175 840 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=M31
 l=1u
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 620 850 0 1 {name=l48 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 620 910 0 1 {name=l49 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 620 880 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {8 times M30; with the mirror's Vds skew the
-drop is 77 mV at typical, 89 mV at slow_hot} 775 840 0 0 0.25 0.25 {layer=11}
+drop is 78 mV at typical, 89 mV at slow_hot} 775 840 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/rppd.sym} 1200 880 0 0 {name=R5
 w=1u
 l=50u
@@ -272,7 +272,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1200 850 0 1 {name=l51 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 1200 910 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {1 um / 50 um: 5 uA at typical, the rppd of the
+T {1 um / 50 um: 6 uA at typical, the rppd of the
 chain, so the drops it makes are ratios times Ut} 1375 840 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=M32
 l=1u
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 580 1140 0 0 {name=l65 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 620 1110 0 1 {name=l66 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1140 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {one M30 finger, 1.2 uA once the loop runs: it
+T {one M30 finger, 1.5 uA once the loop runs: it
 outweighs M34 at every corner and st falls to 20 mV} 775 1100 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1140 0 0 {name=M36
 l=2u
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 2420 1370 0 1 {name=l102 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2420 1430 0 1 {name=l103 sig_type=std_logic lab=cm4}
 C {devices/lab_pin.sym} 2420 1400 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {opens the chain below vcm in power-down; its 0.4 kOhm
-is taken out of R4} 2575 1360 0 0 0.25 0.25 {layer=11}
+is part of the drop that R4 was set for} 2575 1360 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/rppd.sym} 3000 1400 0 0 {name=R4
 w=1u
 l=59u
@@ -652,3 +652,4 @@ C {devices/lab_pin.sym} 620 1890 0 1 {name=l126 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 620 1950 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1920 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {minimum inverter for the static pd pin} 175 1880 0 0 0.25 0.25 {layer=11}
+T {as M20, the inverter's NMOS} 775 1880 0 0 0.25 0.25 {layer=11}

@@ -82,13 +82,13 @@ def sheet():
     # PTAT generator
     sh.text("PTAT generator", -80, 780, 0.35, 4)
     sh.mos("nmos", "M30", 0, 880, "ng", "ng", "vss", "vss", 32, 1, 4)
-    sh.text("four 8 um / 1 um fingers at 5 uA, weak inversion,\n"
+    sh.text("four 8 um / 1 um fingers at 6 uA, weak inversion,\n"
             "so M31's source sits near Ut ln 8 above vss", 175, 840)
     sh.mos("nmos", "M31", 600, 880, "pg", "ng", "rs", "vss", 32 * PTAT_RATIO, 1, 4 * PTAT_RATIO)
     sh.text(f"{PTAT_RATIO} times M30; with the mirror's Vds skew the\n"
-            "drop is 77 mV at typical, 89 mV at slow_hot", 775, 840)
+            "drop is 78 mV at typical, 89 mV at slow_hot", 775, 840)
     sh.res("R5", 1200, 880, "rs", "vss", "vss", 1, R_PTAT)
-    sh.text(f"1 um / {num(R_PTAT)} um: 5 uA at typical, the rppd of the\n"
+    sh.text(f"1 um / {num(R_PTAT)} um: 6 uA at typical, the rppd of the\n"
             "chain, so the drops it makes are ratios times Ut", 1375, 840)
     sh.mos("pmos", "M32", 1800, 880, "pg", "pg", "vdd", "vdd", 16, 1, 2)
     sh.text("PMOS mirror of the loop, 8 um / 1 um fingers", 1975, 840)
@@ -101,7 +101,7 @@ def sheet():
     sh.text("weak pull-up, a few hundred nA: st stays high\n"
             "until the loop carries current", 175, 1100)
     sh.mos("nmos", "M35", 600, 1140, "st", "ng", "vss", "vss", 8, 1, 1)
-    sh.text("one M30 finger, 1.2 uA once the loop runs: it\n"
+    sh.text("one M30 finger, 1.5 uA once the loop runs: it\n"
             "outweighs M34 at every corner and st falls to 20 mV", 775, 1100)
     sh.mos("nmos", "M36", 1200, 1140, "pg", "st", "vss", "vss", 0.5, 2, 1)
     sh.text("draws the PMOS gate line down while st is high,\n"
@@ -133,7 +133,7 @@ def sheet():
             "current back out of vcm, trimming the PTAT share", 1975, 1460)
     sh.mos("pmos", "M46", 2400, 1400, "cm4", "pd", "vcm", "vdd", 10, 0.13, 1)
     sh.text("opens the chain below vcm in power-down; its 0.4 kOhm\n"
-            "is taken out of R4", 2575, 1360)
+            "is part of the drop that R4 was set for", 2575, 1360)
     sh.res("R4", 3000, 1400, "cm4", "vbnc", "vss", 1, R_CM)
     sh.text(f"1 um / {num(R_CM)} um: vcm above vbnc, the tail cascodes'\n"
             "drain-source voltage", 3175, 1360)
@@ -160,6 +160,7 @@ def sheet():
     sh.mos("pmos", "M20", 0, 1920, "pdb", "pd", "vdd", "vdd", 0.5, 0.13, 1)
     sh.mos("nmos", "M21", 600, 1920, "pdb", "pd", "vss", "vss", 0.3, 0.13, 1)
     sh.text("minimum inverter for the static pd pin", 175, 1880)
+    sh.text("as M20, the inverter's NMOS", 775, 1880)
     return "\n".join(sh.lines) + "\n"
 
 

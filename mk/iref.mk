@@ -18,3 +18,10 @@ iref: $(SIGNOFF_BUILD)
 	  --at iref_ua=$(IREF_CURRENTS) --schematic -j $(IREF_JOBS) --out $(IREF_OUT)-headroom
 	$(CROSSINGS_SCRIPT) iref $(IREF_OUT) --corners $(IREF_CORNERS) --currents $(IREF_CURRENTS) \
 	  --headroom-out $(IREF_OUT)-headroom --table $(IREF_OUT)/table.md
+
+.PHONY: pd-levels
+
+# operating point with pd high at typical and fast_hot, on the schematic (nodes by name)
+pd-levels: $(SIGNOFF_BUILD)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) pd_levels --corner typical,fast_hot --schematic -j 2 \
+	  --out build/runs/pd_levels
