@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1220 330 0 1 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 360 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {holds vbn at vss in power-down, so every
-tail and sink is off} 1375 320 0 0 0.25 0.25 {layer=11}
+tail and sink is off; minimum, it carries no current} 1375 320 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 360 0 0 {name=M24
 l=0.13u
 w=1u
@@ -93,7 +93,8 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 390 0 1 {name=l15 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1820 360 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {holds the iref pin at vdd in power-down, so the
-reference that feeds it carries no current} 1975 320 0 0 0.25 0.25 {layer=11}
+reference that feeds it carries no current; 1 um
+takes the benches' 10 uA with a 15 mV drop} 1975 320 0 0 0.25 0.25 {layer=11}
 T {load replica} -80 520 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=M25
 l=0.13u
@@ -201,7 +202,8 @@ C {devices/lab_pin.sym} 3020 690 0 1 {name=l36 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3020 750 0 1 {name=l37 sig_type=std_logic lab=lr}
 C {devices/lab_pin.sym} 3020 720 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {ties M4's source to vbp in power-down, so lr and lt
-sit at vcm rather than where leakage leaves them} 3175 680 0 0 0.25 0.25 {layer=11}
+sit at vcm rather than where leakage leaves them;
+minimum, it carries M25's leakage} 3175 680 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 620 0 0 {name=M26
 l=0.13u
 w=0.5u
@@ -221,7 +223,8 @@ C {devices/lab_pin.sym} 3020 650 0 1 {name=l41 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3020 620 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {ties vbp to vcm in power-down: the loads turn into
 weak pull-ups, every integrator node sits at vdd,
-and vbp starts near its level at wake-up} 3175 580 0 0 0.25 0.25 {layer=11}
+and vbp starts near its level at wake-up; minimum,
+the gate line draws no current} 3175 580 0 0 0.25 0.25 {layer=11}
 T {PTAT generator} -80 780 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M30
 l=1u
@@ -291,7 +294,9 @@ C {devices/lab_pin.sym} 1780 880 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1820 850 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 910 0 1 {name=l55 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1820 880 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {PMOS mirror of the loop, 8 um / 1 um fingers} 1975 840 0 0 0.25 0.25 {layer=11}
+T {PMOS mirror of the loop, 8 um / 1 um fingers:
+long enough to match M33 and M40, wide enough
+to stay near weak inversion} 1975 840 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 880 0 0 {name=M33
 l=1u
 w=16u
@@ -367,7 +372,8 @@ C {devices/lab_pin.sym} 1220 1110 0 1 {name=l70 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1140 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {draws the PMOS gate line down while st is high,
-which starts the loop from the zero state} 1375 1100 0 0 0.25 0.25 {layer=11}
+which starts the loop from the zero state; 0.5 um /
+2 um, so it passes nothing once st is at 20 mV} 1375 1100 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1140 0 0 {name=M37
 l=0.13u
 w=0.5u
@@ -385,7 +391,8 @@ C {devices/lab_pin.sym} 1780 1140 0 0 {name=l73 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1820 1110 0 1 {name=l74 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1140 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {holds st low in power-down} 1975 1100 0 0 0.25 0.25 {layer=11}
+T {holds st low in power-down;
+minimum, it carries no current} 1975 1100 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1140 0 0 {name=M38
 l=0.13u
 w=0.5u
@@ -403,7 +410,8 @@ C {devices/lab_pin.sym} 2380 1140 0 0 {name=l77 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2420 1110 0 1 {name=l78 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 1140 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {holds ng at vss in power-down} 2575 1100 0 0 0.25 0.25 {layer=11}
+T {holds ng at vss in power-down;
+minimum, it carries no current} 2575 1100 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1140 0 0 {name=M39
 l=0.13u
 w=0.5u
@@ -421,7 +429,8 @@ C {devices/lab_pin.sym} 2980 1140 0 0 {name=l81 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 3020 1110 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 1170 0 1 {name=l83 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3020 1140 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {holds pg at vdd in power-down} 3175 1100 0 0 0.25 0.25 {layer=11}
+T {holds pg at vdd in power-down;
+minimum, it carries M31's leakage} 3175 1100 0 0 0.25 0.25 {layer=11}
 T {level chain} -80 1300 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M42
 l=0.13u
@@ -457,7 +466,7 @@ T {1 um / 72 um from vdd: with R2 a tap of vdd - vcm,
 so vcasn and vcm leave room for the loads at 1.14 V} 775 1360 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=R2
 w=1u
-l=40u
+l=44u
 model=rppd
 body=vss
 spiceprefix=X
@@ -466,8 +475,9 @@ m=1
 }
 C {devices/lab_pin.sym} 1200 1370 0 1 {name=l91 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1200 1430 0 1 {name=l92 sig_type=std_logic lab=vcm}
-T {1 um / 40 um: vcasn 0.1 to 0.13 V above vcm, the
-pair's and the cascode's margins split evenly at fast_hot} 1375 1360 0 0 0.25 0.25 {layer=11}
+T {1 um / 44 um: vcasn 0.10 V (slow) to 0.14 V (fast)
+above vcm, as high as the cascodes allow at fast_hot,
+because the pairs' drain voltage holds up Q at slow_hot} 1375 1360 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M40
 l=1u
 w=16u
@@ -588,7 +598,8 @@ C {devices/lab_pin.sym} 4820 1370 0 1 {name=l114 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 4820 1430 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4820 1400 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {holds vbnc at vss in power-down: each tail and its
-cascode are then both off, which cuts their leakage} 4975 1360 0 0 0.25 0.25 {layer=11}
+cascode are then both off, which cuts their leakage;
+minimum, it carries no current} 4975 1360 0 0 0.25 0.25 {layer=11}
 T {vcm in power-down} -80 1560 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/rhigh.sym} 0 1660 0 0 {name=R7
 w=0.5u

@@ -7,7 +7,7 @@ from gm_cells import Sheet, num
 
 # level chain, rppd 1 um wide (lengths in um)
 R_TOP = 72.0
-R_CASCODE = 40.0
+R_CASCODE = 44.0
 R_CM = 59.0
 R_TAIL = 52.0
 # PTAT generator: unit NMOS finger, ratio and resistor
@@ -50,10 +50,11 @@ def sheet():
             "4 um keeps its drop well under 1 mV at 10 uA", 775, 320)
     sh.mos("nmos", "M23", 1200, 360, "vbn", "pd", "vss", "vss", 1, 0.13, 1)
     sh.text("holds vbn at vss in power-down, so every\n"
-            "tail and sink is off", 1375, 320)
+            "tail and sink is off; minimum, it carries no current", 1375, 320)
     sh.mos("pmos", "M24", 1800, 360, "iref", "pdb", "vdd", "vdd", 1, 0.13, 1)
     sh.text("holds the iref pin at vdd in power-down, so the\n"
-            "reference that feeds it carries no current", 1975, 320)
+            "reference that feeds it carries no current; 1 um\n"
+            "takes the benches' 10 uA with a 15 mV drop", 1975, 320)
 
     # load replica
     sh.text("load replica", -80, 520, 0.35, 4)
@@ -73,11 +74,13 @@ def sheet():
     sh.text("as M1, the replica's current", 2575, 580)
     sh.mos("pmos", "M27", 3000, 720, "lr", "pdb", "vbp", "vdd", 0.5, 0.13, 1)
     sh.text("ties M4's source to vbp in power-down, so lr and lt\n"
-            "sit at vcm rather than where leakage leaves them", 3175, 680)
+            "sit at vcm rather than where leakage leaves them;\n"
+            "minimum, it carries M25's leakage", 3175, 680)
     sh.mos("pmos", "M26", 3000, 620, "vbp", "pdb", "vcm", "vdd", 0.5, 0.13, 1)
     sh.text("ties vbp to vcm in power-down: the loads turn into\n"
             "weak pull-ups, every integrator node sits at vdd,\n"
-            "and vbp starts near its level at wake-up", 3175, 580)
+            "and vbp starts near its level at wake-up; minimum,\n"
+            "the gate line draws no current", 3175, 580)
 
     # PTAT generator
     sh.text("PTAT generator", -80, 780, 0.35, 4)
@@ -91,7 +94,9 @@ def sheet():
     sh.text(f"1 um / {num(R_PTAT)} um: 6 uA at typical, the rppd of the\n"
             "chain, so the drops it makes are ratios times Ut", 1375, 840)
     sh.mos("pmos", "M32", 1800, 880, "pg", "pg", "vdd", "vdd", 16, 1, 2)
-    sh.text("PMOS mirror of the loop, 8 um / 1 um fingers", 1975, 840)
+    sh.text("PMOS mirror of the loop, 8 um / 1 um fingers:\n"
+            "long enough to match M33 and M40, wide enough\n"
+            "to stay near weak inversion", 1975, 840)
     sh.mos("pmos", "M33", 2400, 880, "ng", "pg", "vdd", "vdd", 16, 1, 2)
     sh.text("as M32", 2575, 840)
 
@@ -105,13 +110,14 @@ def sheet():
             "outweighs M34 at every corner and st falls to 20 mV", 775, 1100)
     sh.mos("nmos", "M36", 1200, 1140, "pg", "st", "vss", "vss", 0.5, 2, 1)
     sh.text("draws the PMOS gate line down while st is high,\n"
-            "which starts the loop from the zero state", 1375, 1100)
+            "which starts the loop from the zero state; 0.5 um /\n"
+            "2 um, so it passes nothing once st is at 20 mV", 1375, 1100)
     sh.mos("nmos", "M37", 1800, 1140, "st", "pd", "vss", "vss", 0.5, 0.13, 1)
-    sh.text("holds st low in power-down", 1975, 1100)
+    sh.text("holds st low in power-down;\nminimum, it carries no current", 1975, 1100)
     sh.mos("nmos", "M38", 2400, 1140, "ng", "pd", "vss", "vss", 0.5, 0.13, 1)
-    sh.text("holds ng at vss in power-down", 2575, 1100)
+    sh.text("holds ng at vss in power-down;\nminimum, it carries no current", 2575, 1100)
     sh.mos("pmos", "M39", 3000, 1140, "pg", "pdb", "vdd", "vdd", 0.5, 0.13, 1)
-    sh.text("holds pg at vdd in power-down", 3175, 1100)
+    sh.text("holds pg at vdd in power-down;\nminimum, it carries M31's leakage", 3175, 1100)
 
     # level chain
     sh.text("level chain", -80, 1300, 0.35, 4)
@@ -122,8 +128,9 @@ def sheet():
     sh.text(f"1 um / {num(R_TOP)} um from vdd: with R2 a tap of vdd - vcm,\n"
             "so vcasn and vcm leave room for the loads at 1.14 V", 775, 1360)
     sh.res("R2", 1200, 1400, "vcasn", "vcm", "vss", 1, R_CASCODE)
-    sh.text(f"1 um / {num(R_CASCODE)} um: vcasn 0.1 to 0.13 V above vcm, the\n"
-            "pair's and the cascode's margins split evenly at fast_hot", 1375, 1360)
+    sh.text(f"1 um / {num(R_CASCODE)} um: vcasn 0.10 V (slow) to 0.14 V (fast)\n"
+            "above vcm, as high as the cascodes allow at fast_hot,\n"
+            "because the pairs' drain voltage holds up Q at slow_hot", 1375, 1360)
     sh.mos("pmos", "M40", 1800, 1400, "vcm", "pg", "vdd", "vdd", 16, 1, 2)
     sh.text("as M32: the PTAT current into vcm, so the drops of\n"
             "R4 and R3 rise with temperature like the saturation\n"
@@ -144,7 +151,8 @@ def sheet():
     sh.text(f"1 um / {num(R_TAIL)} um: holds the tails' drains near 0.2 V", 4375, 1360)
     sh.mos("nmos", "M47", 4800, 1400, "vbnc", "pd", "vss", "vss", 0.5, 0.13, 1)
     sh.text("holds vbnc at vss in power-down: each tail and its\n"
-            "cascode are then both off, which cuts their leakage", 4975, 1360)
+            "cascode are then both off, which cuts their leakage;\n"
+            "minimum, it carries no current", 4975, 1360)
 
     # keep-alive divider
     sh.text("vcm in power-down", -80, 1560, 0.35, 4)
