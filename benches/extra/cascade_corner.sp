@@ -14,7 +14,6 @@ cref1 iref1 vss 0.2p
 iref2 vdd iref2 10u
 rref2 vdd iref2 20meg
 cref2 iref2 vss 0.2p
-vpd pd vss 0
 
 * source, 0.3 V common mode through 1 kOhm a side into each input
 vsp sp vss dc 0.3 ac 0.5
