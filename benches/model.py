@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the filter's figures at one corner, the model's parameter file, and the model's F0 against the filter's."""
+"""Model bench: block figures of the filter at one corner, the model's parameter file from them, and the model against the filter."""
 
 from __future__ import annotations
 
@@ -10,26 +10,30 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IM3_FREQS, MeasureError, read_wrdata, window_spectrum  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
 
 PROG = "model.py"
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 TARGET_HZ = 20e6
 
-# tone sweep of the model: a coarse log grid, then a fine one around its peak
-COARSE = (0.55, 1.8, 41)
-FINE_SPAN = 0.03
-FINE_POINTS = 31
-SWEEP_AMP_V = 0.01
+# block runs
+BLOCK_HZ = 20e6
+CUBIC_SPAN_V = 0.15
+RESIDUAL_MAX = 0.02
 
-# each tone of the two-tone run, differential peak (runs.sp)
-TONE_V = 0.05
+# tone sweep of the model: a coarse log grid, then nine points around its peak with two
+# steps from the peak to either -3 dB point
+COARSE = (0.55, 1.8, 41)
+STEPS_TO_EDGE = 2
+RESPONSE_POINTS = 9
+SWEEP_AMP_V = 0.01
 
 FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 TONE_RE = re.compile(r"^tone\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -103,7 +107,7 @@ def distant_code(best: int, codes: int = CODES) -> int:
 def error_pct(model: float, filt: float) -> float:
     """100 |model - filter| / filter, so a model too low fails like one too high."""
     if not filt > 0 or not model > 0:
-        raise BenchError(f"F0 not positive (model {model}, filter {filt})")
+        raise BenchError(f"a figure is not positive (model {model}, filter {filt})")
     return 100.0 * abs(model - filt) / filt
 
 
@@ -114,34 +118,235 @@ def compare(filter_best: float, model_best: float, filter_far: float, model_far:
     return err_best, err_far, max(err_best, err_far)
 
 
+def gain_error_db(model_db: float, filter_db: float) -> float:
+    """|model - filter| in dB."""
+    if not (math.isfinite(model_db) and math.isfinite(filter_db)):
+        raise BenchError(f"gain not finite (model {model_db}, filter {filter_db})")
+    return abs(model_db - filter_db)
+
+
 # --------------------------------------------------------------------------
-# third-order coefficient
+# parameter file
 
 
-def a3_from_tones(x17: complex, x19: complex, x21: complex, x23: complex) -> tuple[float, float]:
-    """a3 of y = h + a3 h^3 from the output's complex tone amplitudes, and the IM3 in dBc.
+SCALAR_KEYS = (
+    "gm1_s", "gm1_phase_deg", "gm1_a3_per_v2",
+    "gm2_s", "gm2_phase_deg", "gm2_a3_per_v2",
+    "gm5_s", "gm5_a3_per_v2", "coupling",
+    "damping_a3_per_v2",
+    "buffer_gain", "buffer_a3_per_v2",
+    "offset_v", "vocm_v",
+)
 
-    Each product is (3/4) a3 A1^2 A2, with A1 and A2 the tones of h; the cubic also
-    moves the output's own tones by (3/4) a3 (A1^2 + 2 A2^2), which a few passes
-    take back out. The larger product sets |a3|, like the im3 row's worse side.
+
+@dataclass
+class Params:
+    """Block figures of one corner, as the model reads them; node lists are indexed by code."""
+
+    corner: str
+    gm1_s: float
+    gm1_phase_deg: float
+    gm1_a3_per_v2: float
+    gm2_s: float
+    gm2_phase_deg: float
+    gm2_a3_per_v2: float
+    gm5_s: float
+    gm5_a3_per_v2: float
+    coupling: float
+    damping_a3_per_v2: float
+    buffer_gain: float
+    buffer_a3_per_v2: float
+    offset_v: float
+    vocm_v: float
+    ca_f: list[float] = field(default_factory=list)
+    cb_f: list[float] = field(default_factory=list)
+    gbp_s: list[float] = field(default_factory=list)
+    glp_s: list[float] = field(default_factory=list)
+
+    def scaled(self, **factors: float) -> Params:
+        """A copy with some figures multiplied, for a model made wrong on purpose."""
+        values = {k: getattr(self, k) for k in self.__dataclass_fields__}
+        for name, factor in factors.items():
+            value = values[name]
+            values[name] = [x * factor for x in value] if isinstance(value, list) else value * factor
+        return Params(**values)
+
+
+def write_params(path: Path, p: Params, source: str) -> None:
+    lines = [
+        f"# savanna-biquad model parameters, corner {p.corner}, written by benches/model.py",
+        f"# from block runs at 20 MHz and at DC in place in the filter, {source}",
+        f"corner {p.corner}",
+    ]
+    lines += [f"{key} {getattr(p, key):.9g}" for key in SCALAR_KEYS]
+    lines.append("# code, Ca and Cb (F, differential), damping on the band-pass node and loss on the low-pass node (S)")
+    lines += [f"node {c} {p.ca_f[c]:.9e} {p.cb_f[c]:.9e} {p.gbp_s[c]:.9e} {p.glp_s[c]:.9e}"
+              for c in range(CODES)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_params(path: Path) -> Params:
+    """Every key once, every code once, and nothing else; a line that does not parse fails."""
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    values: dict[str, str] = {}
+    nodes: dict[int, list[float]] = {}
+    for line_no, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{line_no}"
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "node" and len(words) == 6 and re.fullmatch(r"\d+", words[1]):
+            code = int(words[1])
+            if code >= CODES or code in nodes:
+                raise BenchError(f"{where}: code {code} is out of range or given twice")
+            nodes[code] = [_number(w, where) for w in words[2:]]
+        elif key in ("corner",) + SCALAR_KEYS and len(words) == 2 and key not in values:
+            values[key] = words[1]
+        else:
+            raise BenchError(f"{where}: unparsed line {line.strip()!r}")
+    missing = [k for k in ("corner",) + SCALAR_KEYS if k not in values] + \
+              [f"node {c}" for c in range(CODES) if c not in nodes]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    p = Params(values["corner"], *(_number(values[k], f"{path}: {k}") for k in SCALAR_KEYS),
+               ca_f=[nodes[c][0] for c in range(CODES)], cb_f=[nodes[c][1] for c in range(CODES)],
+               gbp_s=[nodes[c][2] for c in range(CODES)], glp_s=[nodes[c][3] for c in range(CODES)])
+    if not (p.gm1_s > 0 and p.gm2_s > 0 and p.gm5_s > 0 and p.coupling > 0 and p.buffer_gain > 0):
+        raise BenchError(f"{path}: a transconductance or gain is not positive")
+    if not all(x > 0 for x in p.ca_f + p.cb_f + p.gbp_s) or not all(x >= 0 for x in p.glp_s):
+        raise BenchError(f"{path}: a node capacitance or loss is not positive")
+    return p
+
+
+# --------------------------------------------------------------------------
+# the architecture's equations, as the model computes them
+
+
+def loop_conductance(p: Params, code: int) -> float:
+    """The conductance on the band-pass node that stands for the loop's excess phase.
+
+    The phase at BLOCK_HZ is scaled to the code's F0 as a delay; a lag gives a negative
+    conductance, so Q rises as Q / (1 - Q phi).
     """
-    y19, y21 = abs(x19), abs(x21)
-    if not (y19 > 0 and y21 > 0):
-        raise BenchError("a tone of the two-tone run is missing")
+    w0 = math.sqrt(p.gm1_s * p.gm2_s / (p.ca_f[code] * p.cb_f[code]))
+    theta = math.radians(p.gm1_phase_deg + p.gm2_phase_deg) * w0 / (2 * math.pi * BLOCK_HZ)
+    return p.gm1_s * p.gm2_s * math.sin(theta) / (w0 * p.cb_f[code])
 
-    # The sign is taken as compressive, not measured: in the filter the distortion
-    # arises inside the loop, and the two products' phases fit no memoryless cubic.
-    a3, h19, h21 = 0.0, y19, y21
-    for _ in range(8):
-        a3 = -max(abs(x17) / (0.75 * h19 * h19 * h21), abs(x23) / (0.75 * h21 * h21 * h19))
-        h19 = y19 / (1 + 0.75 * a3 * (h19 * h19 + 2 * h21 * h21))
-        h21 = y21 / (1 + 0.75 * a3 * (h21 * h21 + 2 * h19 * h19))
-    im3 = 20 * math.log10(max(abs(x17), abs(x23)) / min(y19, y21))
-    return a3, im3
+
+def transfer(p: Params, code: int, f: float) -> complex:
+    """Small-signal response from the input to the output."""
+    s = 2j * math.pi * f
+    gd = p.gbp_s[code] + loop_conductance(p, code)
+    den = (s * p.ca_f[code] + gd) * (s * p.cb_f[code] + p.glp_s[code]) + p.gm1_s * p.gm2_s
+    return p.buffer_gain * p.coupling * p.gm5_s * (s * p.cb_f[code] + p.glp_s[code]) / den
+
+
+def closed_form(p: Params, code: int) -> tuple[float, float, float]:
+    """F0 (Hz), Q and the gain at F0 (dB) of one code."""
+    ca, cb, glp = p.ca_f[code], p.cb_f[code], p.glp_s[code]
+    gd = p.gbp_s[code] + loop_conductance(p, code)
+    w0 = math.sqrt((p.gm1_s * p.gm2_s + gd * glp) / (ca * cb))
+    q = w0 * ca * cb / (ca * glp + cb * gd)
+    return w0 / (2 * math.pi), q, 20 * math.log10(abs(transfer(p, code, w0 / (2 * math.pi))))
 
 
 # --------------------------------------------------------------------------
-# model's F0 from its own output
+# block figures from the runs
+
+
+def admittances(work: Path, code: int) -> np.ndarray:
+    """Y of the two nodes at BLOCK_HZ: the inverse of the impedances from the two injections."""
+    z = np.zeros((2, 2), complex)
+    for col, node in enumerate(("bp", "lp")):
+        d = read_wrdata(work / f"inject_{node}{code}.dat", "frequency", min_rows=1)
+        if abs(d.scale[0] / BLOCK_HZ - 1) > 1e-9:
+            raise BenchError(f"inject_{node}{code}.dat: run at {d.scale[0]:g} Hz, not {BLOCK_HZ:g} Hz")
+        z[0, col] = d.complex("vbp")[0]
+        z[1, col] = d.complex("vlp")[0]
+    det = z[0, 0] * z[1, 1] - z[0, 1] * z[1, 0]
+    if not abs(det) > 0:
+        raise BenchError(f"code {code}: the node impedances are singular")
+    return np.linalg.inv(z)
+
+
+def node_figures(y: np.ndarray) -> tuple[float, float, float, float]:
+    """Ca and Cb (F) and the conductance on each node (S)."""
+    w = 2 * math.pi * BLOCK_HZ
+    return y[0, 0].imag / w, y[1, 1].imag / w, y[0, 0].real, y[1, 1].real
+
+
+def loop_figures(y: np.ndarray) -> tuple[float, float, float, float]:
+    """Gm1 and Gm2 (S) with their phases (deg) against an ideal transconductor.
+
+    Gm1 drives the low-pass node from the band-pass node, so Y21 = -Gm1; Gm2 feeds the
+    band-pass node from the low-pass node inverted, so Y12 = +Gm2. A lag is negative.
+    """
+    gm1, gm2 = -y[1, 0], y[0, 1]
+    return abs(gm1), math.degrees(np.angle(gm1)), abs(gm2), math.degrees(np.angle(gm2))
+
+
+def input_figures(work: Path, y: np.ndarray) -> tuple[float, float, float]:
+    """Gm5 (S, from its gates), the input coupling ratio and the buffer's gain.
+
+    Gm5's current is what the node admittances need for the node voltages of the driven
+    run; the same admittances must leave the low-pass node with no current of its own.
+    """
+    d = read_wrdata(work / "input.dat", "frequency", min_rows=1)
+    vin, vg, vbp, vlp, vout = (d.complex(n)[0] for n in ("vin", "vg", "vbp", "vlp", "vout"))
+    current = y[0, 0] * vbp + y[0, 1] * vlp
+    residual = abs(y[1, 0] * vbp + y[1, 1] * vlp) / abs(current)
+    if not residual < RESIDUAL_MAX:
+        raise BenchError(f"input.dat: the admittances leave {100 * residual:.2f}% of Gm5's current "
+                         f"on the low-pass node, more than {100 * RESIDUAL_MAX:g}%")
+    if not (abs(vin) > 0 and abs(vg) > 0 and abs(vbp) > 0):
+        raise BenchError("input.dat: the driven run passes no signal")
+    return abs(current / vg), abs(vg / vin), abs(vout / vbp)
+
+
+def cubic_fit(v: np.ndarray, i: np.ndarray, where: str) -> tuple[float, float]:
+    """Slope and a3 (1/V^2) of i = g (v + a3 v^3 + ...) over +-CUBIC_SPAN_V.
+
+    A fifth-order polynomial keeps the fifth-order part out of a3.
+    """
+    inside = np.abs(v) <= CUBIC_SPAN_V + 1e-9
+    if np.count_nonzero(inside) < 11:
+        raise BenchError(f"{where}: {np.count_nonzero(inside)} points within {CUBIC_SPAN_V} V, need 11")
+    coef = np.polynomial.polynomial.polyfit(v[inside], i[inside], 5)
+    if not coef[1] > 0:
+        raise BenchError(f"{where}: slope {coef[1]:g} is not positive")
+    return float(coef[1]), float(coef[3] / coef[1])
+
+
+def cubic_figures(work: Path) -> dict[str, float]:
+    """a3 of every cell from the DC sweeps, signs as each cell's own current."""
+    bp = read_wrdata(work / "sweep_bp.dat", "v-sweep", min_rows=11)
+    lp = read_wrdata(work / "sweep_lp.dat", "v-sweep", min_rows=11)
+    gate = read_wrdata(work / "sweep_gate.dat", "v-sweep", min_rows=11)
+    # The sources inject what the cells leave, so Gm1 and Gm5, which drive their nodes,
+    # read with the opposite sign, while the damping and the inverting Gm2 read as they are.
+    return {
+        "damping_a3_per_v2": cubic_fit(bp.scale, bp.real("ibp"), "sweep_bp.dat, damping")[1],
+        "gm1_a3_per_v2": cubic_fit(bp.scale, -bp.real("ilp"), "sweep_bp.dat, Gm1")[1],
+        "buffer_a3_per_v2": cubic_fit(bp.scale, bp.real("vout"), "sweep_bp.dat, buffer")[1],
+        "gm2_a3_per_v2": cubic_fit(lp.scale, lp.real("ibp"), "sweep_lp.dat, Gm2")[1],
+        "gm5_a3_per_v2": cubic_fit(gate.scale, -gate.real("ibp"), "sweep_gate.dat, Gm5")[1],
+    }
+
+
+# --------------------------------------------------------------------------
+# the model's figures from its own output
 
 
 def parse_sweep(text: str, where: str) -> tuple[np.ndarray, np.ndarray]:
@@ -187,6 +392,67 @@ def sweep_peak(freqs: np.ndarray, gains: np.ndarray) -> float:
     return float(math.exp(-b / (2 * a)))
 
 
+def sweep_span(f0: float, q: float, points: int = RESPONSE_POINTS) -> tuple[float, float]:
+    """Ends of a log grid of `points` around f0 with STEPS_TO_EDGE steps to each -3 dB point."""
+    step = math.asinh(1 / (2 * q)) / STEPS_TO_EDGE
+    half = (points - 1) / 2 * step
+    return f0 * math.exp(-half), f0 * math.exp(half)
+
+
+def _parabola(x: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, float]:
+    """Coefficients through three points, in x less the middle point's x."""
+    return np.polyfit(x - x[1], y, 2), float(x[1])
+
+
+def response(freqs: np.ndarray, gains: np.ndarray) -> tuple[float, float, float]:
+    """Peak frequency, peak gain in dB and Q from the -3 dB points of a tone sweep.
+
+    We interpolate 1/gain^2 on log f with parabolas through three points. For a
+    second-order band-pass it goes as 1 + 4 Q^2 sinh^2(ln(f/F0)), so nine points give
+    F0 to about 1e-5 and Q to about 3e-4 even with F0 3% and Q 15% away from the grid's
+    centre, where a parabola in dB needs a much finer grid.
+    """
+    if len(freqs) < 3 or np.any(np.diff(freqs) <= 0) or np.any(~(gains > 0)):
+        raise BenchError("the sweep needs three or more increasing tones of nonzero gain")
+    x = np.log(freqs)
+    inverse = 1 / gains ** 2
+
+    k = int(np.argmax(gains))
+    if k == 0 or k == len(gains) - 1:
+        raise BenchError(f"the gain peaks at the sweep's edge ({freqs[k]:.6g} Hz)")
+    p, x0 = _parabola(x[k - 1:k + 2], inverse[k - 1:k + 2])
+    if not p[0] > 0:
+        raise BenchError(f"no peak at {freqs[k]:.6g} Hz")
+    vertex = -p[1] / (2 * p[0])
+    least = float(np.polyval(p, vertex))
+    if not least > 0:
+        raise BenchError(f"no peak at {freqs[k]:.6g} Hz")
+    f_peak = math.exp(x0 + vertex)
+    level = 2 * least
+
+    edges = []
+    for side in (-1, 1):
+        i = k
+        while inverse[i + side] < level:
+            i += side
+            if not 0 < i < len(freqs) - 1:
+                raise BenchError(f"the -3 dB point {'below' if side < 0 else 'above'} "
+                                 f"{f_peak:.6g} Hz lies outside the sweep")
+        lo, hi = sorted((i, i + side))
+        outward = lo - 1 if side < 0 else hi + 1
+        if not 0 <= outward < len(freqs):
+            outward = hi + 1 if side < 0 else lo - 1
+        three = sorted((lo, hi, outward))
+        p, x0 = _parabola(x[three], inverse[three] - level)
+        roots = [r.real + x0 for r in np.roots(p) if abs(r.imag) < 1e-12]
+        roots = [r for r in roots if x[lo] - 1e-12 <= r <= x[hi] + 1e-12]
+        if len(roots) != 1:
+            raise BenchError(f"no single -3 dB point between {freqs[lo]:.6g} and {freqs[hi]:.6g} Hz")
+        edges.append(math.exp(roots[0]))
+
+    return f_peak, -10 * math.log10(least), f_peak / (edges[1] - edges[0])
+
+
 def run(cmd: list[str], cwd: Path, log: Path, timeout: int) -> str:
     try:
         p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
@@ -218,35 +484,18 @@ class Model:
                   self.work, self.work / f"sweep_{tag}.log", 1200)
         return parse_sweep(out, f"sweep {tag}")
 
-    def f0(self, code: int, near: float) -> float:
+    def measure(self, code: int, near: float, q: float) -> tuple[float, float, float]:
+        """F0 (Hz), gain at F0 (dB) and Q of the model's own response at one code.
+
+        A coarse sweep around `near` finds the peak, and nine tones spaced for Q `q`
+        around it give the figures.
+        """
         lo, hi, n = COARSE
         f, g = self.sweep(code, near * lo, near * hi, n, f"code{code}_coarse")
         rough = sweep_peak(f, g)
-        f, g = self.sweep(code, rough * (1 - FINE_SPAN), rough * (1 + FINE_SPAN), FINE_POINTS,
-                          f"code{code}_fine")
-        return sweep_peak(f, g)
-
-
-# --------------------------------------------------------------------------
-# parameter file
-
-
-def write_params(path: Path, corner: str, table: list[float], q: float, gain_db: float,
-                 offset_v: float, a3: float, vocm_v: float) -> None:
-    lines = [
-        f"# savanna-biquad model parameters, corner {corner}, written by benches/model.py",
-        "# from ngspice runs of the filter with the drawn core extracted",
-        f"corner {corner}",
-    ]
-    lines += [f"f0_code {c} {f:.9e}" for c, f in enumerate(table)]
-    lines += [
-        f"q {q:.9g}",
-        f"gain_db {gain_db:.9g}",
-        f"offset_v {offset_v:.9e}",
-        f"a3_per_v2 {a3:.9g}",
-        f"vocm_v {vocm_v:.9g}",
-    ]
-    path.write_text("\n".join(lines) + "\n")
+        fstart, fstop = sweep_span(rough, q)
+        f, g = self.sweep(code, fstart, fstop, RESPONSE_POINTS, f"code{code}_fine")
+        return response(f, g)
 
 
 def trim_response(work: Path, out: Path) -> None:
@@ -269,12 +518,13 @@ def trim_response(work: Path, out: Path) -> None:
 # ngspice
 
 
-def deck(template: Path, work: Path, header: Path, netlist: Path, code: int | None = None) -> Path:
+def deck(template: Path, work: Path, header: Path, netlist: Path,
+         values: dict[str, str] | None = None) -> Path:
     text = template.read_text()
     text = (text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
             .replace("@TOP@", str(work / "biquad_top.spice")).replace("@ROOT@", str(ROOT)))
-    if code is not None:
-        text = text.replace("@CODE@", str(code))
+    for name, value in (values or {}).items():
+        text = text.replace(f"@{name}@", value)
     if "@" in "".join(ln for ln in text.splitlines() if not ln.startswith("*")):
         raise BenchError(f"{template}: a placeholder is left")
     path = work / template.name
@@ -282,14 +532,49 @@ def deck(template: Path, work: Path, header: Path, netlist: Path, code: int | No
     return path
 
 
-def prepare(work: Path) -> None:
-    # The core comes extracted from the netlist that signoff supplies, so the top
-    # level's own include of the core's schematic is dropped.
-    top = (ROOT / "spice" / "biquad.spice").read_text().splitlines()
+PROBE_NETS = ("bpp", "bpn", "lpp", "lpn", "gp", "gn")
+
+
+def _subckt(lines: list[str], name: str) -> tuple[int, int]:
+    starts = [i for i, ln in enumerate(lines) if re.match(rf"^\.subckt\s+{name}\s", ln, re.I)]
+    ends = [i for i, ln in enumerate(lines) if re.match(rf"^\.ends\s+{name}\s*$", ln, re.I)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError(f"spice/biquad.spice: expected one .subckt {name} ... .ends {name}")
+    return starts[0], ends[0]
+
+
+def probe_top(text: str) -> str:
+    """spice/biquad.spice without its include of the core, with biquad_probe added.
+
+    biquad_probe is biquad with the node and gate nets brought out as ports, built from
+    the same lines, so the block runs hold the filter as it is and reach its inner nets.
+    """
+    top = text.splitlines()
     kept = [ln for ln in top if not re.match(r"^\.include\s+biquad_core\.spice\s*$", ln)]
     if len(kept) != len(top) - 1:
         raise BenchError("spice/biquad.spice: expected exactly one include of biquad_core.spice")
-    (work / "biquad_top.spice").write_text("\n".join(kept) + "\n")
+
+    start, end = _subckt(kept, "biquad_open")
+    ports = kept[start].split()[2:]
+    if any(n in ports for n in PROBE_NETS):
+        raise BenchError("spice/biquad.spice: a probe net is already a port of biquad_open")
+    probe = [" ".join([".subckt biquad_open_probe"] + ports + list(PROBE_NETS))]
+    probe += kept[start + 1:end] + [".ends biquad_open_probe", ""]
+
+    start, end = _subckt(kept, "biquad")
+    body = [ln for ln in kept[start + 1:end] if ln.strip() and not ln.lstrip().startswith("*")]
+    if len(body) != 1 or body[0].split()[-1] != "biquad_open":
+        raise BenchError("spice/biquad.spice: biquad must be one instance of biquad_open")
+    probe.append(" ".join([".subckt biquad_probe"] + kept[start].split()[2:] + list(PROBE_NETS)))
+    probe.append(" ".join(body[0].split()[:-1] + list(PROBE_NETS) + ["biquad_open_probe"]))
+    probe.append(".ends biquad_probe")
+    return "\n".join(kept + [""] + probe) + "\n"
+
+
+def prepare(work: Path) -> None:
+    # The core comes extracted from the netlist that signoff supplies, so the top
+    # level's own include of the core's schematic is dropped.
+    (work / "biquad_top.spice").write_text(probe_top((ROOT / "spice" / "biquad.spice").read_text()))
 
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -314,38 +599,86 @@ def ngspice(path: Path, work: Path) -> dict[str, float]:
 # --------------------------------------------------------------------------
 
 
+def block_params(work: Path, header: Path, netlist: Path, corner: str,
+                 offset_v: float, vocm_v: float) -> Params:
+    """The model's parameters from the block runs in place."""
+    here = ROOT / "benches" / "model"
+    found = ngspice(deck(here / "blocks.sp", work, header, netlist), work)
+    op = {net: need(found, f"op_{net}", "blocks.log") for net in PROBE_NETS}
+
+    nodes = [node_figures(admittances(work, c)) for c in range(CODES)]
+    y7 = admittances(work, 7)
+    gm1, gm1_deg, gm2, gm2_deg = loop_figures(y7)
+    gm5, coupling, buffer_gain = input_figures(work, y7)
+
+    ngspice(deck(here / "cubic.sp", work, header, netlist,
+                 {f"OP_{net.upper()}": f"{v:.10g}" for net, v in op.items()}), work)
+    cubic = cubic_figures(work)
+
+    return Params(
+        corner=corner,
+        gm1_s=gm1, gm1_phase_deg=gm1_deg, gm1_a3_per_v2=cubic["gm1_a3_per_v2"],
+        gm2_s=gm2, gm2_phase_deg=gm2_deg, gm2_a3_per_v2=cubic["gm2_a3_per_v2"],
+        gm5_s=gm5, gm5_a3_per_v2=cubic["gm5_a3_per_v2"], coupling=coupling,
+        damping_a3_per_v2=cubic["damping_a3_per_v2"],
+        buffer_gain=buffer_gain, buffer_a3_per_v2=cubic["buffer_a3_per_v2"],
+        offset_v=offset_v, vocm_v=vocm_v,
+        ca_f=[n[0] for n in nodes], cb_f=[n[1] for n in nodes],
+        gbp_s=[n[2] for n in nodes], glp_s=[n[3] for n in nodes])
+
+
+def model_figures(work: Path, params: Path, p: Params, best: int, far: int,
+                  near_best: float, near_far: float) -> dict[str, tuple[float, float, float]]:
+    model = Model(work, params)
+    out = {}
+    for name, code, near in (("best", best, near_best), ("far", far, near_far)):
+        out[name] = model.measure(code, near, closed_form(p, code)[1])
+    return out
+
+
+def netlist_source(netlist: Path) -> str:
+    """Which form of the core the netlist holds: its schematic instantiates the cells."""
+    text = netlist.read_text(errors="replace").splitlines()
+    start = [i for i, ln in enumerate(text) if re.match(r"^\.subckt\s+biquad_core\s", ln, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"{netlist}: expected one .subckt biquad_core")
+    body = []
+    for ln in text[start[0] + 1:]:
+        if re.match(r"^\.ends\b", ln, re.I):
+            break
+        body.append(ln.split())
+    if any(words and words[0].lower().startswith("x") and words[-1] == "gm_large" for words in body):
+        return "the core as its schematic"
+    return "the core extracted"
+
+
 def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[str, float]:
     prepare(work)
     here = ROOT / "benches" / "model"
 
+    # the filter itself
     found = ngspice(deck(here / "codes.sp", work, header, netlist), work)
     table = code_table(found, "codes.log")
     best = best_code(table)
     far = distant_code(best)
     trim_response(work, work / "trim_response.csv")
 
-    found = ngspice(deck(here / "runs.sp", work, header, netlist, best), work)
-    q = need(found, "q", "runs.log")
-    gain_db = need(found, "gain_db", "runs.log")
+    found = ngspice(deck(here / "runs.sp", work, header, netlist, {"CODE": str(best)}), work)
+    filter_q = need(found, "q", "runs.log")
+    filter_gain_db = need(found, "gain_db", "runs.log")
     offset_v = need(found, "offset_v", "runs.log")
     vocm_v = need(found, "vocm_v", "runs.log")
-    tones = read_wrdata(work / "twotone.dat", "time")
-    x17, x19, x21, x23 = window_spectrum(tones.scale, [tones.real("vout")], IM3_FREQS)[0]
-    # A failed two-tone run leaves the offset run's record behind, with no tones in it.
-    if min(abs(x19), abs(x21)) < 0.1 * TONE_V:
-        raise BenchError(f"twotone.dat: output tones of {abs(x19):.3g} and {abs(x21):.3g} V "
-                         f"for {TONE_V} V tones at the input")
-    a3, im3 = a3_from_tones(x17, x19, x21, x23)
 
+    # the model from its blocks
+    p = block_params(work, header, netlist, corner, offset_v, vocm_v)
     params = work / "model.params"
-    write_params(params, corner, table, q, gain_db, offset_v, a3, vocm_v)
-
-    model = Model(work, params)
-    model_best = model.f0(best, table[best])
-    model_far = model.f0(far, table[far])
+    write_params(params, p, netlist_source(netlist))
+    fig = model_figures(work, params, p, best, far, table[best], table[far])
+    model_best, model_gain_db, model_q = fig["best"]
+    model_far = fig["far"][0]
     err_best, err_far, worst = compare(table[best], model_best, table[far], model_far)
 
-    return {
+    result = {
         "code": best,
         "code_far": far,
         "filter_f0_mhz": table[best] / 1e6,
@@ -355,13 +688,31 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
         "error_best_pct": err_best,
         "error_far_pct": err_far,
         "f0_error_pct": worst,
-        "q": q,
-        "gain_db": gain_db,
+        "q": filter_q,
+        "model_q": model_q,
+        "q_error_pct": error_pct(model_q, filter_q),
+        "gain_db": filter_gain_db,
+        "model_gain_db": model_gain_db,
+        "gain_error_db": gain_error_db(model_gain_db, filter_gain_db),
         "offset_mv": offset_v * 1e3,
         "vocm_v": vocm_v,
-        "a3_per_v2": a3,
-        "im3_dbc": im3,
+        "gm1_us": p.gm1_s * 1e6,
+        "gm2_us": p.gm2_s * 1e6,
+        "loop_phase_deg": p.gm1_phase_deg + p.gm2_phase_deg,
+        "gm5_us": p.gm5_s * 1e6,
+        "coupling": p.coupling,
+        "buffer_gain": p.buffer_gain,
+        "ca_pf": p.ca_f[best] * 1e12,
+        "cb_pf": p.cb_f[best] * 1e12,
+        "damping_us": p.gbp_s[best] * 1e6,
+        "loss_lp_us": p.glp_s[best] * 1e6,
     }
+    for key in SCALAR_KEYS:
+        if key.endswith("a3_per_v2"):
+            result[key] = getattr(p, key)
+    for code in range(CODES):
+        result[f"f0_code{code}_mhz"] = table[code] / 1e6
+    return result
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 
-// Timed real-number model of the gm-C band-pass biquad. Two integrators carry the
-// band-pass node x1 and the low-pass node x2, stepped every STEP_NS with F0 taken from
-// the corner's per-code table through the trim pins. A third-order term, the output
-// offset and the common mode are added at the output. With PARAM_FILE left empty the
-// model reads the file name from the plusarg +params=FILE.
+// Timed real-number model of the gm-C band-pass biquad, built from the figures of its
+// blocks: two integrators, the band-pass node (Ca, damped by Gm3 and the node's loss) and
+// the low-pass node (Cb), joined by Gm1 and Gm2 and fed by Gm5 through the input coupling,
+// with the buffer at the output. Every transconductor and the buffer carry their own cubic
+// term, so distortion arises in the loop as in the filter, and the loop's excess phase
+// enters as the conductance that gives the same Q at the code's F0. The state is stepped
+// every STEP_NS by the trapezoidal rule.
 module biquad #(
   // PARAM_FILE holds a string but is left untyped, because Icarus cannot pass a
   // parent's parameter into a parameter declared as string.
@@ -16,22 +18,43 @@ module biquad #(
   input real inp, inn,
   output real outp, outn,
   input logic trim0, trim1, trim2, trim3,
+  input logic pd,
   input real iref,
   input real vdd, vss
 );
 
   localparam real PI = 3.14159265358979323846;
+  localparam real PHASE_HZ = 20e6;
+  localparam int KEYS = 15;
+  localparam int PASSES = 3;
 
-  // corner parameters
+  // block figures
   string corner;
+  real gm1_s, gm1_phase_deg, gm1_a3;
+  real gm2_s, gm2_phase_deg, gm2_a3;
+  real gm5_s, gm5_a3, coupling;
+  real damping_a3;
+  real buffer_gain, buffer_a3;
+  real offset_v, vocm_v;
+  real ca_f [0:15];
+  real cb_f [0:15];
+  real gbp_s [0:15];
+  real glp_s [0:15];
+
+  // figures of each code by the architecture's equations
+  real phase_g_s [0:15];
   real f0_hz [0:15];
-  real q, gain_db, offset_v, a3_per_v2, vocm_v;
-  real gain;
+  real q [0:15];
+  real gain [0:15];
+
+  // trapezoidal step of each code
+  real ka [0:15];
+  real kb [0:15];
+  real inverse [0:15][0:3];
 
   // state
   real step_s;
-  real w0p [0:15];
-  real x1, x2, u_last;
+  real v1, v2, u_last;
   string warned_pins;
 
   task automatic bad_line(input string file, input int line_no, input string message);
@@ -48,19 +71,28 @@ module biquad #(
   task automatic load(input string file);
     int fd, line_no, count, codes, index;
     integer code;
-    string line, key, first, second, extra, rest;
-    string keys [0:5];
-    bit seen_key [0:5];
+    string line, key, word1, word2, word3, word4, extra, rest;
+    string keys [0:KEYS-1];
+    bit seen_key [0:KEYS-1];
     bit seen_code [0:15];
-    real value;
+    real value, node [0:3];
 
     keys[0] = "corner";
-    keys[1] = "q";
-    keys[2] = "gain_db";
-    keys[3] = "offset_v";
-    keys[4] = "a3_per_v2";
-    keys[5] = "vocm_v";
-    for (int i = 0; i < 6; i++) seen_key[i] = 0;
+    keys[1] = "gm1_s";
+    keys[2] = "gm1_phase_deg";
+    keys[3] = "gm1_a3_per_v2";
+    keys[4] = "gm2_s";
+    keys[5] = "gm2_phase_deg";
+    keys[6] = "gm2_a3_per_v2";
+    keys[7] = "gm5_s";
+    keys[8] = "gm5_a3_per_v2";
+    keys[9] = "coupling";
+    keys[10] = "damping_a3_per_v2";
+    keys[11] = "buffer_gain";
+    keys[12] = "buffer_a3_per_v2";
+    keys[13] = "offset_v";
+    keys[14] = "vocm_v";
+    for (int i = 0; i < KEYS; i++) seen_key[i] = 0;
     for (int c = 0; c < 16; c++) seen_code[c] = 0;
     codes = 0;
     line_no = 0;
@@ -74,18 +106,28 @@ module biquad #(
           line = line.substr(0, i - 1);
           break;
         end
-      count = $sscanf(line, "%s %s %s %s", key, first, second, extra);
+      count = $sscanf(line, "%s %s %s %s %s %s", key, word1, word2, word3, word4, extra);
       if (count <= 0) continue;
 
-      // per-code F0
-      if (key == "f0_code") begin
-        if (count != 3) bad_line(file, line_no, "f0_code takes a code and an F0 in Hz");
-        if ($sscanf(first, "%d%s", code, rest) != 1 || $isunknown(code) || code < 0 || code > 15)
-          bad_line(file, line_no, $sformatf("code '%s' is not 0 to 15", first));
+      // node figures of one code
+      if (key == "node") begin
+        if (count != 6)
+          bad_line(file, line_no, "node takes a code, Ca and Cb in F, and the losses of both nodes in S");
+        if ($sscanf(word1, "%d%s", code, rest) != 1 || $isunknown(code) || code < 0 || code > 15)
+          bad_line(file, line_no, $sformatf("code '%s' is not 0 to 15", word1));
         if (seen_code[code]) bad_line(file, line_no, $sformatf("code %0d given twice", code));
-        read_number(file, line_no, second, value);
-        if (!(value > 0.0)) bad_line(file, line_no, $sformatf("F0 of code %0d is not positive", code));
-        f0_hz[code] = value;
+        read_number(file, line_no, word2, node[0]);
+        read_number(file, line_no, word3, node[1]);
+        read_number(file, line_no, word4, node[2]);
+        read_number(file, line_no, extra, node[3]);
+        if (!(node[0] > 0.0 && node[1] > 0.0))
+          bad_line(file, line_no, $sformatf("Ca or Cb of code %0d is not positive", code));
+        if (!(node[2] > 0.0)) bad_line(file, line_no, $sformatf("band-pass loss of code %0d is not positive", code));
+        if (!(node[3] >= 0.0)) bad_line(file, line_no, $sformatf("low-pass loss of code %0d is negative", code));
+        ca_f[code] = node[0];
+        cb_f[code] = node[1];
+        gbp_s[code] = node[2];
+        glp_s[code] = node[3];
         seen_code[code] = 1;
         codes++;
         continue;
@@ -93,58 +135,136 @@ module biquad #(
 
       // one value a key
       index = -1;
-      for (int i = 0; i < 6; i++)
+      for (int i = 0; i < KEYS; i++)
         if (key == keys[i]) index = i;
       if (index < 0) bad_line(file, line_no, $sformatf("unknown key '%s'", key));
       if (seen_key[index]) bad_line(file, line_no, $sformatf("%s given twice", key));
       if (count != 2) bad_line(file, line_no, $sformatf("%s takes one value", key));
       seen_key[index] = 1;
       if (index == 0) begin
-        corner = first;
+        corner = word1;
         continue;
       end
-      read_number(file, line_no, first, value);
+      read_number(file, line_no, word1, value);
       case (index)
-        1: q = value;
-        2: gain_db = value;
-        3: offset_v = value;
-        4: a3_per_v2 = value;
-        5: vocm_v = value;
+        1: gm1_s = value;
+        2: gm1_phase_deg = value;
+        3: gm1_a3 = value;
+        4: gm2_s = value;
+        5: gm2_phase_deg = value;
+        6: gm2_a3 = value;
+        7: gm5_s = value;
+        8: gm5_a3 = value;
+        9: coupling = value;
+        10: damping_a3 = value;
+        11: buffer_gain = value;
+        12: buffer_a3 = value;
+        13: offset_v = value;
+        14: vocm_v = value;
       endcase
     end
     $fclose(fd);
 
     // completeness
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < KEYS; i++)
       if (!seen_key[i]) $fatal(1, "biquad: %s: key %s missing", file, keys[i]);
     for (int c = 0; c < 16; c++)
       if (!seen_code[c])
-        $fatal(1, "biquad: %s: f0_code table has %0d entries, code %0d missing", file, codes, c);
-    if (!(q > 0.0)) $fatal(1, "biquad: %s: q %g is not positive", file, q);
-    gain = 10.0 ** (gain_db / 20.0);
+        $fatal(1, "biquad: %s: node table has %0d entries, code %0d missing", file, codes, c);
+    if (!(gm1_s > 0.0 && gm2_s > 0.0 && gm5_s > 0.0))
+      $fatal(1, "biquad: %s: gm1_s, gm2_s and gm5_s must be positive", file);
+    if (!(coupling > 0.0 && buffer_gain > 0.0))
+      $fatal(1, "biquad: %s: coupling and buffer_gain must be positive", file);
+    if (gm1_phase_deg + gm2_phase_deg > 45.0 || gm1_phase_deg + gm2_phase_deg < -45.0)
+      $fatal(1, "biquad: %s: the loop's excess phase %g deg is not a small error",
+             file, gm1_phase_deg + gm2_phase_deg);
+  endtask
+
+  // Each code's F0, Q and gain at F0 follow from the block figures. The excess phase of
+  // Gm1 and Gm2, given at 20 MHz, is scaled to the code's F0 as a delay and turned into
+  // the conductance on the band-pass node that moves Q as Q / (1 - Q phi).
+  task automatic derive(input int c);
+    real w0, theta, gd, re, im, den_re, den_im, num_re, num_im;
+
+    w0 = $sqrt(gm1_s * gm2_s / (ca_f[c] * cb_f[c]));
+    theta = (gm1_phase_deg + gm2_phase_deg) * PI / 180.0 * w0 / (2.0 * PI * PHASE_HZ);
+    phase_g_s[c] = gm1_s * gm2_s * $sin(theta) / (w0 * cb_f[c]);
+    gd = gbp_s[c] + phase_g_s[c];
+    if (!(gd > 0.0))
+      $fatal(1, "biquad: code %0d: damping %g S with the loop's phase is not positive, the model would oscillate",
+             c, gd);
+
+    w0 = $sqrt((gm1_s * gm2_s + gd * glp_s[c]) / (ca_f[c] * cb_f[c]));
+    f0_hz[c] = w0 / (2.0 * PI);
+    q[c] = w0 * ca_f[c] * cb_f[c] / (ca_f[c] * glp_s[c] + cb_f[c] * gd);
+
+    // |H(j w0)|, H = A_buf k Gm5 (s Cb + Glp) / ((s Ca + Gd)(s Cb + Glp) + Gm1 Gm2)
+    num_re = glp_s[c];
+    num_im = w0 * cb_f[c];
+    den_re = gd * glp_s[c] - w0 * w0 * ca_f[c] * cb_f[c] + gm1_s * gm2_s;
+    den_im = w0 * (ca_f[c] * glp_s[c] + cb_f[c] * gd);
+    re = $hypot(num_re, num_im) / $hypot(den_re, den_im);
+    gain[c] = buffer_gain * coupling * gm5_s * re;
+  endtask
+
+  // Trapezoidal (bilinear) step of C dv/dt = A v + b u + n(v), with both capacitors of a
+  // code scaled by x / tan(x), x = w0 h / 2, so that the discrete peak sits at the code's
+  // F0 at any step. (I - h/2 C^-1 A) is inverted here once for every code.
+  task automatic prepare_code(input int c);
+    real x, scale, a11, a12, a21, a22, det;
+
+    x = 2.0 * PI * f0_hz[c] * step_s / 2.0;
+    scale = x / $tan(x);
+    ka[c] = step_s / 2.0 / (ca_f[c] * scale);
+    kb[c] = step_s / 2.0 / (cb_f[c] * scale);
+    a11 = 1.0 + ka[c] * (gbp_s[c] + phase_g_s[c]);
+    a12 = ka[c] * gm2_s;
+    a21 = -kb[c] * gm1_s;
+    a22 = 1.0 + kb[c] * glp_s[c];
+    det = a11 * a22 - a12 * a21;
+    inverse[c][0] = a22 / det;
+    inverse[c][1] = -a12 / det;
+    inverse[c][2] = -a21 / det;
+    inverse[c][3] = a11 / det;
+  endtask
+
+  // currents into the band-pass and the low-pass node, linear loss terms included
+  function automatic real current_bp(input int c, input real ug, input real x1, input real x2);
+    return gm5_s * (ug + gm5_a3 * ug ** 3) - gbp_s[c] * (x1 + damping_a3 * x1 ** 3)
+           - phase_g_s[c] * x1 - gm2_s * (x2 + gm2_a3 * x2 ** 3);
+  endfunction
+
+  function automatic real current_lp(input int c, input real x1, input real x2);
+    return gm1_s * (x1 + gm1_a3 * x1 ** 3) - glp_s[c] * x2;
+  endfunction
+
+  task automatic clear_state(input real u);
+    v1 = 0.0;
+    v2 = 0.0;
+    u_last = u;
   endtask
 
   task automatic step;
     logic [3:0] code;
     string pins;
-    real u, w, damp, a, x1_next, y, vd;
+    real u, ug_last, ug, i1, i2, r1, r2, n1, n2, next1, next2, y, vd;
+    int c;
 
     code = {trim3, trim2, trim1, trim0};
     u = inp - inn;
 
     // unpowered
     if (!(vdd - vss >= VDD_MIN && iref >= IREF_MIN)) begin
-      x1 = 0.0;
-      x2 = 0.0;
-      u_last = u;
+      clear_state(u);
       outp = vss;
       outn = vss;
       return;
     end
 
-    // undriven trim code
-    if ($isunknown(code)) begin
+    // undriven trim or power-down pin
+    if ($isunknown(code) || $isunknown(pd)) begin
       pins = "";
+      if ($isunknown(pd)) pins = {pins, " pd"};
       if ($isunknown(trim3)) pins = {pins, " trim3"};
       if ($isunknown(trim2)) pins = {pins, " trim2"};
       if ($isunknown(trim1)) pins = {pins, " trim1"};
@@ -152,29 +272,47 @@ module biquad #(
       if (pins != warned_pins)
         $warning("biquad: X or Z on%s, outputs are NaN", pins);
       warned_pins = pins;
-      x1 = 0.0;
-      x2 = 0.0;
-      u_last = u;
+      clear_state(u);
       outp = 0.0 / 0.0;
       outn = 0.0 / 0.0;
       return;
     end
     warned_pins = "";
 
-    // Trapezoidal (bilinear) step of dx1/dt = (w/Q)(K u - x1) - w x2 and dx2/dt = w x1,
-    // with w the present code's w0 prewarped to (2/h) tan(w0 h/2), so that the discrete
-    // peak sits exactly at F0. x1 is solved first, then x2 from it.
-    w = w0p[code];
-    damp = w / q;
-    a = step_s / 2.0;
-    x1_next = (x1 * (1.0 - a * damp - a * a * w * w) - 2.0 * a * w * x2
-               + a * damp * gain * (u_last + u)) / (1.0 + a * damp + a * a * w * w);
-    x2 = x2 + a * w * (x1 + x1_next);
-    x1 = x1_next;
+    // Power-down clears both integrators and holds both outputs at the output common
+    // mode. The filter's outputs also sit together in power-down, at a level that its
+    // bias leaves to leakage; the model does not follow that level, nor the wake-up time.
+    if (pd) begin
+      clear_state(u);
+      outp = vocm_v;
+      outn = vocm_v;
+      return;
+    end
+
+    // The cubic terms make the step implicit, so it is solved by a few passes of the
+    // linear step with the new state's currents taken from the pass before.
+    c = code;
+    ug_last = coupling * u_last;
+    ug = coupling * u;
+    i1 = current_bp(c, ug_last, v1, v2);
+    i2 = current_lp(c, v1, v2);
+    next1 = v1;
+    next2 = v2;
+    for (int pass = 0; pass < PASSES; pass++) begin
+      // the nonlinear part of the new state's currents
+      n1 = current_bp(c, ug, next1, next2) + (gbp_s[c] + phase_g_s[c]) * next1 + gm2_s * next2;
+      n2 = current_lp(c, next1, next2) - gm1_s * next1 + glp_s[c] * next2;
+      r1 = v1 + ka[c] * (i1 + n1);
+      r2 = v2 + kb[c] * (i2 + n2);
+      next1 = inverse[c][0] * r1 + inverse[c][1] * r2;
+      next2 = inverse[c][2] * r1 + inverse[c][3] * r2;
+    end
+    v1 = next1;
+    v2 = next2;
     u_last = u;
 
-    // output stage
-    y = x1 + a3_per_v2 * x1 ** 3;
+    // buffer
+    y = buffer_gain * (v1 + buffer_a3 * v1 ** 3);
     vd = y + offset_v;
     outp = vocm_v + vd / 2.0;
     outn = vocm_v - vd / 2.0;
@@ -196,16 +334,15 @@ module biquad #(
 
     f0_max = 0.0;
     for (int c = 0; c < 16; c++) begin
+      derive(c);
       if (f0_hz[c] > f0_max) f0_max = f0_hz[c];
-      w0p[c] = 2.0 / step_s * $tan(PI * f0_hz[c] * step_s);
     end
     if (1.0 / (f0_max * step_s) < 20.0)
       $fatal(1, "biquad: STEP_NS %g gives %.1f steps a period at F0 %g Hz, at least 20 needed",
              STEP_NS, 1.0 / (f0_max * step_s), f0_max);
+    for (int c = 0; c < 16; c++) prepare_code(c);
 
-    x1 = 0.0;
-    x2 = 0.0;
-    u_last = 0.0;
+    clear_state(0.0);
     warned_pins = "";
 
     // The first step comes one step after time 0, so that it sees the pins that the

@@ -12,11 +12,12 @@ module sweep #(
   real vdd = 1.2;
   real vss = 0.0;
   logic trim0, trim1, trim2, trim3;
+  logic pd = 1'b0;
 
   // PARAM_FILE is left empty, so the model reads +params=FILE itself.
   biquad #(.STEP_NS(STEP_NS)) dut (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3),
+    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .pd(pd),
     .iref(iref), .vdd(vdd), .vss(vss));
 
   // plusargs
@@ -70,7 +71,7 @@ module sweep #(
 
       // settle for 15 Q / (pi f) or 15 Q / (pi F0), whichever is longer, then
       // measure over whole periods spanning at least 0.5 us
-      settle_steps = $rtoi(15.0 * dut.q / (PI * (f < dut.f0_hz[code] ? f : dut.f0_hz[code])) / h) + 1;
+      settle_steps = $rtoi(15.0 * dut.q[code] / (PI * (f < dut.f0_hz[code] ? f : dut.f0_hz[code])) / h) + 1;
       window_steps = $rtoi($ceil(0.5e-6 * f) / f / h + 0.5);
       sum_sin = 0.0;
       sum_cos = 0.0;

@@ -14,11 +14,11 @@ module tb_biquad #(
   localparam int CODE_B = 12;
 
   real inp, inn, outp, outn, iref, vdd, vss;
-  logic trim0, trim1, trim2, trim3;
+  logic trim0, trim1, trim2, trim3, pd;
 
   biquad #(.PARAM_FILE(PARAM_FILE), .STEP_NS(STEP_NS)) dut (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3),
+    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .pd(pd),
     .iref(iref), .vdd(vdd), .vss(vss));
 
   // stimulus and correlation sums
@@ -82,7 +82,7 @@ module tb_biquad #(
 
   // 15 time constants of the poles, Q / (pi F0) each
   task automatic settle;
-    advance($rtoi(15.0 * dut.q / (PI * dut.f0_hz[code]) / (STEP_NS * 1e-9)) + 1);
+    advance($rtoi(15.0 * dut.q[code] / (PI * dut.f0_hz[code]) / (STEP_NS * 1e-9)) + 1);
   endtask
 
   task automatic measure(input real f1, input real f2, input real f3, input real window_s);
@@ -115,21 +115,87 @@ module tb_biquad #(
     return $atan2(sum_cos[k], sum_sin[k]) * 180.0 / PI;
   endfunction
 
-  // closed-form band-pass K (w0/Q) s / (s^2 + (w0/Q) s + w0^2)
-  function automatic real response_gain(input real f, input real f0);
-    real w, w0;
-    w = 2.0 * PI * f;
-    w0 = 2.0 * PI * f0;
-    return 10.0 ** (dut.gain_db / 20.0) * (w0 / dut.q) * w
-           / $hypot(w0 * w0 - w * w, w * w0 / dut.q);
-  endfunction
+  // complex arithmetic on pairs of reals
+  task automatic cmul(input real ar, ai, br, bi, output real re, im);
+    re = ar * br - ai * bi;
+    im = ar * bi + ai * br;
+  endtask
 
-  function automatic real response_phase(input real f, input real f0);
-    real w, w0;
+  task automatic cdiv(input real ar, ai, br, bi, output real re, im);
+    real d;
+    d = br * br + bi * bi;
+    re = (ar * br + ai * bi) / d;
+    im = (ai * br - ar * bi) / d;
+  endtask
+
+  // The closed form is written from the block figures alone: the node equations
+  // (s Ca + Gd) v1 + Gm2 v2 = i1 and -Gm1 v1 + (s Cb + Glp) v2 = i2, with Gd the damping
+  // and the loop's phase conductance. It gives v1 and v2 for currents i1 and i2.
+  task automatic nodes(input int c, input real f, input real i1r, i1i, i2r, i2i,
+                       output real v1r, v1i, v2r, v2i);
+    real w, ar, ai, dr, di, pr, pi_, qr, qi;
     w = 2.0 * PI * f;
-    w0 = 2.0 * PI * f0;
-    return 90.0 - $atan2(w * w0 / dut.q, w0 * w0 - w * w) * 180.0 / PI;
-  endfunction
+    ar = dut.gbp_s[c] + dut.phase_g_s[c];
+    ai = w * dut.ca_f[c];
+    cmul(ar, ai, dut.glp_s[c], w * dut.cb_f[c], dr, di);
+    dr = dr + dut.gm1_s * dut.gm2_s;
+    // v1 = ((s Cb + Glp) i1 - Gm2 i2) / det, v2 = (Gm1 i1 + (s Ca + Gd) i2) / det
+    cmul(dut.glp_s[c], w * dut.cb_f[c], i1r, i1i, pr, pi_);
+    cdiv(pr - dut.gm2_s * i2r, pi_ - dut.gm2_s * i2i, dr, di, v1r, v1i);
+    cmul(ar, ai, i2r, i2i, qr, qi);
+    cdiv(dut.gm1_s * i1r + qr, dut.gm1_s * i1i + qi, dr, di, v2r, v2i);
+  endtask
+
+  // output for 1 V at the input
+  task automatic response(input real f, input int c, output real gain, output real phase);
+    real v1r, v1i, v2r, v2i, k;
+    k = dut.coupling * dut.gm5_s;
+    nodes(c, f, k, 0.0, 0.0, 0.0, v1r, v1i, v2r, v2i);
+    gain = dut.buffer_gain * $hypot(v1r, v1i);
+    phase = $atan2(v1i, v1r) * 180.0 / PI;
+  endtask
+
+  // The sine tones' phasors go through every cubic term as (3/4) a3 X1^2 conj(X2) at
+  // 2 f1 - f2, each injected where its cell drives, and the buffer's term at the output.
+  task automatic im3_closed_form(input int c, input real f1, input real f2, input real amp,
+                                 output real mag, output real phase);
+    real k, g, a1r, a1i, a2r, a2i, b1r, b1i, b2r, b2i, tr, ti, sr, si;
+    real bpr, bpi, lpr, lpi, v1r, v1i, v2r, v2i, outr, outi;
+    k = dut.coupling * dut.gm5_s * amp;
+    nodes(c, f1, k, 0.0, 0.0, 0.0, a1r, a1i, b1r, b1i);
+    nodes(c, f2, k, 0.0, 0.0, 0.0, a2r, a2i, b2r, b2i);
+    g = dut.coupling * amp;
+
+    // band-pass node: Gm5 from its gates, the damping and Gm2; low-pass node: Gm1
+    cube(g, 0.0, g, 0.0, sr, si);
+    bpr = dut.gm5_s * dut.gm5_a3 * sr;
+    bpi = dut.gm5_s * dut.gm5_a3 * si;
+    cube(a1r, a1i, a2r, a2i, sr, si);
+    bpr = bpr - dut.gbp_s[c] * dut.damping_a3 * sr;
+    bpi = bpi - dut.gbp_s[c] * dut.damping_a3 * si;
+    lpr = dut.gm1_s * dut.gm1_a3 * sr;
+    lpi = dut.gm1_s * dut.gm1_a3 * si;
+    tr = dut.buffer_gain * dut.buffer_a3 * sr;
+    ti = dut.buffer_gain * dut.buffer_a3 * si;
+    cube(b1r, b1i, b2r, b2i, sr, si);
+    bpr = bpr - dut.gm2_s * dut.gm2_a3 * sr;
+    bpi = bpi - dut.gm2_s * dut.gm2_a3 * si;
+
+    nodes(c, 2.0 * f1 - f2, bpr, bpi, lpr, lpi, v1r, v1i, v2r, v2i);
+    outr = dut.buffer_gain * v1r + tr;
+    outi = dut.buffer_gain * v1i + ti;
+    mag = $hypot(outr, outi);
+    phase = $atan2(outi, outr) * 180.0 / PI;
+  endtask
+
+  // (3/4) a^2 conj(b) of two phasors
+  task automatic cube(input real ar, ai, br, bi, output real re, im);
+    real sr, si;
+    cmul(ar, ai, ar, ai, sr, si);
+    cmul(sr, si, br, -bi, re, im);
+    re = 0.75 * re;
+    im = 0.75 * im;
+  endtask
 
   // checks
   task automatic check(input string name, input real value, input real expected,
@@ -159,14 +225,14 @@ module tb_biquad #(
     end
   endtask
 
-  task automatic check_tone(input string name, input real f, input real f0);
-    real gain;
+  task automatic check_tone(input string name, input real f);
+    real gain, phase;
     set_tones(f, 0.01, 0.0, 0.0);
     settle();
     measure(f, f, f, window(f));
-    gain = response_gain(f, f0);
+    response(f, code, gain, phase);
     check({name, ", gain"}, amplitude(0) / 0.01, gain, 0.005 * gain);
-    check_phase({name, ", phase (deg)"}, phase_deg(0), response_phase(f, f0));
+    check_phase({name, ", phase (deg)"}, phase_deg(0), phase);
   endtask
 
   task automatic check_at_rest(input string name);
@@ -176,11 +242,12 @@ module tb_biquad #(
   endtask
 
   initial begin
-    real f0_a, f0_b, vd_before, a1, a2, expected, im3_phase;
+    real f0_a, f0_b, vd_before, expected, expected_phase, w0, gd, q_form;
 
     vdd = 1.2;
     vss = 0.0;
     iref = 10e-6;
+    pd = 1'b0;
     set_code(CODE_A);
     set_tones(0.0, 0.0, 0.0, 0.0);
     inp = IN_CM;
@@ -188,6 +255,17 @@ module tb_biquad #(
     #(STEP_NS / 2.0);
     f0_a = dut.f0_hz[CODE_A];
     f0_b = dut.f0_hz[CODE_B];
+
+    // The model's F0 and Q against the architecture's equations, which leave out the
+    // product of the two nodes' losses (about 0.2% of F0) and refer the loss on Cb to Ca.
+    w0 = $sqrt(dut.gm1_s * dut.gm2_s / (dut.ca_f[CODE_A] * dut.cb_f[CODE_A]));
+    gd = dut.gbp_s[CODE_A] + dut.glp_s[CODE_A] * dut.ca_f[CODE_A] / dut.cb_f[CODE_A];
+    q_form = w0 * dut.ca_f[CODE_A] / gd;
+    q_form = q_form / (1.0 - q_form * (-(dut.gm1_phase_deg + dut.gm2_phase_deg)) * PI / 180.0
+                                    * w0 / (2.0 * PI * 20e6));
+    check("code 6, F0 against sqrt(Gm1 Gm2 / (Ca Cb)) (Hz)", f0_a, w0 / (2.0 * PI), 0.005 * f0_a);
+    check("code 6, Q against w0 Ca / Gd moved by the loop's phase", dut.q[CODE_A], q_form,
+          0.01 * q_form);
 
     // offset and common mode at rest
     advance(10);
@@ -197,16 +275,16 @@ module tb_biquad #(
     check("output common mode at rest (V)", sum_cm / samples, dut.vocm_v, 1e-6);
 
     // one tone at F0 and an octave either side
-    check_tone("code 6, tone at F0", f0_a, f0_a);
-    check("code 6, tone at F0, gain is K", amplitude(0) / 0.01, 10.0 ** (dut.gain_db / 20.0),
-          0.005 * 10.0 ** (dut.gain_db / 20.0));
+    check_tone("code 6, tone at F0", f0_a);
+    check("code 6, tone at F0, gain is the model's gain at F0", amplitude(0) / 0.01, dut.gain[CODE_A],
+          0.005 * dut.gain[CODE_A]);
     check("code 6, tone at F0, output offset (V)", sum_vd / samples, dut.offset_v, 1e-5);
     check("code 6, tone at F0, output common mode (V)", sum_cm / samples, dut.vocm_v, 1e-6);
-    check_tone("code 6, tone at F0/2", f0_a / 2.0, f0_a);
-    check_tone("code 6, tone at 2 F0", 2.0 * f0_a, f0_a);
+    check_tone("code 6, tone at F0/2", f0_a / 2.0);
+    check_tone("code 6, tone at 2 F0", 2.0 * f0_a);
 
     // code change under a tone, state kept across it
-    check_tone("code 6, tone at F0 of code 12", f0_b, f0_a);
+    check_tone("code 6, tone at F0 of code 12", f0_b);
     vd_before = outp - outn;
     set_code(CODE_B);
     advance(1);
@@ -214,28 +292,26 @@ module tb_biquad #(
           2.0 * max_delta);
     settle();
     measure(f0_b, f0_b, f0_b, window(f0_b));
-    check("code 12, tone at F0 after the change, gain", amplitude(0) / 0.01,
-          10.0 ** (dut.gain_db / 20.0), 0.005 * 10.0 ** (dut.gain_db / 20.0));
-    check_phase("code 12, tone at F0 after the change, phase (deg)", phase_deg(0), 0.0);
-    check_tone("code 12, tone at F0 of code 6", f0_a, f0_b);
+    response(f0_b, CODE_B, expected, expected_phase);
+    check("code 12, tone at F0 after the change, gain", amplitude(0) / 0.01, expected,
+          0.005 * expected);
+    check_phase("code 12, tone at F0 after the change, phase (deg)", phase_deg(0), expected_phase);
+    check_tone("code 12, tone at F0 of code 6", f0_a);
     set_code(CODE_A);
 
-    // Two-tone IM3, 100 mV pp each at 19 and 21 MHz, product at 17 MHz. The expected
-    // product takes the band-pass amplitudes from the closed form, because the output
-    // tones are themselves compressed by the cubic term (about 0.8% each here).
+    // Two-tone IM3, 100 mV pp each at 19 and 21 MHz, product at 17 MHz. The closed form
+    // takes each cubic term to first order; the tones' own compression, about 1% here,
+    // moves the product by a few tenths of a dB.
     set_tones(19e6, 0.05, 21e6, 0.05);
     settle();
     measure(19e6, 21e6, 17e6, 1e-6);
-    a1 = 0.05 * response_gain(19e6, f0_a);
-    a2 = 0.05 * response_gain(21e6, f0_a);
-    expected = 0.75 * (dut.a3_per_v2 < 0.0 ? -dut.a3_per_v2 : dut.a3_per_v2) * a1 * a1 * a2;
+    im3_closed_form(CODE_A, 19e6, 21e6, 0.05, expected, expected_phase);
     check("code 6, IM3 at 17 MHz (dBV)", 20.0 * $log10(amplitude(2)), 20.0 * $log10(expected), 0.3);
-    im3_phase = 2.0 * phase_deg(0) - phase_deg(1) + (dut.a3_per_v2 < 0.0 ? 180.0 : 0.0);
-    check_phase("code 6, IM3 at 17 MHz, phase (deg)", phase_deg(2), im3_phase);
+    check_phase("code 6, IM3 at 17 MHz, phase (deg)", phase_deg(2), expected_phase);
     $display("IM3 at 17 MHz is %.2f dBc of the 19 MHz tone",
              20.0 * $log10(amplitude(2) / amplitude(0)));
 
-    // undriven trim pins
+    // undriven trim and power-down pins
     set_tones(0.0, 0.0, 0.0, 0.0);
     nan_expected = 1;
     trim2 = 1'bx;
@@ -249,8 +325,27 @@ module tb_biquad #(
     check_true("trim0 Z gives NaN on outp and outn", outp != outp && outn != outn);
     set_code(CODE_A);
     advance(1);
+    pd = 1'bx;
+    advance(2);
+    check_true("pd X gives NaN on outp and outn", outp != outp && outn != outn);
+    pd = 1'b0;
+    advance(1);
     nan_expected = 0;
-    check_at_rest("trim0 driven again, state cleared, output (V)");
+    check_at_rest("pd driven low again, state cleared, output (V)");
+
+    // power-down under a tone
+    set_tones(f0_a, 0.01, 0.0, 0.0);
+    advance(1000);
+    pd = 1'b1;
+    advance(2);
+    check_true("pd high puts outp and outn at the output common mode",
+               outp == dut.vocm_v && outn == dut.vocm_v);
+    check_true("pd high clears both integrators", dut.v1 == 0.0 && dut.v2 == 0.0);
+    set_tones(0.0, 0.0, 0.0, 0.0);
+    advance(2);
+    pd = 1'b0;
+    advance(1);
+    check_at_rest("pd low again, state cleared, output (V)");
 
     // supply below VDD_MIN under a tone, with vss raised
     set_tones(f0_a, 0.01, 0.0, 0.0);

@@ -15,11 +15,12 @@ module twotone #(
   real vdd = 1.2;
   real vss = 0.0;
   logic trim0, trim1, trim2, trim3;
+  logic pd = 1'b0;
 
   // PARAM_FILE is left empty, so the model reads +params=FILE itself.
   biquad #(.STEP_NS(STEP_NS)) dut (
     .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3),
+    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .pd(pd),
     .iref(iref), .vdd(vdd), .vss(vss));
 
   // plusargs
@@ -48,7 +49,7 @@ module twotone #(
     string file;
     integer code;
     int settle_steps, window_steps, periods;
-    real f1, f2, amp, h, t, u, vd, f_top, f_low, window;
+    real f1, f2, amp, h, t, u, vd, f_top, f_low, window, q, f0;
     real freq [0:3];
     real sum_sin [0:3];
     real sum_cos [0:3];
@@ -101,7 +102,9 @@ module twotone #(
     // the settling time (15 Q / (pi f) at the lower tone or F0, whichever is lower) is
     // taken after the model has read its parameter file at time 0.
     #(STEP_NS / 2.0);
-    settle_steps = $rtoi(15.0 * dut.q / (PI * (f_low < dut.f0_hz[code] ? f_low : dut.f0_hz[code])) / h) + 1;
+    q = dut.q[code];
+    f0 = dut.f0_hz[code];
+    settle_steps = $rtoi(15.0 * q / (PI * (f_low < f0 ? f_low : f0)) / h) + 1;
     for (int n = 0; n < settle_steps + window_steps; n++) begin
       t = ($realtime - STEP_NS / 2.0) * 1e-9;
       if (n >= settle_steps) begin

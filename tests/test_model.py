@@ -4,11 +4,15 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model as bench  # noqa: E402
+
 MODEL = ROOT / "model"
 CASES = ROOT / "tests" / "cases" / "model"
 TYPICAL = CASES / "typical.params"
@@ -47,21 +51,13 @@ def stops(p, message):
     assert "tone " not in p.stdout
 
 
-def read_params(path):
-    values, table = {}, {}
-    for line in path.read_text().splitlines():
-        words = line.split("#")[0].split()
-        if words and words[0] == "f0_code":
-            table[int(words[1])] = float(words[2])
-        elif words and words[0] != "corner":
-            values[words[0]] = float(words[1])
-    return values, table
-
-
 def sweep_peak(program, code, ratio=1.04, points=9):
-    """Sweep around the code's F0 and return (table F0, K, peak F0, gain at the top point)."""
-    values, table = read_params(TYPICAL)
-    f0 = table[code]
+    """Sweep around the code's F0 and return (F0, gain at F0, peak F0, gain at the top point).
+
+    F0 and the gain come from the block figures by the equations in benches/model.py,
+    written apart from the model's own.
+    """
+    f0, _, gain_db = bench.closed_form(bench.read_params(TYPICAL), code)
     p = run(program, f"+params={TYPICAL}", f"+code={code}", f"+points={points}",
             f"+fstart_hz={f0 / ratio:.9e}", f"+fstop_hz={f0 * ratio:.9e}")
     assert p.returncode == 0, p.stdout + p.stderr
@@ -80,7 +76,7 @@ def sweep_peak(program, code, ratio=1.04, points=9):
     y = gains[top - 1:top + 2]
     step = x[1] - x[0]
     vertex = x[1] + step / 2 * (y[0] - y[2]) / (y[0] - 2 * y[1] + y[2])
-    return f0, 10 ** (values["gain_db"] / 20), math.exp(vertex), gains[top]
+    return f0, 10 ** (gain_db / 20), math.exp(vertex), gains[top]
 
 
 @pytest.fixture(scope="module")
@@ -97,7 +93,7 @@ def test_testbench_passes(tmp_path):
     assert p.returncode == 0, out
     assert re.search(r"^PASS all \d+ checks$", p.stdout, re.M), out
     assert "FAIL" not in out
-    assert "X or Z on trim2," in out and "X or Z on trim0," in out
+    assert "X or Z on trim2," in out and "X or Z on trim0," in out and "X or Z on pd," in out
 
 
 # bad parameters
@@ -105,12 +101,15 @@ def test_testbench_passes(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("missing_key", "key vocm_v missing"),
-    ("unknown_key", "line 26: unknown key 'a5_per_v4'"),
-    ("table_15", "f0_code table has 15 entries, code 11 missing"),
-    ("duplicate_code", "line 10: code 4 given twice"),
-    ("negative_f0", "line 14: F0 of code 9 is not positive"),
-    ("zero_q", "q 0 is not positive"),
-    ("bad_number", "line 23: '0.3x6' is not a number"),
+    ("unknown_key", "line 39: unknown key 'gm3_s'"),
+    ("table_15", "node table has 15 entries, code 11 missing"),
+    ("duplicate_code", "line 28: code 4 given twice"),
+    ("negative_ca", "line 32: Ca or Cb of code 9 is not positive"),
+    ("node_short", "line 26: node takes a code, Ca and Cb in F, and the losses of both nodes in S"),
+    ("zero_gm", "gm1_s, gm2_s and gm5_s must be positive"),
+    ("bad_number", "line 14: '-0.4x1' is not a number"),
+    ("large_phase", "the loop's excess phase -60.34 deg is not a small error"),
+    ("oscillating", "code 0: damping -1.60717e-05 S with the loop's phase is not positive"),
     ("no_such_file", "cannot open parameter file"),
 ])
 def test_bad_parameter_file_stops(sweep, case, message):
@@ -121,7 +120,7 @@ def test_bad_parameter_file_stops(sweep, case, message):
 
 @pytest.mark.parametrize("step, message", [
     ("0", "STEP_NS 0 is not positive"),
-    ("2.0", "STEP_NS 2 gives 19.7 steps a period at F0 2.54e+07 Hz, at least 20 needed"),
+    ("2.0", "STEP_NS 2 gives 18.3 steps a period at F0 2.73923e+07 Hz, at least 20 needed"),
 ])
 def test_bad_step_stops(tmp_path, step, message):
     stops(run(build(tmp_path, "sweep", f"STEP_NS={step}"), f"+params={TYPICAL}", *SWEEP_ARGS),
@@ -142,15 +141,15 @@ def test_bad_plusarg_stops(sweep, drop, extra, message):
 # sweep
 
 
-def test_sweep_peak_at_table_f0(sweep):
+def test_sweep_peak_at_closed_form_f0(sweep):
     f0, gain, peak, top = sweep_peak(sweep, 12)
     assert abs(peak / f0 - 1) < 0.002, (peak, f0)
     assert abs(top / gain - 1) < 0.005, (top, gain)
 
 
-def test_sweep_peak_at_table_f0_with_coarse_step(tmp_path):
-    # At 1.8 ns and code 0 the step leaves 22 steps a period, where the peak without
-    # the prewarp lands about 0.6% low.
-    f0, gain, peak, top = sweep_peak(build(tmp_path, "sweep", "STEP_NS=1.8"), 0)
+def test_sweep_peak_at_closed_form_f0_with_coarse_step(tmp_path):
+    # At 1.7 ns and code 0 the step leaves 21 steps a period, where the peak without
+    # the prewarp lands about 0.7% low.
+    f0, gain, peak, top = sweep_peak(build(tmp_path, "sweep", "STEP_NS=1.7"), 0)
     assert abs(peak / f0 - 1) < 0.002, (peak, f0)
     assert abs(top / gain - 1) < 0.005, (top, gain)

@@ -9,7 +9,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model as bench  # noqa: E402
-from measure import IM3_FREQS, window_spectrum  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TYPICAL = CASES / "model" / "typical.params"
 
 
 def bandpass(f, f0, q, k):
@@ -86,44 +88,6 @@ def test_error_rejects_a_nonpositive_frequency():
         bench.error_pct(0.0, 20e6)
 
 
-# third-order coefficient
-
-@pytest.mark.parametrize("a3", [-1.7, -2.4])
-def test_a3_from_a_cubic_output(a3):
-    t = np.arange(0, 2e-6, 0.1e-9)
-    a19, a21 = 0.050, 0.046
-    h = a19 * np.cos(2 * np.pi * 19e6 * t + 0.4) + a21 * np.cos(2 * np.pi * 21e6 * t - 1.1)
-    y = h + a3 * h ** 3
-    x = window_spectrum(t, [y], IM3_FREQS)[0]
-    got, im3 = bench.a3_from_tones(*x)
-    assert got == pytest.approx(a3, rel=0.02)
-    expect = 20 * math.log10(0.75 * abs(a3) * max(a19 * a19 * a21, a21 * a21 * a19) / a21)
-    # the output's own tones move by about 1% through the cubic
-    assert im3 == pytest.approx(expect, abs=0.25)
-
-
-def test_a3_is_taken_as_compressive():
-    t = np.arange(0, 2e-6, 0.1e-9)
-    h = 0.05 * np.cos(2 * np.pi * 19e6 * t) + 0.05 * np.cos(2 * np.pi * 21e6 * t)
-    x = window_spectrum(t, [h + 2.0 * h ** 3], IM3_FREQS)[0]
-    got, _ = bench.a3_from_tones(*x)
-    assert got == pytest.approx(-2.0, rel=0.1)
-
-
-def test_a3_takes_the_larger_product_in_both_orders():
-    x19, x21 = 0.001 + 0j, 0.001 + 0j
-    unit = 0.75 * 0.001 ** 3
-    low, _ = bench.a3_from_tones(2 * unit, x19, x21, 1 * unit)
-    high, _ = bench.a3_from_tones(1 * unit, x19, x21, 2 * unit)
-    assert low == pytest.approx(-2.0, rel=1e-4)
-    assert high == pytest.approx(-2.0, rel=1e-4)
-
-
-def test_a3_needs_both_tones():
-    with pytest.raises(bench.BenchError):
-        bench.a3_from_tones(1e-5, 0.05, 0.0, 1e-5)
-
-
 # the model's peak from its sweep
 
 def sweep_text(freqs, gains, done=True):
@@ -158,38 +122,194 @@ def test_parse_sweep_rejects_garbage():
 
 # parameter file
 
-def test_params_file_holds_every_code(tmp_path):
+def test_params_file_round_trip(tmp_path):
+    p = bench.read_params(TYPICAL)
     path = tmp_path / "model.params"
-    table = [25e6 - c * 0.6e6 for c in range(16)]
-    bench.write_params(path, "typical", table, 5.19, 0.36, 1e-5, -1.2, 0.33)
+    bench.write_params(path, p, "the core as its schematic")
+    again = bench.read_params(path)
+    assert again == p
     lines = [ln.split() for ln in path.read_text().splitlines() if not ln.startswith("#")]
-    codes = [ln for ln in lines if ln[0] == "f0_code"]
-    assert [int(c[1]) for c in codes] == list(range(16))
-    assert float(codes[15][2]) == pytest.approx(16e6)
-    keys = {ln[0] for ln in lines}
-    assert keys == {"corner", "f0_code", "q", "gain_db", "offset_v", "a3_per_v2", "vocm_v"}
+    assert [int(ln[1]) for ln in lines if ln[0] == "node"] == list(range(16))
+    assert {ln[0] for ln in lines} == {"corner", "node", *bench.SCALAR_KEYS}
 
 
-# the model's own F0 through Icarus, against a filter table
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("gm2_s 130e-6\n", ""), "no gm2_s"),
+    (lambda t: t.replace("node 11 ", "# node 11 "), "no node 11"),
+    (lambda t: t.replace("node 5 ", "node 4 "), "out of range or given twice"),
+    (lambda t: t.replace("gm5_s 33e-6", "gm5_s 33e-6x"), "is not a number"),
+    (lambda t: t + "gm3_s 20e-6\n", "unparsed line 'gm3_s 20e-6'"),
+    (lambda t: t.replace("node 9 ", "node 9 -"), "capacitance or loss is not positive"),
+])
+def test_bad_params_file_fails(tmp_path, edit, message):
+    path = tmp_path / "bad.params"
+    path.write_text(edit(TYPICAL.read_text()))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_params(path)
 
-FILTER_TABLE = [25.87e6, 24.74e6, 23.71e6, 22.76e6, 21.90e6, 21.10e6, 20.35e6, 19.66e6,
-                19.00e6, 18.39e6, 17.84e6, 17.31e6, 16.80e6, 16.33e6, 15.89e6, 15.48e6]
+
+# the architecture's equations
+
+def test_closed_form_follows_the_architecture():
+    p = bench.read_params(TYPICAL)
+    f0, q, gain_db = bench.closed_form(p, 7)
+    w0 = math.sqrt(p.gm1_s * p.gm2_s / (p.ca_f[7] * p.cb_f[7]))
+    assert f0 == pytest.approx(w0 / (2 * math.pi), rel=0.005)
+    q0 = w0 * p.ca_f[7] / (p.gbp_s[7] + p.glp_s[7] * p.ca_f[7] / p.cb_f[7])
+    phi = -math.radians(p.gm1_phase_deg + p.gm2_phase_deg) * f0 / 20e6
+    assert q == pytest.approx(q0 / (1 - q0 * phi), rel=0.01)
+    # the architecture's form refers the loss on Cb to Ca, which moves the gain by about 1%
+    gd = p.gbp_s[7] + p.glp_s[7] + bench.loop_conductance(p, 7)
+    k = p.buffer_gain * p.coupling * p.gm5_s / gd
+    assert 10 ** (gain_db / 20) == pytest.approx(k, rel=0.02)
 
 
-def model_error(tmp_path, scale, code):
+def test_closed_form_peak_is_the_response_peak():
+    p = bench.read_params(TYPICAL)
+    f0, q, gain_db = bench.closed_form(p, 12)
+    freqs = np.geomspace(*bench.sweep_span(f0, q), bench.RESPONSE_POINTS)
+    gains = np.array([abs(bench.transfer(p, 12, f)) for f in freqs])
+    peak, peak_db, q_swept = bench.response(freqs, gains)
+    assert peak == pytest.approx(f0, rel=2e-4)
+    assert peak_db == pytest.approx(gain_db, abs=1e-3)
+    assert q_swept == pytest.approx(q, rel=2e-3)
+
+
+def test_a_lagging_loop_raises_q():
+    p = bench.read_params(TYPICAL)
+    none = bench.Params(**{**p.__dict__, "gm1_phase_deg": 0.0, "gm2_phase_deg": 0.0})
+    assert bench.loop_conductance(p, 7) < 0
+    assert bench.closed_form(p, 7)[1] > bench.closed_form(none, 7)[1]
+
+
+# block figures
+
+def y_matrix(ca, cb, gbp, glp, gm1, gm2, phase1_deg, phase2_deg, f=20e6):
+    w = 2 * math.pi * f
+    return np.array([
+        [gbp + 1j * w * ca, gm2 * np.exp(1j * math.radians(phase2_deg))],
+        [-gm1 * np.exp(1j * math.radians(phase1_deg)), glp + 1j * w * cb]])
+
+
+def write_injections(folder, y, code, f=20e6):
+    z = np.linalg.inv(y)
+    for col, node in enumerate(("bp", "lp")):
+        (folder / f"inject_{node}{code}.dat").write_text(
+            " frequency vbp vbp vlp vlp\n"
+            f" {f:.10e} {z[0, col].real:.10e} {z[0, col].imag:.10e} "
+            f"{z[1, col].real:.10e} {z[1, col].imag:.10e}\n")
+
+
+def test_node_and_loop_figures_from_two_injections(tmp_path):
+    y = y_matrix(1.02e-12, 0.94e-12, 24e-6, 3.3e-6, 129.8e-6, 131e-6, -0.34, -0.29)
+    write_injections(tmp_path, y, 7)
+    got = bench.admittances(tmp_path, 7)
+    assert bench.node_figures(got) == pytest.approx((1.02e-12, 0.94e-12, 24e-6, 3.3e-6), rel=1e-6)
+    assert bench.loop_figures(got) == pytest.approx((129.8e-6, -0.34, 131e-6, -0.29), rel=1e-6)
+
+
+def test_injections_at_another_frequency_fail(tmp_path):
+    write_injections(tmp_path, y_matrix(1e-12, 1e-12, 24e-6, 3e-6, 130e-6, 130e-6, 0, 0), 3, f=21e6)
+    with pytest.raises(bench.BenchError, match="not 2e"):
+        bench.admittances(tmp_path, 3)
+
+
+def write_input(folder, y, gm5, coupling, buffer_gain, stray=0.0):
+    vg = coupling * np.exp(0.01j)
+    # Gm5 drives the band-pass node alone; stray puts a share of it on the low-pass node
+    v = np.linalg.solve(y, [gm5 * vg, stray * gm5 * vg])
+    vout = buffer_gain * np.exp(-0.15j) * v[0]
+    cols = [1.0 + 0j, vg, v[0], v[1], vout]
+    (folder / "input.dat").write_text(
+        " frequency vin vin vg vg vbp vbp vlp vlp vout vout\n 2.0000000000e+07 "
+        + " ".join(f"{c.real:.10e} {c.imag:.10e}" for c in cols) + "\n")
+
+
+def test_input_figures(tmp_path):
+    y = y_matrix(1.02e-12, 0.94e-12, 24e-6, 3.3e-6, 129.8e-6, 129.8e-6, -0.34, -0.34)
+    write_input(tmp_path, y, 33e-6, 0.974, 0.857)
+    assert bench.input_figures(tmp_path, y) == pytest.approx((33e-6, 0.974, 0.857), rel=1e-6)
+
+
+def test_input_run_that_the_admittances_do_not_explain_fails(tmp_path):
+    y = y_matrix(1.02e-12, 0.94e-12, 24e-6, 3.3e-6, 129.8e-6, 129.8e-6, -0.34, -0.34)
+    write_input(tmp_path, y, 33e-6, 0.974, 0.857, stray=0.05)
+    with pytest.raises(bench.BenchError, match="low-pass node"):
+        bench.input_figures(tmp_path, y)
+
+
+@pytest.mark.parametrize("a3", [-0.26, -0.41, 0.6])
+def test_cubic_fit_recovers_a3(a3):
+    v = np.arange(-0.2, 0.2001, 0.01)
+    i = 130e-6 * (v + a3 * v ** 3 - 1.0 * v ** 5) + 2e-9
+    slope, got = bench.cubic_fit(v, i, "case")
+    assert slope == pytest.approx(130e-6, rel=1e-6)
+    assert got == pytest.approx(a3, rel=1e-6)
+
+
+def test_cubic_fit_of_a_falling_current_fails():
+    v = np.arange(-0.2, 0.2001, 0.01)
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.cubic_fit(v, -130e-6 * v, "case")
+
+
+# the filter as the benches see it
+
+def test_probe_top_brings_out_the_nodes():
+    text = (Path(bench.ROOT) / "spice" / "biquad.spice").read_text()
+    top = bench.probe_top(text)
+    assert ".include biquad_core.spice" not in top
+    lines = top.splitlines()
+    head = [ln for ln in lines if ln.startswith(".subckt biquad_probe ")]
+    assert head == [".subckt biquad_probe inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss "
+                    "bpp bpn lpp lpn gp gn"]
+    start = lines.index(next(ln for ln in lines if ln.startswith(".subckt biquad_open_probe ")))
+    end = lines.index(".ends biquad_open_probe")
+    original = text.splitlines()
+    o_start = original.index(next(ln for ln in original if ln.startswith(".subckt biquad_open ")))
+    o_end = original.index(".ends biquad_open")
+    assert lines[start + 1:end] == original[o_start + 1:o_end]
+
+
+def test_probe_top_refuses_another_top_level():
+    text = (Path(bench.ROOT) / "spice" / "biquad.spice").read_text()
+    with pytest.raises(bench.BenchError, match="one instance of biquad_open"):
+        bench.probe_top(text.replace(".ends biquad\n", "xextra a b c biquad_open\n.ends biquad\n"))
+    with pytest.raises(bench.BenchError, match="include of biquad_core"):
+        bench.probe_top(text.replace(".include biquad_core.spice\n", ""))
+
+
+def test_netlist_source(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt biquad_core bpp bpn\nxgm1 bpp bpn lpp lpn gm_large\n.ends biquad_core\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt biquad_core bpp bpn\nX0 a b c d sg13_lv_nmos w=1u l=0.2u\n.ends\n")
+    assert bench.netlist_source(schematic) == "the core as its schematic"
+    assert bench.netlist_source(extracted) == "the core extracted"
+
+
+# the model's own F0 through Icarus, against the filter
+
+def model_figures(tmp_path, scale, code):
+    """The model's F0 from its own sweep with Gm1 scaled, and the unscaled closed form's F0."""
+    p = bench.read_params(TYPICAL)
     params = tmp_path / f"scaled_{scale}.params"
-    bench.write_params(params, "typical", [f * scale for f in FILTER_TABLE], 5.19, 0.36,
-                       0.0, -2.3, 0.51)
+    bench.write_params(params, p.scaled(gm1_s=scale), "a test case")
+    f0, q, _ = bench.closed_form(p, code)
     model = bench.Model(tmp_path, params)
-    return bench.error_pct(model.f0(code, FILTER_TABLE[code]), FILTER_TABLE[code])
+    return model.measure(code, f0, q), f0, q
 
 
-def test_model_on_the_table_agrees(tmp_path):
-    assert model_error(tmp_path, 1.0, 14) < 0.05
+def test_model_on_its_blocks_agrees(tmp_path):
+    (f0_model, _, q_model), f0, q = model_figures(tmp_path, 1.0, 14)
+    assert bench.error_pct(f0_model, f0) < 0.05
+    assert bench.error_pct(q_model, q) < 0.2
 
 
-@pytest.mark.parametrize("scale", [1.03, 0.97])
+@pytest.mark.parametrize("scale", [1.03 ** 2, 0.97 ** 2])
 def test_model_above_or_below_the_filter_fails(tmp_path, scale):
-    error = model_error(tmp_path, scale, 7)
-    assert error == pytest.approx(3.0, abs=0.05)
+    # F0 goes as the square root of Gm1, so these make the model 3% high and 3% low
+    (f0_model, _, _), f0, _ = model_figures(tmp_path, scale, 7)
+    error = bench.error_pct(f0_model, f0)
+    assert error == pytest.approx(3.0, abs=0.1)
     assert error > 2.0

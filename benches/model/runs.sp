@@ -1,4 +1,4 @@
-* model runs: Q and gain, output offset and two tones at the corner's best code
+* model runs: Q and gain, output offset and common mode at the corner's best code
 
 .include @HEADER@
 .options reltol=1e-4 method=gear
@@ -6,14 +6,11 @@
 .include @TOP@
 .include @ROOT@/benches/fixture.inc
 
-* tones at 19 and 21 MHz, 50 mV peak differential each as in the im3 bench, off at first
-.param amp=0
-vsp sp vss dc 0.3 ac 0.5 sin(0.3 {amp} 19e6)
-vsp2 sp2 sp sin(0 {amp} 21e6)
-vsn sn vss dc 0.3 ac -0.5 sin(0.3 {-amp} 19e6)
-vsn2 sn2 sn sin(0 {-amp} 21e6)
-rsp sp2 inp 1k
-rsn sn2 inn 1k
+* 1 V differential, 0.3 V common mode, 1 kOhm a side as in the ac bench
+vsp sp vss dc 0.3 ac 0.5
+vsn sn vss dc 0.3 ac -0.5
+rsp sp inp 1k
+rsn sn inn 1k
 
 xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 
@@ -57,13 +54,5 @@ if vavg < 1 and vcavg > 0
   echo offset_v = $&vavg
   echo vocm_v = $&vcavg
 end
-
-* two tones, the last microsecond for the spectrum
-alterparam amp = 25m
-reset
-save outp outn
-tran 0.1n 2u 0 0.1n
-let vout = v(outp) - v(outn)
-wrdata twotone.dat vout
 .endc
 .end
