@@ -30,7 +30,7 @@ RESIDUAL_MAX = 0.02
 
 # tone sweep of the model: a coarse log grid, then nine points around its peak with two
 # steps from the peak to either -3 dB point
-COARSE = (0.55, 1.8, 41)
+COARSE = (0.55, 1.8, 21)
 STEPS_TO_EDGE = 2
 RESPONSE_POINTS = 9
 SWEEP_AMP_V = 0.01

@@ -30,6 +30,6 @@ model-test: $(MODEL_BUILD)/tb_biquad.vvp
 	grep -q '^PASS all [0-9]* checks' $(MODEL_BUILD)/tb_biquad.log
 
 # IM3 against tone level and the response at every code, from each corner's
-# model.params of a full sign-off run (about a minute a corner)
+# model.params of a full sign-off run (about a minute and a half a corner)
 model-sweep:
 	$(PYTHON) runs/model_sweep.py build/signoff/biquad --out build/model-sweep

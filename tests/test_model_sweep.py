@@ -12,7 +12,9 @@ sys.path.insert(0, str(ROOT / "runs"))
 import model_sweep  # noqa: E402
 from model_sweep import SweepError  # noqa: E402
 
+bench = model_sweep.bench
 CASES = ROOT / "tests" / "cases"
+TYPICAL = CASES / "model" / "typical.params"
 BINS = """bin 1.900000000e+07 1.000000000e-01 1.0e+01
 bin 2.100000000e+07 8.000000000e-02 -1.0e+01
 bin 1.700000000e+07 4.000000000e-04 -9.0e+01
@@ -22,7 +24,15 @@ done
 
 
 def ideal(freqs, f0, q, gain_db):
-    return np.array([model_sweep.bandpass_gain(f, f0, q, gain_db) for f in freqs])
+    return np.array([10 ** (gain_db / 20) / math.sqrt(1 + q * q * (f / f0 - f0 / f) ** 2)
+                     for f in freqs])
+
+
+def only(**a3):
+    """typical.params with every cubic term zero but those given."""
+    p = bench.read_params(TYPICAL)
+    names = [k for k in bench.SCALAR_KEYS if k.endswith("a3_per_v2")]
+    return bench.Params(**{**p.__dict__, **{k: 0.0 for k in names}, **a3})
 
 
 # IM3 and slope
@@ -46,68 +56,91 @@ def test_slope_of_third_order():
     assert model_sweep.slope(100, -50.0, 200, -50.0 + 20 * math.log10(2)) == pytest.approx(1.0)
 
 
-def test_closed_form_at_small_level():
-    # a3 = -1 /V^2 and unity gains: 20 mV pp gives 10 mV tones, products of
-    # 0.75e-6 V and output tones compressed by 0.75 * 3e-4
-    im3 = model_sweep.closed_form_im3(-1.0, 1.0, 1.0, 0.02)
-    assert im3 == pytest.approx(-82.49682, abs=1e-4)
+def test_closed_form_of_the_buffer_alone():
+    # the buffer's cubic acts on the band-pass node's tones at the output
+    p = only(buffer_a3_per_v2=-1.0)
+    level = 0.02
+    v1 = [abs(bench.transfer(p, 8, f)) / p.buffer_gain * level / 2 for f in (19e6, 21e6)]
+    tones = [p.buffer_gain * v for v in v1]
+    low = p.buffer_gain * 0.75 * v1[0] ** 2 * v1[1]
+    high = p.buffer_gain * 0.75 * v1[1] ** 2 * v1[0]
+    assert model_sweep.closed_form_im3(p, 8, level) == pytest.approx(
+        20 * math.log10(max(low, high) / min(tones)), abs=1e-9)
+
+
+def test_closed_form_of_gm5_alone():
+    # Gm5's product at its gates passes the filter at 17 MHz like a tone there
+    p = only(gm5_a3_per_v2=-0.4)
+    amp = 0.01
+    gate = p.coupling * amp
+    product = abs(bench.transfer(p, 8, 17e6)) * 0.4 * 0.75 * gate ** 3 / p.coupling
+    assert abs(model_sweep.product(p, 8, 19e6, 21e6, amp)) == pytest.approx(product, rel=1e-9)
+
+
+def test_closed_form_rises_two_db_a_db():
+    p = bench.read_params(TYPICAL)
+    a = model_sweep.closed_form_im3(p, 8, 0.02)
+    b = model_sweep.closed_form_im3(p, 8, 0.04)
+    assert model_sweep.slope(0.02, a, 0.04, b) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_compressive_terms_in_the_loop_add():
+    # Gm1 and Gm2 drive the same loop, so their products add rather than cancel
+    one = abs(model_sweep.product(only(gm1_a3_per_v2=-0.26), 8, 19e6, 21e6, 0.05))
+    two = abs(model_sweep.product(only(gm1_a3_per_v2=-0.26, gm2_a3_per_v2=-0.26), 8, 19e6, 21e6, 0.05))
+    assert two > one
 
 
 def test_sweep_compression():
-    # a3 = -1 /V^2 at unity gain: the 10 mV tone loses 0.75e-4
-    params = model_sweep.Params("typical", [20e6] * 16, 5.0, 0.0, 0.0, -1.0, 0.5)
-    assert model_sweep.sweep_compression_db(params) == pytest.approx(20 * math.log10(1 - 0.75e-4))
+    p = only(buffer_a3_per_v2=-1.0)
+    amp = abs(bench.transfer(p, 8, bench.closed_form(p, 8)[0])) / p.buffer_gain * bench.SWEEP_AMP_V
+    assert model_sweep.sweep_compression_db(p, 8) == pytest.approx(20 * math.log10(1 - 0.75 * amp ** 2))
 
 
-def test_level_at_limit():
-    # r = 10^(-36/20), s = r / (0.75 (1 + 3 r)), level = 2 sqrt(s)
-    assert model_sweep.level_for_im3(-1.0, 1.0, 1.0, -36.0) == pytest.approx(0.2840617, rel=1e-6)
+def test_level_at_limit_returns_to_limit():
+    p = bench.read_params(TYPICAL)
+    level = model_sweep.level_for_im3(p, 8, -36.0)
+    assert model_sweep.closed_form_im3(p, 8, level) == pytest.approx(-36.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("a3, gain1, gain2", [(-1.5, 0.93, 0.91), (-0.4, 0.8, 1.1), (0.7, 1.0, 0.9)])
-def test_level_at_limit_returns_to_limit(a3, gain1, gain2):
-    level = model_sweep.level_for_im3(a3, gain1, gain2, -36.0)
-    assert model_sweep.closed_form_im3(a3, gain1, gain2, level) == pytest.approx(-36.0, abs=1e-9)
-
-
-def test_expansion_that_never_reaches_level_fails():
-    with pytest.raises(SweepError, match="never reaches"):
-        model_sweep.level_for_im3(1.0, 1.0, 1.0, 0.0)
+def test_no_cubic_term_gives_no_product():
+    with pytest.raises(SweepError, match="empty"):
+        model_sweep.level_for_im3(only(), 8, -36.0)
 
 
 # response
 
 
 def test_response_of_band_pass_off_grid_centre():
-    fstart, fstop = model_sweep.sweep_span(20e6, 5.0)
-    freqs = np.geomspace(fstart, fstop, model_sweep.SWEEP_POINTS)
-    f0, gain_db, q = model_sweep.response(freqs, ideal(freqs, 20.4e6, 5.6, 0.3))
+    fstart, fstop = bench.sweep_span(20e6, 5.0)
+    freqs = np.geomspace(fstart, fstop, bench.RESPONSE_POINTS)
+    f0, gain_db, q = bench.response(freqs, ideal(freqs, 20.4e6, 5.6, 0.3))
     assert f0 == pytest.approx(20.4e6, rel=2e-5)
     assert gain_db == pytest.approx(0.3, abs=1e-3)
     assert q == pytest.approx(5.6, rel=1e-3)
 
 
 def test_response_on_grid_centre():
-    fstart, fstop = model_sweep.sweep_span(18e6, 4.8)
-    freqs = np.geomspace(fstart, fstop, model_sweep.SWEEP_POINTS)
-    f0, gain_db, q = model_sweep.response(freqs, ideal(freqs, 18e6, 4.8, -0.5))
+    fstart, fstop = bench.sweep_span(18e6, 4.8)
+    freqs = np.geomspace(fstart, fstop, bench.RESPONSE_POINTS)
+    f0, gain_db, q = bench.response(freqs, ideal(freqs, 18e6, 4.8, -0.5))
     assert f0 == pytest.approx(18e6, rel=1e-9)
     assert gain_db == pytest.approx(-0.5, abs=1e-9)
     assert q == pytest.approx(4.8, rel=1e-6)
 
 
 def test_peak_outside_sweep_fails():
-    fstart, fstop = model_sweep.sweep_span(20e6, 5.0)
-    freqs = np.geomspace(fstart, fstop, model_sweep.SWEEP_POINTS)
-    with pytest.raises(SweepError, match="edge"):
-        model_sweep.response(freqs, ideal(freqs, 30e6, 5.0, 0.0))
+    fstart, fstop = bench.sweep_span(20e6, 5.0)
+    freqs = np.geomspace(fstart, fstop, bench.RESPONSE_POINTS)
+    with pytest.raises(bench.BenchError, match="edge"):
+        bench.response(freqs, ideal(freqs, 30e6, 5.0, 0.0))
 
 
 def test_edge_outside_sweep_fails():
-    fstart, fstop = model_sweep.sweep_span(20e6, 5.0)
-    freqs = np.geomspace(fstart, fstop, model_sweep.SWEEP_POINTS)
-    with pytest.raises(SweepError, match="outside the sweep"):
-        model_sweep.response(freqs, ideal(freqs, 20e6, 1.5, 0.0))
+    fstart, fstop = bench.sweep_span(20e6, 5.0)
+    freqs = np.geomspace(fstart, fstop, bench.RESPONSE_POINTS)
+    with pytest.raises(bench.BenchError, match="outside the sweep"):
+        bench.response(freqs, ideal(freqs, 20e6, 1.5, 0.0))
 
 
 # garbled runs
@@ -130,19 +163,19 @@ def test_garbled_bins_fail(text, message):
 
 
 def test_parameter_file_read():
-    p = model_sweep.read_params(CASES / "model" / "typical.params")
+    p = bench.read_params(TYPICAL)
     assert p.corner == "typical"
-    assert model_sweep.bench.best_code(p.table) == 7
-    assert (p.table[7], p.q, p.gain_db, p.a3_per_v2) == (1.9929e7, 5.2, 0.36, -1.5)
+    assert bench.best_code([bench.closed_form(p, c)[0] for c in range(16)]) == 8
+    assert (p.gm1_s, p.ca_f[7], p.glp_s[15], p.gm5_a3_per_v2) == (130e-6, 1.0562e-12, 3.445e-6, -0.41)
 
 
 @pytest.mark.parametrize("path, message", [
-    (CASES / "model_sweep" / "garbled.params", r"garbled.params:14: unparsed line 'f0_code 1.8774e\+07'"),
+    (CASES / "model_sweep" / "garbled.params", r"garbled.params:32: unparsed line 'node 1.1294e-12"),
     (CASES / "model_sweep" / "no_such.params", "no_such.params: missing"),
 ])
 def test_bad_parameter_file_fails(path, message):
-    with pytest.raises(SweepError, match=message):
-        model_sweep.read_params(path)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_params(path)
 
 
 def test_missing_corner_fails(tmp_path, capsys):
