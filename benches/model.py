@@ -35,8 +35,14 @@ STEPS_TO_EDGE = 2
 RESPONSE_POINTS = 9
 SWEEP_AMP_V = 0.01
 
+# two tones of the im3 bench, 100 mV pp each
+F1_HZ = 19e6
+F2_HZ = 21e6
+IM3_LEVEL_V = 0.1
+
 FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 TONE_RE = re.compile(r"^tone\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+BIN_RE = re.compile(r"^bin\s+(\S+)\s+(\S+)\s+(\S+)$")
 
 
 class BenchError(Exception):
@@ -453,6 +459,37 @@ def response(freqs: np.ndarray, gains: np.ndarray) -> tuple[float, float, float]
     return f_peak, -10 * math.log10(least), f_peak / (edges[1] - edges[0])
 
 
+def parse_bins(text: str, where: str) -> list[float]:
+    """Output amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1 from a two-tone run."""
+    expected = (F1_HZ, F2_HZ, 2 * F1_HZ - F2_HZ, 2 * F2_HZ - F1_HZ)
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[-1] != "done":
+        raise BenchError(f"{where}: the two-tone run did not finish")
+    if len(lines) != len(expected) + 1:
+        raise BenchError(f"{where}: {len(lines) - 1} lines before 'done', expected {len(expected)} bins")
+    amplitudes = []
+    for line, f_expected in zip(lines, expected):
+        m = BIN_RE.match(line)
+        if not m:
+            raise BenchError(f"{where}: unparsed line {line!r}")
+        f, amp, _ = (_number(word, f"{where}: {line!r}") for word in m.groups())
+        if abs(f / f_expected - 1) > 1e-9:
+            raise BenchError(f"{where}: bin at {f:g} Hz, expected {f_expected:g} Hz")
+        if amp < 0:
+            raise BenchError(f"{where}: negative amplitude in {line!r}")
+        amplitudes.append(amp)
+    return amplitudes
+
+
+
+
+def im3_dbc(tone1: float, tone2: float, low: float, high: float) -> float:
+    """The worse product over the weaker tone, all output amplitudes."""
+    if not (tone1 > 0 and tone2 > 0 and low > 0 and high > 0):
+        raise BenchError(f"a bin is empty (tones {tone1:g}, {tone2:g}, products {low:g}, {high:g})")
+    return 20 * math.log10(max(low, high) / min(tone1, tone2))
+
+
 def run(cmd: list[str], cwd: Path, log: Path, timeout: int) -> str:
     try:
         p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
@@ -467,15 +504,17 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: int) -> str:
 
 
 class Model:
-    """The model compiled with its sweep harness, run on one parameter file."""
+    """The model compiled with its sweep and two-tone harnesses, run on one parameter file."""
 
     def __init__(self, work: Path, params: Path):
         self.work = work.resolve()
         self.params = params.resolve()
         self.binary = self.work / "sweep.vvp"
-        run(["iverilog", "-g2012", "-s", "sweep", "-o", str(self.binary),
-             str(ROOT / "model" / "biquad.sv"), str(ROOT / "model" / "sweep.sv")],
-            self.work, self.work / "iverilog.log", 300)
+        self.twotone_binary = self.work / "twotone.vvp"
+        for top, binary in (("sweep", self.binary), ("twotone", self.twotone_binary)):
+            run(["iverilog", "-g2012", "-s", top, "-o", str(binary),
+                 str(ROOT / "model" / "biquad.sv"), str(ROOT / "model" / f"{top}.sv")],
+                self.work, self.work / f"iverilog_{top}.log", 300)
 
     def sweep(self, code: int, fstart: float, fstop: float, points: int, tag: str):
         out = run(["vvp", "-n", str(self.binary), f"+params={self.params}", f"+code={code}",
@@ -496,6 +535,14 @@ class Model:
         fstart, fstop = sweep_span(rough, q)
         f, g = self.sweep(code, fstart, fstop, RESPONSE_POINTS, f"code{code}_fine")
         return response(f, g)
+
+    def twotone(self, code: int, level_v: float, tag: str) -> list[float]:
+        """Output amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1 for two tones of level_v pp each."""
+        out = run(["vvp", "-n", str(self.twotone_binary), f"+params={self.params}",
+                   f"+code={code}", f"+f1_hz={F1_HZ:.9e}", f"+f2_hz={F2_HZ:.9e}",
+                   f"+amp_v={level_v / 2:.9e}"],
+                  self.work, self.work / f"twotone_{tag}.log", 600)
+        return parse_bins(out, f"two-tone {tag}")
 
 
 def trim_response(work: Path, out: Path) -> None:
@@ -627,12 +674,17 @@ def block_params(work: Path, header: Path, netlist: Path, corner: str,
         gbp_s=[n[2] for n in nodes], glp_s=[n[3] for n in nodes])
 
 
-def model_figures(work: Path, params: Path, p: Params, best: int, far: int,
-                  near_best: float, near_far: float) -> dict[str, tuple[float, float, float]]:
+def model_figures(work: Path, params: Path, p: Params, best: int, far: int) -> dict:
+    """The model's F0, gain and Q at both codes, and its IM3 at the best one.
+
+    Each search starts from the code's F0 by the model's own equations.
+    """
     model = Model(work, params)
     out = {}
-    for name, code, near in (("best", best, near_best), ("far", far, near_far)):
-        out[name] = model.measure(code, near, closed_form(p, code)[1])
+    for name, code in (("best", best), ("far", far)):
+        f0, q, _ = closed_form(p, code)
+        out[name] = model.measure(code, f0, q)
+    out["im3_dbc"] = im3_dbc(*model.twotone(best, IM3_LEVEL_V, "im3"))
     return out
 
 
@@ -673,7 +725,7 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
     p = block_params(work, header, netlist, corner, offset_v, vocm_v)
     params = work / "model.params"
     write_params(params, p, netlist_source(netlist))
-    fig = model_figures(work, params, p, best, far, table[best], table[far])
+    fig = model_figures(work, params, p, best, far)
     model_best, model_gain_db, model_q = fig["best"]
     model_far = fig["far"][0]
     err_best, err_far, worst = compare(table[best], model_best, table[far], model_far)
@@ -694,6 +746,7 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
         "gain_db": filter_gain_db,
         "model_gain_db": model_gain_db,
         "gain_error_db": gain_error_db(model_gain_db, filter_gain_db),
+        "model_im3_dbc": fig["im3_dbc"],
         "offset_mv": offset_v * 1e3,
         "vocm_v": vocm_v,
         "gm1_us": p.gm1_s * 1e6,

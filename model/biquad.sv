@@ -6,10 +6,12 @@
 // with the buffer at the output. Every transconductor and the buffer carry their own cubic
 // term, so distortion arises in the loop as in the filter, and the loop's excess phase
 // enters as the conductance that gives the same Q at the code's F0. The state is stepped
-// every STEP_NS by the trapezoidal rule.
+// every STEP_NS by the trapezoidal rule; noise, mismatch, the common-mode loops and the
+// start-up are not modelled.
 module biquad #(
   // PARAM_FILE holds a string but is left untyped, because Icarus cannot pass a
-  // parent's parameter into a parameter declared as string.
+  // parent's parameter into a parameter declared as string. Left empty, the file name
+  // comes from the plusarg +params=FILE.
   parameter PARAM_FILE = "",
   parameter real STEP_NS = 0.1,
   parameter real VDD_MIN = 1.0,
@@ -184,7 +186,7 @@ module biquad #(
   // Gm1 and Gm2, given at 20 MHz, is scaled to the code's F0 as a delay and turned into
   // the conductance on the band-pass node that moves Q as Q / (1 - Q phi).
   task automatic derive(input int c);
-    real w0, theta, gd, re, im, den_re, den_im, num_re, num_im;
+    real w0, theta, gd, den_re, den_im, num_re, num_im;
 
     w0 = $sqrt(gm1_s * gm2_s / (ca_f[c] * cb_f[c]));
     theta = (gm1_phase_deg + gm2_phase_deg) * PI / 180.0 * w0 / (2.0 * PI * PHASE_HZ);
@@ -203,8 +205,7 @@ module biquad #(
     num_im = w0 * cb_f[c];
     den_re = gd * glp_s[c] - w0 * w0 * ca_f[c] * cb_f[c] + gm1_s * gm2_s;
     den_im = w0 * (ca_f[c] * glp_s[c] + cb_f[c] * gd);
-    re = $hypot(num_re, num_im) / $hypot(den_re, den_im);
-    gain[c] = buffer_gain * coupling * gm5_s * re;
+    gain[c] = buffer_gain * coupling * gm5_s * $hypot(num_re, num_im) / $hypot(den_re, den_im);
   endtask
 
   // Trapezoidal (bilinear) step of C dv/dt = A v + b u + n(v), with both capacitors of a
@@ -280,8 +281,10 @@ module biquad #(
     warned_pins = "";
 
     // Power-down clears both integrators and holds both outputs at the output common
-    // mode. The filter's outputs also sit together in power-down, at a level that its
-    // bias leaves to leakage; the model does not follow that level, nor the wake-up time.
+    // mode with no differential signal. The filter's outputs also sit together then, but
+    // at a level its leakage sets, which the model does not follow. Nor does it model the
+    // wake-up: once pd falls it runs from rest at the next step, while the filter needs the
+    // start-up time of its transistor start-up bench.
     if (pd) begin
       clear_state(u);
       outp = vocm_v;

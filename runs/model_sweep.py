@@ -6,7 +6,6 @@ from __future__ import annotations
 import argparse
 import importlib.util
 import math
-import re
 import shutil
 import sys
 import time
@@ -20,8 +19,6 @@ CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CODES = 16
 
 # two-tone runs
-F1_HZ = 19e6
-F2_HZ = 21e6
 LEVELS_MV = (25, 50, 100, 150, 200)
 IM3_LIMIT_DBC = -36.0
 
@@ -31,8 +28,6 @@ IM3_LIMIT_DBC = -36.0
 # tenths of a dB.
 SMALL_TOLERANCE_DB = 0.05
 LIMIT_TOLERANCE_DB = 1.0
-
-BIN_RE = re.compile(r"^bin\s+(\S+)\s+(\S+)\s+(\S+)$")
 
 
 def load_bench():
@@ -46,6 +41,8 @@ def load_bench():
 
 
 bench = load_bench()
+F1_HZ = bench.F1_HZ
+F2_HZ = bench.F2_HZ
 
 
 class SweepError(Exception):
@@ -54,23 +51,6 @@ class SweepError(Exception):
 
 # --------------------------------------------------------------------------
 # two-tone arithmetic
-
-
-def number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise SweepError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SweepError(f"{where}: {text!r} is not finite")
-    return value
-
-
-def im3_dbc(tone1: float, tone2: float, low: float, high: float) -> float:
-    """The worse product over the weaker tone, all output amplitudes."""
-    if not (tone1 > 0 and tone2 > 0 and low > 0 and high > 0):
-        raise SweepError(f"a bin is empty (tones {tone1:g}, {tone2:g}, products {low:g}, {high:g})")
-    return 20 * math.log10(max(low, high) / min(tone1, tone2))
 
 
 def slope(level_a: float, im3_a: float, level_b: float, im3_b: float) -> float:
@@ -115,7 +95,7 @@ def closed_form_im3(p, code: int, level_v: float) -> float:
     tone2 = abs(bench.transfer(p, code, F2_HZ)) * amp
     low = abs(product(p, code, F1_HZ, F2_HZ, amp))
     high = abs(product(p, code, F2_HZ, F1_HZ, amp))
-    return im3_dbc(tone1, tone2, low, high)
+    return bench.im3_dbc(tone1, tone2, low, high)
 
 
 def level_for_im3(p, code: int, target_dbc: float) -> float:
@@ -127,28 +107,6 @@ def level_for_im3(p, code: int, target_dbc: float) -> float:
     reference = 0.01
     im3 = closed_form_im3(p, code, reference)
     return reference * 10 ** ((target_dbc - im3) / 40)
-
-
-def parse_bins(text: str, where: str) -> list[float]:
-    """Output amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1 from a two-tone run."""
-    expected = (F1_HZ, F2_HZ, 2 * F1_HZ - F2_HZ, 2 * F2_HZ - F1_HZ)
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if not lines or lines[-1] != "done":
-        raise SweepError(f"{where}: the two-tone run did not finish")
-    if len(lines) != len(expected) + 1:
-        raise SweepError(f"{where}: {len(lines) - 1} lines before 'done', expected {len(expected)} bins")
-    amplitudes = []
-    for line, f_expected in zip(lines, expected):
-        m = BIN_RE.match(line)
-        if not m:
-            raise SweepError(f"{where}: unparsed line {line!r}")
-        f, amp, _ = (number(word, f"{where}: {line!r}") for word in m.groups())
-        if abs(f / f_expected - 1) > 1e-9:
-            raise SweepError(f"{where}: bin at {f:g} Hz, expected {f_expected:g} Hz")
-        if amp < 0:
-            raise SweepError(f"{where}: negative amplitude in {line!r}")
-        amplitudes.append(amp)
-    return amplitudes
 
 
 # --------------------------------------------------------------------------
@@ -170,18 +128,7 @@ def sweep_compression_db(p, code: int) -> float:
 
 
 class Harness(bench.Model):
-    """The bench's model build with the two-tone harness beside it.
-
-    Every line a run prints must parse, so the sweep is run here too and not through
-    the bench's own, which passes over lines it does not know.
-    """
-
-    def __init__(self, work: Path, params: Path):
-        super().__init__(work, params)
-        self.twotone_binary = self.work / "twotone.vvp"
-        bench.run(["iverilog", "-g2012", "-s", "twotone", "-o", str(self.twotone_binary),
-                   str(ROOT / "model" / "biquad.sv"), str(ROOT / "model" / "twotone.sv")],
-                  self.work, self.work / "iverilog_twotone.log", 300)
+    """The bench's model build, whose sweep here refuses any line it does not know."""
 
     def sweep(self, code: int, fstart: float, fstop: float, points: int, tag: str):
         where = f"sweep {tag}"
@@ -196,13 +143,6 @@ class Harness(bench.Model):
         if len(freqs) != points:
             raise SweepError(f"{where}: {len(freqs)} tones, expected {points}")
         return freqs, gains
-
-    def twotone(self, code: int, level_v: float, tag: str) -> list[float]:
-        out = bench.run(["vvp", "-n", str(self.twotone_binary), f"+params={self.params}",
-                         f"+code={code}", f"+f1_hz={F1_HZ:.9e}", f"+f2_hz={F2_HZ:.9e}",
-                         f"+amp_v={level_v / 2:.9e}"],
-                        self.work, self.work / f"twotone_{tag}.log", 600)
-        return parse_bins(out, f"two-tone {tag}")
 
 
 def run_corner(folder: Path, corner: str, out: Path) -> dict:
@@ -223,11 +163,11 @@ def run_corner(folder: Path, corner: str, out: Path) -> dict:
         rows.append({
             "level_mv": level_mv,
             "tones_mv": (bins[0] * 1e3, bins[1] * 1e3),
-            "im3_dbc": im3_dbc(*bins),
+            "im3_dbc": bench.im3_dbc(*bins),
             "closed_dbc": closed_form_im3(params, code, level_mv * 1e-3),
         })
     limit_v = level_for_im3(params, code, IM3_LIMIT_DBC)
-    limit_im3 = im3_dbc(*model.twotone(code, limit_v, "limit"))
+    limit_im3 = bench.im3_dbc(*model.twotone(code, limit_v, "limit"))
 
     # response at every code
     codes = []

@@ -83,6 +83,13 @@ def test_compare_takes_the_worse_code_in_both_orders():
     assert bench.compare(20e6, 20.04e6, 15e6, 15.3e6) == pytest.approx((0.2, 2.0, 2.0))
 
 
+def test_gain_error_either_side():
+    assert bench.gain_error_db(0.72, 0.52) == pytest.approx(0.2)
+    assert bench.gain_error_db(0.32, 0.52) == pytest.approx(0.2)
+    with pytest.raises(bench.BenchError):
+        bench.gain_error_db(float("nan"), 0.52)
+
+
 def test_error_rejects_a_nonpositive_frequency():
     with pytest.raises(bench.BenchError):
         bench.error_pct(0.0, 20e6)

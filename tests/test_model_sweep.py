@@ -40,14 +40,14 @@ def only(**a3):
 
 def test_im3_is_worse_product_over_weaker_tone():
     # 0.8 mV over the 80 mV tone
-    bins = model_sweep.parse_bins(BINS, "case")
+    bins = bench.parse_bins(BINS, "case")
     assert bins == pytest.approx([0.1, 0.08, 4e-4, 8e-4])
-    assert model_sweep.im3_dbc(*bins) == pytest.approx(-40.0)
+    assert bench.im3_dbc(*bins) == pytest.approx(-40.0)
 
 
 def test_empty_bin_fails():
-    with pytest.raises(SweepError, match="empty"):
-        model_sweep.im3_dbc(0.1, 0.08, 0.0, 0.0)
+    with pytest.raises(bench.BenchError, match="empty"):
+        bench.im3_dbc(0.1, 0.08, 0.0, 0.0)
 
 
 def test_slope_of_third_order():
@@ -104,7 +104,7 @@ def test_level_at_limit_returns_to_limit():
 
 
 def test_no_cubic_term_gives_no_product():
-    with pytest.raises(SweepError, match="empty"):
+    with pytest.raises(bench.BenchError, match="empty"):
         model_sweep.level_for_im3(only(), 8, -36.0)
 
 
@@ -155,8 +155,8 @@ def test_edge_outside_sweep_fails():
     ("", "did not finish"),
 ])
 def test_garbled_bins_fail(text, message):
-    with pytest.raises(SweepError, match=message):
-        model_sweep.parse_bins(text, "case")
+    with pytest.raises(bench.BenchError, match=message):
+        bench.parse_bins(text, "case")
 
 
 # parameter files
@@ -187,3 +187,11 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert status != 0
     assert "slow_cold/model.params" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_parameter_file_of_another_corner_fails(tmp_path):
+    folder = tmp_path / "signoff"
+    (folder / "spec" / "model" / "slow_cold").mkdir(parents=True)
+    (folder / "spec" / "model" / "slow_cold" / "model.params").write_text(TYPICAL.read_text())
+    with pytest.raises(SweepError, match="corner typical, expected slow_cold"):
+        model_sweep.run_corner(folder, "slow_cold", tmp_path / "out")
