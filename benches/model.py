@@ -25,7 +25,7 @@ TARGET_HZ = 20e6
 
 # block runs
 BLOCK_HZ = 20e6
-CUBIC_SPAN_V = 0.15
+OFFSETS = 13
 RESIDUAL_MAX = 0.02
 
 # tone sweep of the model: a coarse log grid, then nine points around its peak with two
@@ -139,7 +139,7 @@ SCALAR_KEYS = (
     "gm1_s", "gm1_phase_deg", "gm1_a3_per_v2",
     "gm2_s", "gm2_phase_deg", "gm2_a3_per_v2",
     "gm5_s", "gm5_a3_per_v2", "coupling",
-    "damping_a3_per_v2",
+    "damping_a3_per_v2", "lp_loss_a3_per_v2", "ca_a3_per_v2", "cb_a3_per_v2",
     "buffer_gain", "buffer_a3_per_v2",
     "offset_v", "vocm_v",
 )
@@ -160,6 +160,9 @@ class Params:
     gm5_a3_per_v2: float
     coupling: float
     damping_a3_per_v2: float
+    lp_loss_a3_per_v2: float
+    ca_a3_per_v2: float
+    cb_a3_per_v2: float
     buffer_gain: float
     buffer_a3_per_v2: float
     offset_v: float
@@ -321,33 +324,53 @@ def input_figures(work: Path, y: np.ndarray) -> tuple[float, float, float]:
     return abs(current / vg), abs(vg / vin), abs(vout / vbp)
 
 
-def cubic_fit(v: np.ndarray, i: np.ndarray, where: str) -> tuple[float, float]:
-    """Slope and a3 (1/V^2) of i = g (v + a3 v^3 + ...) over +-CUBIC_SPAN_V.
+def cubic_from_slope(v: np.ndarray, slope: np.ndarray, where: str) -> float:
+    """a3 (1/V^2) of y = y1 (v + a3 v^3 + ...) from its slope at offsets v.
 
-    A fifth-order polynomial keeps the fifth-order part out of a3.
+    The slope goes as y1 (1 + 3 a3 v^2 + ...); a fourth-order polynomial keeps the
+    fifth-order part out of a3.
     """
-    inside = np.abs(v) <= CUBIC_SPAN_V + 1e-9
-    if np.count_nonzero(inside) < 11:
-        raise BenchError(f"{where}: {np.count_nonzero(inside)} points within {CUBIC_SPAN_V} V, need 11")
-    coef = np.polynomial.polynomial.polyfit(v[inside], i[inside], 5)
-    if not coef[1] > 0:
-        raise BenchError(f"{where}: slope {coef[1]:g} is not positive")
-    return float(coef[1]), float(coef[3] / coef[1])
+    if len(v) < 7:
+        raise BenchError(f"{where}: {len(v)} offsets, need 7")
+    coef = np.polynomial.polynomial.polyfit(v, slope, 4)
+    if not coef[0] > 0:
+        raise BenchError(f"{where}: slope {coef[0]:g} at no offset is not positive")
+    return float(coef[2] / (3 * coef[0]))
+
+
+def offset_runs(work: Path, name: str, vectors: tuple[str, ...]) -> tuple[np.ndarray, dict]:
+    """Offsets and the complex vectors of one offset sweep of cubic.sp."""
+    offsets = np.arange(OFFSETS) * 0.025 - 0.15
+    values = {n: [] for n in vectors}
+    for k in range(OFFSETS):
+        d = read_wrdata(work / f"offset_{name}{k}.dat", "frequency", min_rows=1)
+        if abs(d.scale[0] / BLOCK_HZ - 1) > 1e-9:
+            raise BenchError(f"offset_{name}{k}.dat: run at {d.scale[0]:g} Hz, not {BLOCK_HZ:g} Hz")
+        for n in vectors:
+            values[n].append(d.complex(n)[0])
+    return offsets, {n: np.array(v) for n, v in values.items()}
 
 
 def cubic_figures(work: Path) -> dict[str, float]:
-    """a3 of every cell from the DC sweeps, signs as each cell's own current."""
-    bp = read_wrdata(work / "sweep_bp.dat", "v-sweep", min_rows=11)
-    lp = read_wrdata(work / "sweep_lp.dat", "v-sweep", min_rows=11)
-    gate = read_wrdata(work / "sweep_gate.dat", "v-sweep", min_rows=11)
-    # The sources inject what the cells leave, so Gm1 and Gm5, which drive their nodes,
-    # read with the opposite sign, while the damping and the inverting Gm2 read as they are.
+    """a3 of every cell and node from its small-signal figures at 20 MHz against an offset.
+
+    The node capacitances' a3 belongs to the charge, q = C (v + a3 v^3). Each source
+    injects what the cells leave, so Gm1 and Gm5, which drive their nodes, read with the
+    opposite sign, and every transconductor is taken by its magnitude.
+    """
+    w = 2 * math.pi * BLOCK_HZ
+    bp_v, bp = offset_runs(work, "bp", ("ybp", "ylp", "vout"))
+    lp_v, lp = offset_runs(work, "lp", ("ybp", "ylp"))
+    gate_v, gate = offset_runs(work, "gate", ("ybp",))
     return {
-        "damping_a3_per_v2": cubic_fit(bp.scale, bp.real("ibp"), "sweep_bp.dat, damping")[1],
-        "gm1_a3_per_v2": cubic_fit(bp.scale, -bp.real("ilp"), "sweep_bp.dat, Gm1")[1],
-        "buffer_a3_per_v2": cubic_fit(bp.scale, bp.real("vout"), "sweep_bp.dat, buffer")[1],
-        "gm2_a3_per_v2": cubic_fit(lp.scale, lp.real("ibp"), "sweep_lp.dat, Gm2")[1],
-        "gm5_a3_per_v2": cubic_fit(gate.scale, -gate.real("ibp"), "sweep_gate.dat, Gm5")[1],
+        "damping_a3_per_v2": cubic_from_slope(bp_v, bp["ybp"].real, "offset_bp, damping"),
+        "ca_a3_per_v2": cubic_from_slope(bp_v, bp["ybp"].imag / w, "offset_bp, Ca"),
+        "gm1_a3_per_v2": cubic_from_slope(bp_v, np.abs(bp["ylp"]), "offset_bp, Gm1"),
+        "buffer_a3_per_v2": cubic_from_slope(bp_v, np.abs(bp["vout"]), "offset_bp, buffer"),
+        "gm2_a3_per_v2": cubic_from_slope(lp_v, np.abs(lp["ybp"]), "offset_lp, Gm2"),
+        "lp_loss_a3_per_v2": cubic_from_slope(lp_v, lp["ylp"].real, "offset_lp, loss"),
+        "cb_a3_per_v2": cubic_from_slope(lp_v, lp["ylp"].imag / w, "offset_lp, Cb"),
+        "gm5_a3_per_v2": cubic_from_slope(gate_v, np.abs(gate["ybp"]), "offset_gate, Gm5"),
     }
 
 
@@ -646,9 +669,9 @@ def ngspice(path: Path, work: Path) -> dict[str, float]:
 # --------------------------------------------------------------------------
 
 
-def block_params(work: Path, header: Path, netlist: Path, corner: str,
+def block_params(work: Path, header: Path, netlist: Path, corner: str, code: int,
                  offset_v: float, vocm_v: float) -> Params:
-    """The model's parameters from the block runs in place."""
+    """The model's parameters from the block runs in place, the cubic terms at `code`."""
     here = ROOT / "benches" / "model"
     found = ngspice(deck(here / "blocks.sp", work, header, netlist), work)
     op = {net: need(found, f"op_{net}", "blocks.log") for net in PROBE_NETS}
@@ -658,8 +681,8 @@ def block_params(work: Path, header: Path, netlist: Path, corner: str,
     gm1, gm1_deg, gm2, gm2_deg = loop_figures(y7)
     gm5, coupling, buffer_gain = input_figures(work, y7)
 
-    ngspice(deck(here / "cubic.sp", work, header, netlist,
-                 {f"OP_{net.upper()}": f"{v:.10g}" for net, v in op.items()}), work)
+    values = {f"OP_{net.upper()}": f"{v:.10g}" for net, v in op.items()}
+    ngspice(deck(here / "cubic.sp", work, header, netlist, {**values, "CODE": str(code)}), work)
     cubic = cubic_figures(work)
 
     return Params(
@@ -668,6 +691,8 @@ def block_params(work: Path, header: Path, netlist: Path, corner: str,
         gm2_s=gm2, gm2_phase_deg=gm2_deg, gm2_a3_per_v2=cubic["gm2_a3_per_v2"],
         gm5_s=gm5, gm5_a3_per_v2=cubic["gm5_a3_per_v2"], coupling=coupling,
         damping_a3_per_v2=cubic["damping_a3_per_v2"],
+        lp_loss_a3_per_v2=cubic["lp_loss_a3_per_v2"],
+        ca_a3_per_v2=cubic["ca_a3_per_v2"], cb_a3_per_v2=cubic["cb_a3_per_v2"],
         buffer_gain=buffer_gain, buffer_a3_per_v2=cubic["buffer_a3_per_v2"],
         offset_v=offset_v, vocm_v=vocm_v,
         ca_f=[n[0] for n in nodes], cb_f=[n[1] for n in nodes],
@@ -722,7 +747,7 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
     vocm_v = need(found, "vocm_v", "runs.log")
 
     # the model from its blocks
-    p = block_params(work, header, netlist, corner, offset_v, vocm_v)
+    p = block_params(work, header, netlist, corner, best, offset_v, vocm_v)
     params = work / "model.params"
     write_params(params, p, netlist_source(netlist))
     fig = model_figures(work, params, p, best, far)

@@ -3,8 +3,8 @@
 // Timed real-number model of the gm-C band-pass biquad, built from the figures of its
 // blocks: two integrators, the band-pass node (Ca, damped by Gm3 and the node's loss) and
 // the low-pass node (Cb), joined by Gm1 and Gm2 and fed by Gm5 through the input coupling,
-// with the buffer at the output. Every transconductor and the buffer carry their own cubic
-// term, so distortion arises in the loop as in the filter, and the loop's excess phase
+// with the buffer at the output. Every transconductor, node and the buffer carry their own
+// cubic term, so distortion arises in the loop as in the filter, and the loop's excess phase
 // enters as the conductance that gives the same Q at the code's F0. The state is stepped
 // every STEP_NS by the trapezoidal rule; noise, mismatch, the common-mode loops and the
 // start-up are not modelled.
@@ -27,7 +27,7 @@ module biquad #(
 
   localparam real PI = 3.14159265358979323846;
   localparam real PHASE_HZ = 20e6;
-  localparam int KEYS = 15;
+  localparam int KEYS = 18;
   localparam int PASSES = 3;
 
   // block figures
@@ -35,7 +35,7 @@ module biquad #(
   real gm1_s, gm1_phase_deg, gm1_a3;
   real gm2_s, gm2_phase_deg, gm2_a3;
   real gm5_s, gm5_a3, coupling;
-  real damping_a3;
+  real damping_a3, lp_loss_a3, ca_a3, cb_a3;
   real buffer_gain, buffer_a3;
   real offset_v, vocm_v;
   real ca_f [0:15];
@@ -94,6 +94,9 @@ module biquad #(
     keys[12] = "buffer_a3_per_v2";
     keys[13] = "offset_v";
     keys[14] = "vocm_v";
+    keys[15] = "lp_loss_a3_per_v2";
+    keys[16] = "ca_a3_per_v2";
+    keys[17] = "cb_a3_per_v2";
     for (int i = 0; i < KEYS; i++) seen_key[i] = 0;
     for (int c = 0; c < 16; c++) seen_code[c] = 0;
     codes = 0;
@@ -163,6 +166,9 @@ module biquad #(
         12: buffer_a3 = value;
         13: offset_v = value;
         14: vocm_v = value;
+        15: lp_loss_a3 = value;
+        16: ca_a3 = value;
+        17: cb_a3 = value;
       endcase
     end
     $fclose(fd);
@@ -236,7 +242,7 @@ module biquad #(
   endfunction
 
   function automatic real current_lp(input int c, input real x1, input real x2);
-    return gm1_s * (x1 + gm1_a3 * x1 ** 3) - glp_s[c] * x2;
+    return gm1_s * (x1 + gm1_a3 * x1 ** 3) - glp_s[c] * (x2 + lp_loss_a3 * x2 ** 3);
   endfunction
 
   task automatic clear_state(input real u);
@@ -293,7 +299,8 @@ module biquad #(
     end
 
     // The cubic terms make the step implicit, so it is solved by a few passes of the
-    // linear step with the new state's currents taken from the pass before.
+    // linear step with the new state's currents and charges taken from the pass before.
+    // Each node's charge is C (v + a3 v^3), so its cubic part moves to the right side.
     c = code;
     ug_last = coupling * u_last;
     ug = coupling * u;
@@ -305,8 +312,8 @@ module biquad #(
       // the nonlinear part of the new state's currents
       n1 = current_bp(c, ug, next1, next2) + (gbp_s[c] + phase_g_s[c]) * next1 + gm2_s * next2;
       n2 = current_lp(c, next1, next2) - gm1_s * next1 + glp_s[c] * next2;
-      r1 = v1 + ka[c] * (i1 + n1);
-      r2 = v2 + kb[c] * (i2 + n2);
+      r1 = v1 + ka[c] * (i1 + n1) - ca_a3 * (next1 ** 3 - v1 ** 3);
+      r2 = v2 + kb[c] * (i2 + n2) - cb_a3 * (next2 ** 3 - v2 ** 3);
       next1 = inverse[c][0] * r1 + inverse[c][1] * r2;
       next2 = inverse[c][2] * r1 + inverse[c][3] * r2;
     end

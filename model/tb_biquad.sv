@@ -156,23 +156,26 @@ module tb_biquad #(
   endtask
 
   // The sine tones' phasors go through every cubic term as (3/4) a3 X1^2 conj(X2) at
-  // 2 f1 - f2, each injected where its cell drives, and the buffer's term at the output.
+  // 2 f1 - f2, each injected where its cell drives (a node's charge as j w times it), and
+  // the buffer's term at the output.
   task automatic im3_closed_form(input int c, input real f1, input real f2, input real amp,
                                  output real mag, output real phase);
-    real k, g, a1r, a1i, a2r, a2i, b1r, b1i, b2r, b2i, tr, ti, sr, si;
+    real k, g, w3, a1r, a1i, a2r, a2i, b1r, b1i, b2r, b2i, tr, ti, sr, si;
     real bpr, bpi, lpr, lpi, v1r, v1i, v2r, v2i, outr, outi;
     k = dut.coupling * dut.gm5_s * amp;
     nodes(c, f1, k, 0.0, 0.0, 0.0, a1r, a1i, b1r, b1i);
     nodes(c, f2, k, 0.0, 0.0, 0.0, a2r, a2i, b2r, b2i);
     g = dut.coupling * amp;
+    w3 = 2.0 * PI * (2.0 * f1 - f2);
 
-    // band-pass node: Gm5 from its gates, the damping and Gm2; low-pass node: Gm1
+    // band-pass node: Gm5 from its gates, the damping, Ca and Gm2; low-pass node: Gm1,
+    // the loss and Cb
     cube(g, 0.0, g, 0.0, sr, si);
     bpr = dut.gm5_s * dut.gm5_a3 * sr;
     bpi = dut.gm5_s * dut.gm5_a3 * si;
     cube(a1r, a1i, a2r, a2i, sr, si);
-    bpr = bpr - dut.gbp_s[c] * dut.damping_a3 * sr;
-    bpi = bpi - dut.gbp_s[c] * dut.damping_a3 * si;
+    bpr = bpr - dut.gbp_s[c] * dut.damping_a3 * sr + w3 * dut.ca_f[c] * dut.ca_a3 * si;
+    bpi = bpi - dut.gbp_s[c] * dut.damping_a3 * si - w3 * dut.ca_f[c] * dut.ca_a3 * sr;
     lpr = dut.gm1_s * dut.gm1_a3 * sr;
     lpi = dut.gm1_s * dut.gm1_a3 * si;
     tr = dut.buffer_gain * dut.buffer_a3 * sr;
@@ -180,6 +183,8 @@ module tb_biquad #(
     cube(b1r, b1i, b2r, b2i, sr, si);
     bpr = bpr - dut.gm2_s * dut.gm2_a3 * sr;
     bpi = bpi - dut.gm2_s * dut.gm2_a3 * si;
+    lpr = lpr - dut.glp_s[c] * dut.lp_loss_a3 * sr + w3 * dut.cb_f[c] * dut.cb_a3 * si;
+    lpi = lpi - dut.glp_s[c] * dut.lp_loss_a3 * si - w3 * dut.cb_f[c] * dut.cb_a3 * sr;
 
     nodes(c, 2.0 * f1 - f2, bpr, bpi, lpr, lpi, v1r, v1i, v2r, v2i);
     outr = dut.buffer_gain * v1r + tr;

@@ -72,7 +72,8 @@ def product(p, code: int, f1: float, f2: float, amp: float) -> complex:
 
     Each cubic term gives (3/4) a3 X1^2 conj(X2) of its controlling voltage's tones,
     injected where its cell drives: Gm5, the damping and Gm2 into the band-pass node,
-    Gm1 into the low-pass node, and the buffer's term at the output.
+    Gm1 and the loss into the low-pass node, and the buffer's term at the output. A node
+    capacitance's term is a charge, so it enters as s C times it.
     """
     def cube(x1: complex, x2: complex) -> complex:
         return 0.75 * x1 * x1 * x2.conjugate()
@@ -80,12 +81,17 @@ def product(p, code: int, f1: float, f2: float, amp: float) -> complex:
     gate = p.coupling * amp
     v1_f1, v2_f1 = node_voltages(p, code, f1, p.gm5_s * gate, 0)
     v1_f2, v2_f2 = node_voltages(p, code, f2, p.gm5_s * gate, 0)
+    bp, lp = cube(v1_f1, v1_f2), cube(v2_f1, v2_f2)
+    s = 2j * math.pi * (2 * f1 - f2)
     i_bp = (p.gm5_s * p.gm5_a3_per_v2 * cube(gate, gate)
-            - p.gbp_s[code] * p.damping_a3_per_v2 * cube(v1_f1, v1_f2)
-            - p.gm2_s * p.gm2_a3_per_v2 * cube(v2_f1, v2_f2))
-    i_lp = p.gm1_s * p.gm1_a3_per_v2 * cube(v1_f1, v1_f2)
+            - p.gbp_s[code] * p.damping_a3_per_v2 * bp
+            - s * p.ca_f[code] * p.ca_a3_per_v2 * bp
+            - p.gm2_s * p.gm2_a3_per_v2 * lp)
+    i_lp = (p.gm1_s * p.gm1_a3_per_v2 * bp
+            - p.glp_s[code] * p.lp_loss_a3_per_v2 * lp
+            - s * p.cb_f[code] * p.cb_a3_per_v2 * lp)
     v1, _ = node_voltages(p, code, 2 * f1 - f2, i_bp, i_lp)
-    return p.buffer_gain * (v1 + p.buffer_a3_per_v2 * cube(v1_f1, v1_f2))
+    return p.buffer_gain * (v1 + p.buffer_a3_per_v2 * bp)
 
 
 def closed_form_im3(p, code: int, level_v: float) -> float:
@@ -213,7 +219,8 @@ def corner_section(result: dict) -> list[str]:
         f"From the parameter file's block figures, code {code} is the code nearest 20 MHz, "
         f"with F0 {f0 / 1e6:.2f} MHz, Q {q:.3f} and a gain of {gain_db:.2f} dB. The cubic "
         f"terms are {p.gm1_a3_per_v2:.3g} (Gm1), {p.gm2_a3_per_v2:.3g} (Gm2), "
-        f"{p.damping_a3_per_v2:.3g} (damping), {p.gm5_a3_per_v2:.3g} (Gm5) and "
+        f"{p.damping_a3_per_v2:.3g} (damping), {p.lp_loss_a3_per_v2:.3g} (low-pass loss), "
+        f"{p.ca_a3_per_v2:.3g} (Ca), {p.cb_a3_per_v2:.3g} (Cb), {p.gm5_a3_per_v2:.3g} (Gm5) and "
         f"{p.buffer_a3_per_v2:.3g} (buffer) /V^2. At the peak the buffer's term "
         f"compresses the sweep's tone by {-sweep_compression_db(p, code):.5f} dB.",
         "",

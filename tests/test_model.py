@@ -101,11 +101,11 @@ def test_testbench_passes(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("missing_key", "key vocm_v missing"),
-    ("unknown_key", "line 39: unknown key 'gm3_s'"),
+    ("unknown_key", "line 42: unknown key 'gm3_s'"),
     ("table_15", "node table has 15 entries, code 11 missing"),
-    ("duplicate_code", "line 28: code 4 given twice"),
-    ("negative_ca", "line 32: Ca or Cb of code 9 is not positive"),
-    ("node_short", "line 26: node takes a code, Ca and Cb in F, and the losses of both nodes in S"),
+    ("duplicate_code", "line 31: code 4 given twice"),
+    ("negative_ca", "line 35: Ca or Cb of code 9 is not positive"),
+    ("node_short", "line 29: node takes a code, Ca and Cb in F, and the losses of both nodes in S"),
     ("zero_gm", "gm1_s, gm2_s and gm5_s must be positive"),
     ("bad_number", "line 14: '-0.4x1' is not a number"),
     ("large_phase", "the loop's excess phase -60.34 deg is not a small error"),

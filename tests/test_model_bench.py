@@ -246,18 +246,46 @@ def test_input_run_that_the_admittances_do_not_explain_fails(tmp_path):
 
 
 @pytest.mark.parametrize("a3", [-0.26, -0.41, 0.6])
-def test_cubic_fit_recovers_a3(a3):
-    v = np.arange(-0.2, 0.2001, 0.01)
-    i = 130e-6 * (v + a3 * v ** 3 - 1.0 * v ** 5) + 2e-9
-    slope, got = bench.cubic_fit(v, i, "case")
-    assert slope == pytest.approx(130e-6, rel=1e-6)
-    assert got == pytest.approx(a3, rel=1e-6)
+def test_cubic_from_slope_recovers_a3(a3):
+    v = np.arange(13) * 0.025 - 0.15
+    slope = 130e-6 * (1 + 3 * a3 * v ** 2 - 5.0 * v ** 4) + 1e-8 * v
+    assert bench.cubic_from_slope(v, slope, "case") == pytest.approx(a3, rel=1e-6)
 
 
-def test_cubic_fit_of_a_falling_current_fails():
-    v = np.arange(-0.2, 0.2001, 0.01)
+def test_cubic_from_a_negative_slope_fails():
+    v = np.arange(13) * 0.025 - 0.15
     with pytest.raises(bench.BenchError, match="not positive"):
-        bench.cubic_fit(v, -130e-6 * v, "case")
+        bench.cubic_from_slope(v, -130e-6 + 0 * v, "case")
+
+
+def write_offsets(folder, name, columns):
+    """offset_NAMEk.dat files for OFFSETS offsets, columns as functions of the offset."""
+    for k, v in enumerate(np.arange(bench.OFFSETS) * 0.025 - 0.15):
+        values = [f(v) for f in columns.values()]
+        (folder / f"offset_{name}{k}.dat").write_text(
+            " frequency " + " ".join(f"{n} {n}" for n in columns) + "\n 2.0000000000e+07 "
+            + " ".join(f"{x.real:.12e} {x.imag:.12e}" for x in values) + "\n")
+
+
+def test_cubic_figures_read_every_cell(tmp_path):
+    w = 2 * math.pi * 20e6
+
+    def slope(y1, a3):
+        return lambda v: y1 * (1 + 3 * a3 * v * v)
+
+    write_offsets(tmp_path, "bp", {
+        "ybp": lambda v: slope(24e-6, -0.15)(v) + 1j * w * slope(1e-12, 0.2)(v),
+        "ylp": lambda v: -slope(130e-6, -0.26)(v) * np.exp(-0.006j),
+        "vout": lambda v: slope(0.857, -0.005)(v) * np.exp(-0.14j)})
+    write_offsets(tmp_path, "lp", {
+        "ybp": lambda v: slope(130e-6, -0.25)(v) * np.exp(-0.006j),
+        "ylp": lambda v: slope(3.3e-6, 1.2)(v) + 1j * w * slope(0.94e-12, 0.1)(v)})
+    write_offsets(tmp_path, "gate", {"ybp": lambda v: -slope(33e-6, -0.41)(v) + 0j})
+    got = bench.cubic_figures(tmp_path)
+    expected = {"damping_a3_per_v2": -0.15, "ca_a3_per_v2": 0.2, "gm1_a3_per_v2": -0.26,
+                "buffer_a3_per_v2": -0.005, "gm2_a3_per_v2": -0.25, "lp_loss_a3_per_v2": 1.2,
+                "cb_a3_per_v2": 0.1, "gm5_a3_per_v2": -0.41}
+    assert got == pytest.approx(expected, rel=1e-6)
 
 
 # the filter as the benches see it

@@ -170,7 +170,7 @@ def test_parameter_file_read():
 
 
 @pytest.mark.parametrize("path, message", [
-    (CASES / "model_sweep" / "garbled.params", r"garbled.params:32: unparsed line 'node 1.1294e-12"),
+    (CASES / "model_sweep" / "garbled.params", r"garbled.params:35: unparsed line 'node 1.1294e-12"),
     (CASES / "model_sweep" / "no_such.params", "no_such.params: missing"),
 ])
 def test_bad_parameter_file_fails(path, message):
@@ -195,3 +195,13 @@ def test_parameter_file_of_another_corner_fails(tmp_path):
     (folder / "spec" / "model" / "slow_cold" / "model.params").write_text(TYPICAL.read_text())
     with pytest.raises(SweepError, match="corner typical, expected slow_cold"):
         model_sweep.run_corner(folder, "slow_cold", tmp_path / "out")
+
+
+def test_node_charge_term_is_the_damping_term_turned_by_s():
+    # a charge term C a3 v^3 injects s C a3 v^3, a quarter turn from a conductance's
+    p = bench.read_params(TYPICAL)
+    w3 = 2 * math.pi * 17e6
+    k = 0.2
+    charge = model_sweep.product(only(ca_a3_per_v2=k), 8, 19e6, 21e6, 0.05)
+    damping = model_sweep.product(only(damping_a3_per_v2=w3 * p.ca_f[8] * k / p.gbp_s[8]), 8, 19e6, 21e6, 0.05)
+    assert charge == pytest.approx(1j * damping, rel=1e-9)

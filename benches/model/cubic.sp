@@ -1,5 +1,5 @@
-* model cubic: the in-loop cells' large-signal currents, with the band-pass, low-pass and
-* Gm5 gate nets held at their operating point and one differential voltage swept at a time
+* model cubic: the cells' small-signal figures at 20 MHz against a differential offset on
+* the band-pass node, the low-pass node and Gm5's gates, each net held by sources
 
 .include @HEADER@
 .options reltol=1e-4 method=gear
@@ -15,8 +15,8 @@ rsn sn inn 1k
 xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss bpp bpn lpp lpn gp gn biquad_probe
 
 * The nets are held by sources at the operating point of the whole filter (blocks.sp), each
-* side moved by half of one sweep voltage, and each through a 0 V source that reads its
-* current into the net.
+* side moved by half of one offset and its AC drive, and each through a 0 V source that
+* reads its current into the net.
 vdbp dbp 0 dc 0
 vdlp dlp 0 dc 0
 vdg dg 0 dc 0
@@ -37,24 +37,51 @@ vmgn fgn gn 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alterparam code = @CODE@
+reset
+let offsets = vector(13) * 0.025 - 0.15
 
-* band-pass node: Gm3 and the node's loss into it, Gm1 into the low-pass node, the buffer
-dc vdbp -0.2 0.2 0.01
-let ibp = (i(vmbpp) - i(vmbpn)) / 2
-let ilp = (i(vmlpp) - i(vmlpn)) / 2
-let vout = v(outp) - v(outn)
-wrdata sweep_bp.dat ibp ilp vout
+* band-pass node: its own admittance, Gm1 into the low-pass node, the buffer
+let k = 0
+while k < 13
+  let offset = offsets[k]
+  alter vdbp dc = offset
+  alter vdbp ac = 1
+  ac lin 1 20e6 20e6
+  let ybp = (i(vmbpp) - i(vmbpn)) / 2
+  let ylp = (i(vmlpp) - i(vmlpn)) / 2
+  let vout = v(outp) - v(outn)
+  wrdata offset_bp{$&k}.dat ybp ylp vout
+  let k = k + 1
+end
+alter vdbp dc = 0
+alter vdbp ac = 0
 
-* low-pass node: Gm2 into the band-pass node
-dc vdlp -0.2 0.2 0.01
-let ibp = (i(vmbpp) - i(vmbpn)) / 2
-let ilp = (i(vmlpp) - i(vmlpn)) / 2
-wrdata sweep_lp.dat ibp ilp
+* low-pass node: Gm2 into the band-pass node, its own admittance
+let k = 0
+while k < 13
+  let offset = offsets[k]
+  alter vdlp dc = offset
+  alter vdlp ac = 1
+  ac lin 1 20e6 20e6
+  let ybp = (i(vmbpp) - i(vmbpn)) / 2
+  let ylp = (i(vmlpp) - i(vmlpn)) / 2
+  wrdata offset_lp{$&k}.dat ybp ylp
+  let k = k + 1
+end
+alter vdlp dc = 0
+alter vdlp ac = 0
 
 * Gm5's gates
-dc vdg -0.2 0.2 0.01
-let ibp = (i(vmbpp) - i(vmbpn)) / 2
-let ilp = (i(vmlpp) - i(vmlpn)) / 2
-wrdata sweep_gate.dat ibp ilp
+let k = 0
+while k < 13
+  let offset = offsets[k]
+  alter vdg dc = offset
+  alter vdg ac = 1
+  ac lin 1 20e6 20e6
+  let ybp = (i(vmbpp) - i(vmbpn)) / 2
+  wrdata offset_gate{$&k}.dat ybp
+  let k = k + 1
+end
 .endc
 .end
