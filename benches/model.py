@@ -184,7 +184,7 @@ class Params:
 def write_params(path: Path, p: Params, source: str) -> None:
     lines = [
         f"# savanna-biquad model parameters, corner {p.corner}, written by benches/model.py",
-        f"# from block runs at 20 MHz and at DC in place in the filter, {source}",
+        f"# from block runs at 20 MHz in place in the filter, {source}",
         f"corner {p.corner}",
     ]
     lines += [f"{key} {getattr(p, key):.9g}" for key in SCALAR_KEYS]
@@ -749,7 +749,7 @@ def characterise(work: Path, header: Path, netlist: Path, corner: str) -> dict[s
     # the model from its blocks
     p = block_params(work, header, netlist, corner, best, offset_v, vocm_v)
     params = work / "model.params"
-    write_params(params, p, netlist_source(netlist))
+    write_params(params, p, f"{netlist_source(netlist)}, the cubic terms at code {best}")
     fig = model_figures(work, params, p, best, far)
     model_best, model_gain_db, model_q = fig["best"]
     model_far = fig["far"][0]

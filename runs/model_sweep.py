@@ -22,12 +22,12 @@ CODES = 16
 LEVELS_MV = (25, 50, 100, 150, 200)
 IM3_LIMIT_DBC = -36.0
 
-# The closed form takes each cubic term to first order. At the smallest level that holds
-# to a few hundredths of a dB; at the level of the limit the tones' own compression and
-# the fifth-order products that two cubics in the loop make move the model's IM3 by a few
-# tenths of a dB.
+# The closed form takes each cubic term to first order, on tones that it compresses to
+# first order too. At the smallest level that holds to about 0.01 dB; near the limit's
+# level the higher-order products that two cubics in the loop make move the model's IM3
+# by a few tenths of a dB.
 SMALL_TOLERANCE_DB = 0.05
-LIMIT_TOLERANCE_DB = 1.0
+LIMIT_TOLERANCE_DB = 0.5
 
 
 def load_bench():
@@ -67,41 +67,72 @@ def node_voltages(p, code: int, f: float, i_bp: complex, i_lp: complex) -> tuple
     return complex(v[0]), complex(v[1])
 
 
-def product(p, code: int, f1: float, f2: float, amp: float) -> complex:
-    """Output phasor at 2 f1 - f2 for two input tones of amplitude amp, cubic terms to first order.
+def injected(p, code: int, f: float, gate: complex, bp: complex, lp: complex) -> tuple[complex, complex]:
+    """Node voltages at f from the cubic terms, given each controlling voltage's cubic part.
 
-    Each cubic term gives (3/4) a3 X1^2 conj(X2) of its controlling voltage's tones,
-    injected where its cell drives: Gm5, the damping and Gm2 into the band-pass node,
-    Gm1 and the loss into the low-pass node, and the buffer's term at the output. A node
-    capacitance's term is a charge, so it enters as s C times it.
+    Gm5, the damping and Gm2 drive the band-pass node and Gm1 and the loss the low-pass
+    node; a node capacitance's term is a charge, so it enters as s C times it.
     """
-    def cube(x1: complex, x2: complex) -> complex:
-        return 0.75 * x1 * x1 * x2.conjugate()
-
-    gate = p.coupling * amp
-    v1_f1, v2_f1 = node_voltages(p, code, f1, p.gm5_s * gate, 0)
-    v1_f2, v2_f2 = node_voltages(p, code, f2, p.gm5_s * gate, 0)
-    bp, lp = cube(v1_f1, v1_f2), cube(v2_f1, v2_f2)
-    s = 2j * math.pi * (2 * f1 - f2)
-    i_bp = (p.gm5_s * p.gm5_a3_per_v2 * cube(gate, gate)
+    s = 2j * math.pi * f
+    i_bp = (p.gm5_s * p.gm5_a3_per_v2 * gate
             - p.gbp_s[code] * p.damping_a3_per_v2 * bp
             - s * p.ca_f[code] * p.ca_a3_per_v2 * bp
             - p.gm2_s * p.gm2_a3_per_v2 * lp)
     i_lp = (p.gm1_s * p.gm1_a3_per_v2 * bp
             - p.glp_s[code] * p.lp_loss_a3_per_v2 * lp
             - s * p.cb_f[code] * p.cb_a3_per_v2 * lp)
-    v1, _ = node_voltages(p, code, 2 * f1 - f2, i_bp, i_lp)
-    return p.buffer_gain * (v1 + p.buffer_a3_per_v2 * bp)
+    return node_voltages(p, code, f, i_bp, i_lp)
 
 
-def closed_form_im3(p, code: int, level_v: float) -> float:
-    """IM3 (dBc) of two tones of level_v peak-to-peak differential each, to first order."""
+def tones(p, code: int, amp: float, compressed: bool) -> dict[float, tuple[complex, complex, complex]]:
+    """Gate, band-pass and low-pass phasors of both tones, with the tones' own compression.
+
+    Each cubic term puts (3/4) a3 (|X1|^2 + 2 |X2|^2) X1 back at the first tone's own
+    frequency, and likewise at the second's, which is taken to first order too.
+    """
+    gate = p.coupling * amp
+    out = {}
+    for f in (F1_HZ, F2_HZ):
+        v1, v2 = node_voltages(p, code, f, p.gm5_s * gate, 0)
+        out[f] = (complex(gate), v1, v2)
+    if not compressed:
+        return out
+    moved = {}
+    for f, other in ((F1_HZ, F2_HZ), (F2_HZ, F1_HZ)):
+        parts = [0.75 * (abs(x) ** 2 + 2 * abs(y) ** 2) * x for x, y in zip(out[f], out[other])]
+        d1, d2 = injected(p, code, f, *parts)
+        moved[f] = (out[f][0], out[f][1] + d1, out[f][2] + d2)
+    return moved
+
+
+def product(p, code: int, f1: float, f2: float, amp: float, compressed: bool = False) -> complex:
+    """Output phasor at 2 f1 - f2 for two input tones of amplitude amp, cubic terms to first order.
+
+    Each cubic term gives (3/4) a3 X1^2 conj(X2) of its controlling voltage's tones,
+    injected where its cell drives, and the buffer's term is added at the output.
+    """
+    phasors = tones(p, code, amp, compressed)
+    parts = [0.75 * x * x * y.conjugate() for x, y in zip(phasors[f1], phasors[f2])]
+    v1, _ = injected(p, code, 2 * f1 - f2, *parts)
+    return p.buffer_gain * (v1 + p.buffer_a3_per_v2 * parts[1])
+
+
+def closed_form_im3(p, code: int, level_v: float, compressed: bool = False) -> float:
+    """IM3 (dBc) of two tones of level_v peak-to-peak differential each.
+
+    To first order the tones pass as in the linear filter; with `compressed` they and the
+    products are taken from the compressed tones.
+    """
     amp = level_v / 2
-    tone1 = abs(bench.transfer(p, code, F1_HZ)) * amp
-    tone2 = abs(bench.transfer(p, code, F2_HZ)) * amp
-    low = abs(product(p, code, F1_HZ, F2_HZ, amp))
-    high = abs(product(p, code, F2_HZ, F1_HZ, amp))
-    return bench.im3_dbc(tone1, tone2, low, high)
+    phasors = tones(p, code, amp, compressed)
+    out = []
+    for f, other in ((F1_HZ, F2_HZ), (F2_HZ, F1_HZ)):
+        v1, v1_other = phasors[f][1], phasors[other][1]
+        squeeze = 0.75 * (abs(v1) ** 2 + 2 * abs(v1_other) ** 2) if compressed else 0.0
+        out.append(abs(p.buffer_gain * v1 * (1 + p.buffer_a3_per_v2 * squeeze)))
+    low = abs(product(p, code, F1_HZ, F2_HZ, amp, compressed))
+    high = abs(product(p, code, F2_HZ, F1_HZ, amp, compressed))
+    return bench.im3_dbc(out[0], out[1], low, high)
 
 
 def level_for_im3(p, code: int, target_dbc: float) -> float:
@@ -170,10 +201,11 @@ def run_corner(folder: Path, corner: str, out: Path) -> dict:
             "level_mv": level_mv,
             "tones_mv": (bins[0] * 1e3, bins[1] * 1e3),
             "im3_dbc": bench.im3_dbc(*bins),
-            "closed_dbc": closed_form_im3(params, code, level_mv * 1e-3),
+            "closed_dbc": closed_form_im3(params, code, level_mv * 1e-3, compressed=True),
         })
     limit_v = level_for_im3(params, code, IM3_LIMIT_DBC)
     limit_im3 = bench.im3_dbc(*model.twotone(code, limit_v, "limit"))
+    limit_closed = closed_form_im3(params, code, limit_v, compressed=True)
 
     # response at every code
     codes = []
@@ -190,7 +222,8 @@ def run_corner(folder: Path, corner: str, out: Path) -> dict:
                       "gain_db": gain_db, "form_q": q0, "q": q})
 
     return {"corner": corner, "params": params, "code": code, "rows": rows,
-            "limit_mv": limit_v * 1e3, "limit_im3_dbc": limit_im3, "codes": codes}
+            "limit_mv": limit_v * 1e3, "limit_im3_dbc": limit_im3, "limit_closed_dbc": limit_closed,
+            "codes": codes}
 
 
 # --------------------------------------------------------------------------
@@ -204,9 +237,10 @@ def checks(result: dict) -> list[str]:
     if abs(first["im3_dbc"] - first["closed_dbc"]) > SMALL_TOLERANCE_DB:
         failed.append(f"{corner}: IM3 at {first['level_mv']} mV pp is {first['im3_dbc']:.2f} dBc, "
                       f"the closed form gives {first['closed_dbc']:.2f} dBc")
-    if abs(result["limit_im3_dbc"] - IM3_LIMIT_DBC) > LIMIT_TOLERANCE_DB:
+    if abs(result["limit_im3_dbc"] - result["limit_closed_dbc"]) > LIMIT_TOLERANCE_DB:
         failed.append(f"{corner}: IM3 at {result['limit_mv']:.1f} mV pp is "
-                      f"{result['limit_im3_dbc']:.2f} dBc, not {IM3_LIMIT_DBC:g} dBc")
+                      f"{result['limit_im3_dbc']:.2f} dBc, the closed form gives "
+                      f"{result['limit_closed_dbc']:.2f} dBc")
     return failed
 
 
@@ -236,8 +270,10 @@ def corner_section(result: dict) -> list[str]:
         previous = row
     lines += [
         "",
-        f"The closed form reaches {IM3_LIMIT_DBC:g} dBc at {result['limit_mv']:.1f} mV pp a tone, "
-        f"where the model run gives {result['limit_im3_dbc']:.2f} dBc.",
+        f"To first order the closed form reaches {IM3_LIMIT_DBC:g} dBc at "
+        f"{result['limit_mv']:.1f} mV pp a tone. There the model run gives "
+        f"{result['limit_im3_dbc']:.2f} dBc and the closed form with the tones' compression "
+        f"{result['limit_closed_dbc']:.2f} dBc.",
         "",
         "| Code | Closed-form F0 (MHz) | Model F0 (MHz) | Error (%) | Closed-form gain (dB) | "
         "Peak gain (dB) | Closed-form Q | Q |",
@@ -266,11 +302,12 @@ def table(folder: Path, results: list[dict]) -> str:
         "over the weaker output tone, and the slope is taken between a level and the one "
         "above it. The closed form takes every cell's cubic term to first order, "
         "(3/4) a3 X1^2 X2 of the tones at its input, injected where the cell drives and "
-        "carried to the output by the node equations. The model must agree with it within "
+        "carried to the output by the node equations, with the tones compressed to first "
+        "order the same way. The model must agree with it within "
         f"{SMALL_TOLERANCE_DB:g} dB at the smallest level, and within {LIMIT_TOLERANCE_DB:g} dB "
-        f"at the level where the closed form reaches the specification's limit of "
-        f"{IM3_LIMIT_DBC:g} dBc, where the tones' own compression and the higher-order "
-        "products of the loop are no longer small.",
+        "at the level where the closed form to first order reaches the specification's "
+        f"limit of {IM3_LIMIT_DBC:g} dBc, where the higher-order products of the loop are "
+        "no longer small.",
         "",
         f"At every code a 10 mV tone is swept over {bench.RESPONSE_POINTS} points on a log grid "
         "centred on the closed form's F0. F0 and the peak gain come from the peak of "

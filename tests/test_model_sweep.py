@@ -205,3 +205,22 @@ def test_node_charge_term_is_the_damping_term_turned_by_s():
     charge = model_sweep.product(only(ca_a3_per_v2=k), 8, 19e6, 21e6, 0.05)
     damping = model_sweep.product(only(damping_a3_per_v2=w3 * p.ca_f[8] * k / p.gbp_s[8]), 8, 19e6, 21e6, 0.05)
     assert charge == pytest.approx(1j * damping, rel=1e-9)
+
+
+def test_compressed_closed_form_of_the_buffer_alone():
+    # the old output-cubic form: tones squeezed by (3/4) a3 (A1^2 + 2 A2^2), products not
+    p = only(buffer_a3_per_v2=-1.0)
+    level = 0.2
+    a = [abs(bench.transfer(p, 8, f)) / p.buffer_gain * level / 2 for f in (19e6, 21e6)]
+    tones = [p.buffer_gain * a[0] * (1 - 0.75 * (a[0] ** 2 + 2 * a[1] ** 2)),
+             p.buffer_gain * a[1] * (1 - 0.75 * (a[1] ** 2 + 2 * a[0] ** 2))]
+    worse = p.buffer_gain * 0.75 * max(a[0] ** 2 * a[1], a[1] ** 2 * a[0])
+    assert model_sweep.closed_form_im3(p, 8, level, compressed=True) == pytest.approx(
+        20 * math.log10(worse / min(tones)), abs=1e-9)
+
+
+def test_compression_in_the_loop_lowers_the_products():
+    p = bench.read_params(TYPICAL)
+    first = abs(model_sweep.product(p, 8, 19e6, 21e6, 0.1))
+    squeezed = abs(model_sweep.product(p, 8, 19e6, 21e6, 0.1, compressed=True))
+    assert squeezed < first
