@@ -102,6 +102,7 @@ module twotone #(
     // the settling time (15 Q / (pi f) at the lower tone or F0, whichever is lower) is
     // taken after the model has read its parameter file at time 0.
     #(STEP_NS / 2.0);
+    // Icarus cannot generate both array reads inside one expression, so they are copied.
     q = dut.q[code];
     f0 = dut.f0_hz[code];
     settle_steps = $rtoi(15.0 * q / (PI * (f_low < f0 ? f_low : f0)) / h) + 1;
