@@ -16,6 +16,8 @@ from model import figures  # noqa: E402
 
 PROG = "tables.py"
 LIMITS = ROOT / "signoff" / "biquad.limits.toml"
+OWN = ROOT / "signoff" / "biquad.toml"
+MODEL_ROWS = ("model_f0", "model_q", "model_gain")
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 BLOCK_RE = re.compile(r"(<!-- tables\.py: (\w+) -->\n)(.*?)(<!-- end -->)", re.DOTALL)
 
@@ -36,6 +38,10 @@ ROWS = {
     "q_mismatch": ("sigma of Q over its mean (%)", 2, 100),
     "offset_mismatch": ("sigma of output offset (mV)", 2, 1),
     "model_f0": ("model against filter on F0 (%)", 3, 1),
+    "model_q": ("model against filter on Q (%)", 3, 1),
+    "model_gain": ("model against filter on gain at F0 (dB)", 4, 1),
+    "pd_current": ("supply current in power-down (uA)", 2, 1),
+    "pd_current_fast_hot": ("supply current in power-down, fast_hot (uA)", 2, 1),
 }
 
 
@@ -115,7 +121,7 @@ def results_table(folder: Path, rows: list[dict], values) -> str:
                     continue
                 raise TableError(f"{folder}: no figure of row {name} at {corner}")
             cells.append(fmt(values[key] * scale, decimals))
-        source = "model against extracted core" if name == "model_f0" else "extracted core"
+        source = "model against extracted core" if name in MODEL_ROWS else "extracted core"
         lines.append(f"| {label} | {limit_text(row, scale)} | {source} | " + " | ".join(cells) + " |")
         if name == "f0_trimmed":
             codes, raw = [], []
@@ -131,17 +137,20 @@ def results_table(folder: Path, rows: list[dict], values) -> str:
 
 def model_table(folder: Path) -> str:
     head = ("| Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | "
-            "filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | filter IM3 (dBc) |")
-    lines = [head, "|" + "---|" * 12]
+            "filter F0 (MHz) | model F0 (MHz) | worse F0 error (%) | filter Q | model Q | "
+            "filter gain (dB) | model gain (dB) | filter IM3 (dBc) | model IM3 (dBc) |")
+    lines = [head, "|" + "---|" * 14]
     for corner in CORNERS:
         path = folder / "spec" / "model" / corner / "command.log"
         found = log_figures(path)
         get = lambda name: need(found, name, path)  # noqa: E731
+        im3_path = folder / "spec" / "im3" / corner / "post.log"
+        filter_im3 = need(log_figures(im3_path), "im3_dbc", im3_path)
         lines.append(
             f"| {corner} | {int(get('code'))} | {get('filter_f0_mhz'):.3f} | {get('model_f0_mhz'):.3f} | "
             f"{int(get('code_far'))} | {get('filter_f0_far_mhz'):.3f} | {get('model_f0_far_mhz'):.3f} | "
-            f"{get('f0_error_pct'):.3f} | {get('q'):.2f} | {get('gain_db'):.2f} | "
-            f"{get('a3_per_v2'):.3g} | {get('im3_dbc'):.1f} |")
+            f"{get('f0_error_pct'):.3f} | {get('q'):.3f} | {get('model_q'):.3f} | "
+            f"{get('gain_db'):.3f} | {get('model_gain_db'):.3f} | {filter_im3:.1f} | {get('model_im3_dbc'):.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -157,18 +166,13 @@ def trim_table(folder: Path) -> str:
 
 
 def code_table(folder: Path) -> str:
-    path = folder / "spec" / "model" / "typical" / "model.params"
-    table = {}
-    for line in read_text(path).splitlines():
-        parts = line.split()
-        if parts and parts[0] == "f0_code":
-            table[int(parts[1])] = float(parts[2])
-    if sorted(table) != list(range(16)):
-        raise TableError(f"{path}: the code table is not codes 0 to 15")
+    path = folder / "spec" / "model" / "typical" / "command.log"
+    found = log_figures(path)
+    table = {c: need(found, f"f0_code{c}_mhz", path) for c in range(16)}
     lines = ["| Code | " + " | ".join(str(c) for c in range(8)) + " |", "|" + "---|" * 9]
-    lines.append("| F0 (MHz) | " + " | ".join(f"{table[c] / 1e6:.2f}" for c in range(8)) + " |")
+    lines.append("| F0 (MHz) | " + " | ".join(f"{table[c]:.2f}" for c in range(8)) + " |")
     lines.append("| Code | " + " | ".join(str(c) for c in range(8, 16)) + " |")
-    lines.append("| F0 (MHz) | " + " | ".join(f"{table[c] / 1e6:.2f}" for c in range(8, 16)) + " |")
+    lines.append("| F0 (MHz) | " + " | ".join(f"{table[c]:.2f}" for c in range(8, 16)) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -199,7 +203,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if not a.folder.is_dir():
             raise TableError(f"{a.folder}: no such sign-off folder")
-        rows = tomllib.loads(read_text(LIMITS))["spec"]
+        rows = tomllib.loads(read_text(LIMITS))["spec"] + tomllib.loads(read_text(OWN)).get("spec", [])
         values = read_values(a.folder)
         tables = {
             "results": results_table(a.folder, rows, values),

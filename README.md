@@ -2,7 +2,7 @@
 
 savanna-biquad is a differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2 at 1.2 V. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, and works from 1.14 to 1.26 V and from -20 to 85 C.
 
-Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift. This repository holds the whole filter as transistors, with the Q-setting core drawn in Magic and simulated from its extraction, a timed real-number SystemVerilog model for the chip's simulations, the benches and the sign-off configurations.
+Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift. A pin pd powers the filter down. This repository holds the whole filter as transistors, with the Q-setting core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn in Magic and simulated from its extraction, a timed real-number SystemVerilog model for the chip's simulations, the benches and the sign-off configurations.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, ports, operating conditions, trim table, every figure at every corner and the model's use. This file covers the design and how to build and check it.
 
@@ -10,23 +10,27 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, po
 
 The band-pass node (Ca) is driven by the input transconductor Gm5 and damped by Gm3, Gm1 integrates it onto the low-pass node (Cb), and Gm2 feeds the low-pass node back, so w0 = sqrt(Gm1 Gm2 / (Ca Cb)) and Q = w0 Ca / Gd, with Gd the damping of Gm3 plus the node losses. Ca and Cb are 1 pF differential, built as about 2 pF of grounded capacitance a side. Every transconductor is built from one unit: a 1 um / 0.2 um pair finger at 2.5 uA a side, with its tail, tail cascode and load fingers and rppd degeneration strips. gm_large has 28 units, Gm3 4 and Gm5 6, so all three share the pair density and the 2/gm share, and Q and the gain follow strip ratios.
 
+The bias copies the reference current into every tail and load, but its voltage levels do not follow it. A chip's reference is only good to about 10%, and a level made as iref times a resistor would move every stack's height with it. The levels instead come from a weak-inversion beta multiplier, whose PTAT current (about 6 uA) across rppd gives drops that rise with temperature like the tails' saturation voltage, and from a resistor tap between vdd and vcm for vcasn. The filter meets its rows with iref anywhere from 9 to 11 uA (make iref, doc/runs.md).
+
+With pd high the tails' gate line is held at vss and the iref pin at vdd, so the chip's reference (a PMOS mirror output) carries no current, the loads' gate line is tied to vcm so every integrator node sits at vdd, and the cascode and bias lines are held at rails. A 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near their level, which keeps the wake-up short. The filter then draws 0.58 uA at typical.
+
 ## Cells
 
 | Cell | Source | Job |
 |---|---|---|
-| gm_large | cells/gm_large.sch | Gm1 and Gm2: cascoded NMOS pair with two rppd strips of degeneration, cascoded tails, 70 uA a side, about 130 uS |
+| gm_large | cells/gm_large.sch | Gm1 and Gm2, both in the core: cascoded NMOS pair with two rppd strips of degeneration, cascoded tails, 70 uA a side, about 130 uS |
 | gm_small | cells/gm_small.sch | Gm3, the damping: 4 units (10 uA a side) and 12 strips |
 | gm_input | cells/gm_input.sch | Gm5, the input: 6 units (15 uA a side) and 7 strips, sized for unity gain at F0 |
 | cmfb | cells/cmfb.sch | common-mode feedback, 1 MOhm rhigh sensing bridged by 200 fF, NMOS error pair, PMOS output diode |
-| cap_trim | cells/cap_trim.sch | grounded cap_cmim of 75 fF units: a fixed part (parameter nfix, 11 in the filter) and a 4-bit binary bank of 15 unit cells, each with its own NMOS switch |
+| cap_trim | cells/cap_trim.sch | grounded cap_cmim of 75 fF units: a fixed part (parameter nfix, 8 in the filter) and a 4-bit binary bank of 15 unit cells, each with its own NMOS switch |
 | buffer | cells/buffer.sch | NMOS source followers, 36 uA a side, into 1 pF a side |
-| bias | cells/bias.sch | reference diode on iref, PMOS load replica, and a pair replica that makes vcm track the pair's Vgs |
-| biquad_core | spice/biquad_core.spice, layout/biquad_core.tcl | Gm2, Gm3, the band-pass CMFB, Ca and Cb; drawn |
-| biquad | spice/biquad.spice | the core with Gm1, Gm5, the low-pass CMFB, the buffer and the bias |
+| bias | cells/bias.sch | reference diode on iref, PMOS load replica, a PTAT beta multiplier with its start-up for the levels, a pair replica under vcm, and the power-down switches |
+| biquad_core | spice/biquad_core.spice, layout/biquad_core.tcl | Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb; drawn |
+| biquad | spice/biquad.spice | the core with Gm5 and its input coupling, the low-pass CMFB, the buffer and the bias |
 
-The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, and the cap_trim sheet by cells/cap_trim_sheet.py, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. Gm1 is not drawn, so spice/biquad.spice gives its inner nets the wiring capacitance that its drawn twin Gm2 extracts.
+The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, the cap_trim sheet by cells/cap_trim_sheet.py and the bias sheet by cells/bias_sheet.py, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. The nets outside the core carry estimated wire loads (cparasitic) in spice/biquad.spice.
 
-The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It places the kit's devices with common-centroid input pairs, the degeneration strips of Gm2 and Gm3 interdigitated in one array with dummies at both ends, and Ca and Cb as arrays of unit capacitors with the bank bits spread through them. The block is 60,343 um2 (signoff's area figure). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
+The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It stacks, from bottom to top, Cb, Gm1, Gm3 with the band-pass CMFB, Gm2 and Ca, so Gm1 and Gm2 each have their own capacitor array on one side and Gm3 on the other. Gm1 is Gm2's rows turned upside down. Each transconductor is its own group, with its input pair cross-coupled over two rows and its degeneration strips between dummies, and a vss rail over a substrate tie separates neighbouring groups. In every wiring channel the p net and its twin take mirrored tracks, and the vertical spines run in a mirrored bundle on the axis. Ca and Cb each interleave their p and n unit columns with both centroids on the axis, with the bank bits spread through the array. The block is 172.8 um by 324.6 um (56,094 um2, signoff's area figure), and its extraction holds 3.9 pF of wiring. `make core-report` extracts the core and prints, with layout/core_report.py, the largest coupling between inner nets of two transconductors, the two totals of every differential net pair and the area (doc/runs.md). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
 
 ![layout of biquad_core](doc/core_layout.png)
 

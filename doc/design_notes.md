@@ -97,3 +97,43 @@ The model's first testbench checked F0 at codes 7 and 12. Both codes have trim0 
 ## Model bench bring-up
 
 Three faults of the model bench itself showed on its first runs at typical. ngspice read `code$c.dat` in a `wrdata` line as the variable `c.dat`, so every code's response went to one file named `code`; the name is now written `code{$c}.dat`. The first estimate of a3 read 2.31 against a true 2.40 in a synthetic test, because the cubic also compresses the output's own tones; the bench now takes that compression back out before it divides. A two-tone run that fails would leave the offset run's record in place, so the bench now refuses output tones below a tenth of the input tones instead of fitting a3 to noise. The planted faults were checked with `signoff run --only faults`, which also reruns the whole clean spec on one core and stopped at signoff's time-out after 60 minutes; in the whole run the faults check reuses the clean figures and takes about 3 minutes.
+
+## Bias levels that follow the reference current
+
+Every level of the second cut's bias was a copy of iref across an rppd resistor, so vcm moved about 3.5 mV for each percent of iref while the saturation voltages stayed where they were. With 9 uA at fast_hot the tail cascode kept 19 mV and IM3 fell to -39.9 dBc, and with 11 uA at slow_hot the CMFB error pair kept 7.6 mV. The levels now come from a weak-inversion beta multiplier (a PTAT current of about 6 uA through rppd) and from a tap of vdd - vcm, so they no longer follow iref. Four tries went before that:
+
+- Drops that were purely PTAT could not hold both fast_cold, where the tails need their room, and slow_hot, where the CMFB error pair does. The 30 mV margin is fixed while the saturation voltages are PTAT, and a prototype missed by 5 to 25 mV. The chain now mixes a PTAT share with the tap of vdd - vcm.
+- A current of (vdd - Vgs) / R moved the wrong way with process (low at slow) and was dropped.
+- vcasn fed from a PMOS PTAT source had 0.15 V across that source at slow_hot against about 0.13 V of saturation voltage. vcasn is now a resistor tap from vdd, and the PTAT source feeds vcm, which has 0.25 V of room.
+- Once the multiplier's NMOS ran deep in weak inversion, the start-up device (gate on the multiplier's gate line) could not pull its node low, so the start-up stayed half on at slow_cold and lifted vcm by about 40 mV. The start-up now compares a copy of one multiplier finger against a long PMOS pull-up.
+
+The multiplier's drop is not Ut ln 8 (54 mV at typical) but 61 to 78 mV, because its mirror's two sides sit at different drain voltages, and it moves with process. Its resistor was set by simulation, and the start-up bench prints the drop after each start so that a dead loop shows.
+
+## Power-down current and wake-up
+
+The first power-down drew 1.4 uA at typical. The tails leaked with vbnc held at vcm, the keep-alive divider for vcm took 0.5 uA, and the loads' gates leaked with vbp at vss. vbnc is now pulled to vss with the level chain opened below vcm, the keep-alive is 3.6 MOhm of rhigh (0.33 uA), and vbp is tied to vcm, which leaves 0.58 uA at typical. With vbp at vss the wake-up took 2.4 us, because the load gate line (about 17 pF) recovered through the degenerated replica diode. Holding vbp at vcm in power-down brought it to 0.86 us at typical.
+
+## Drawing Gm1 as Gm2's twin
+
+Six faults of the redrawn core showed on the way to the present drawing.
+
+- A rail reached from the rows above and below made their Metal1 drops overlap, which shorted gm_large's tail drains to vss (LVS). Only one shared net per channel now takes such a rail, and a pair whose rails fall in different halves of the channel gets a short track that joins its two spines.
+- Rails ordered as p nets, shared nets and n nets gave the two nets of a pair different neighbours (source nets up to 17% apart). The channels now hold mirrored half-tracks, with each row's first nets placed nearest to that row.
+- Reversing Gm1's channels put its output rails beside its gate rails, which coupled the nodes directly by 11 fF and left Gm1 at +0.01 degrees against -0.49 for Gm2. The order "nearest to its own row" lets Gm1's direct coupling cancel Gm2's crossed one.
+- The first 0.26 um rails failed the via end rules (M2.c1, V1.c1). Drops now run 0.15 um past the rail centre and rails 0.05 um past the drops.
+- A vss shield between Gm2 and Ca unbalanced bpp against bpn by 9%, so it was left out there. Ca has no transconductor on its far side.
+- Moving the node spines onto the axis saved only about 20 fF of node wiring and worsened the balance of the pairs to 5.4%, so it was undone.
+
+The fixed capacitor went from 11 to 8 units a side for the new node. Seven sent fast_cold to code 15.
+
+## Model from block runs
+
+The model's cubic terms first came from a DC sweep of each cell in place. At slow_hot that left the model 6.9 dB optimistic on IM3, because it missed the nonlinearity of the node capacitance (+0.8% at 0.1 V offset) and a strongly expansive loss on the low-pass node. The bench now measures each block's admittance at 20 MHz at 13 offsets from its operating point and fits the cubic to that. Icarus also needed two workarounds in the model and its testbench: real-array locals in an automatic task crashed vvp, and two reads of the model's arrays in one expression stopped its code generator.
+
+## Integrators lag 0.35 degrees at fast_hot
+
+Drawn as twins, Gm1 and Gm2 lag -0.25 degrees in place at typical and -0.35 at fast_hot (make loop_phase and the same bench at slow_cold and fast_hot, extracted core), against an aim of +-0.3 degrees. make phase splits one gm_large integrator's phase on the schematic. The pair's gate-drain feedforward through the cascode lags about 0.46 degrees at every corner, the tail cascodes' drain capacitance at the sources leads by 0.35 (typical) to 0.30 (fast_hot), and the poles at the pair drains and sources lag about 0.25 to 0.29 more. fast_hot has the lowest Rs, so the least lead. Resizing the stack would move height from one device to the next where the stacks keep only 32 to 40 mV, so the attempts added capacitance that carries no current.
+
+- A floating cap_cmim across the two sources gave +0.15 to +0.43 degrees on the schematic. Magic's cap_cmim generator draws nothing under 2 um, so one small capacitor cannot be drawn symmetrically, and a symmetric pair over-corrects.
+- A 3 um cap_cmim (about 14 fF) from each source to vss, drawn at the ends of the tail rows, brought fast_hot to -0.13/-0.02 degrees but pushed Gm2 to +0.30 at slow_cold.
+- A 2 um cap_cmim (6.3 fF) from each source to vss put every corner within -0.22 to +0.16 degrees, with Q about 3.5% lower and the gain at F0 0.33 dB lower at every corner (this was run on the earlier bias). It was not kept. It holds the loop's phase by a lead that cancels a lag, which the architecture's revision after the first cut rules out because the two terms track different parameters (Rs C against Cgd / Gm), and Gm3 and Gm5 would need 1 to 2 fF for the same lead, below the smallest cap_cmim, so the three cells would no longer be scaled replicas. With the present bias it would also take the gain at slow_hot with 11 uA of reference current toward the -1.5 dB limit.
