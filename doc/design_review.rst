@@ -339,3 +339,99 @@ filter with the core extracted. The findings and what became of them:
      - minor
      - 30 fF on each of bpp, bpn, lpp and lpn and 50 fF on vbnc in spice/biquad.spice.
      - ac at every corner in CI.
+
+A second reading of the landed second cut, by a reviewer who had no part in it, found four
+more faults. Each was checked again by simulation or by a run of the alternative before it
+was kept: the sign-off configuration by a run of the alternative, the model bench by reading
+it, the reference-current cases by runs at 8, 10 and 12 uA. Figures in the fix column name
+their run; doc/runs.md holds the records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - AR9
+     - Every bias level was iref times an rppd resistance, so vcm moved about 3.5 mV for
+       each percent of iref. At fast_hot with 9 uA the tail cascode kept 19 mV and IM3 was
+       -39.9 dBc. At slow_hot with 11 uA the CMFB error pair kept 7.6 mV, and with 12 uA
+       it was 17 mV into triode. Q moved from 5.65 to 4.64 at typical between 8 and 12 uA.
+     - serious
+     - The levels come from a weak-inversion beta multiplier (a PTAT current across rppd)
+       and from a tap of vdd - vcm, and only the tail and load currents copy iref. With
+       9, 10 and 11 uA every binding row holds at every corner, every stack device keeps
+       at least 31 mV beyond saturation at the five corners (schematic), and Q spans 4.46
+       to 5.29 on the schematic. The aim of Q within 4.5 to 5.5 is missed at slow_hot with
+       11 uA (three attempts in doc/design_notes.md). The datasheet states the range.
+     - make iref (ac and im3 on the extracted core, headroom on the schematic, 9 and 11 uA
+       at every corner); make headroom; the rows of the filter at 10 uA in CI.
+   * - AR10
+     - The drawn core coupled Gm2's inner nets to Gm3's by up to 18.5 fF and bpp to lpp by
+       19.3 fF a side, its halves differed by up to 53%, Gm2 lagged 0.83 degrees in place
+       while the undrawn Gm1 led, and Ca_p and Ca_n sat at opposite ends.
+     - serious
+     - Gm1 moved into the core and is drawn as Gm2's rows turned upside down, with the same
+       neighbours. Each transconductor is its own shielded group with mirrored channels,
+       and Ca and Cb interleave their p and n columns. From the extraction, the largest
+       coupling between inner nets of two transconductors is 0.002 fF, the band-pass to
+       low-pass coupling cancels to about 0.03 fF, the two nets of every differential pair
+       agree within 2.34%, and the block is 56,094 um2. Gm1 and Gm2 sit within -0.15 to
+       -0.29 degrees of -90 at four corners and at -0.35 at fast_hot, against an aim of
+       +-0.3 (attempts in doc/design_notes.md).
+     - signoff/core.toml (DRC, LVS, extraction, core_q at every corner, the planted layout
+       fault) in CI; make core-report; make loop_phase.
+   * - AR11
+     - The model bench filled the model's F0 table from the filter's own AC search and
+       compared the model with that table, so model_f0 could not fail on the model's
+       accuracy, and nothing compared Q, gain or a3.
+     - serious
+     - The model takes its figures from block runs in place at each corner: the node
+       admittances at every code and Gm1 and Gm2 with their phases from two current
+       injections, Gm5 with its input coupling and the buffer from an input run, and each
+       block's cubic term from its admittance at 13 offsets. It computes F0, Q and the gain
+       from the two-integrator equations, and the bench compares them with the filter's
+       own AC search (F0 at the best and a distant code, Q and gain at the best code).
+       Tests scale Gm1 to make the model 3% high and 3% low, and both fail.
+     - model bench in CI (row model_f0, and rows of our own model_q, at most 1%, and
+       model_gain, at most 0.1 dB); tests/test_model_bench.py.
+   * - AR12
+     - The core's own configuration listed the undrawn cells, so signoff judged core_q on
+       the schematic, and the project had listed that as a fault of the tool.
+     - serious
+     - signoff/core.toml lists only biquad_core, with an LVS schematic that make builds
+       from the core and its cells, and takes the other cells' netlists as includes, so
+       core_q is judged on the extraction. The 'tool:' row is gone from signoff/pending.
+     - signoff/core.toml in CI.
+   * - M6
+     - The reference pin was every tail's gate line and sat at 0.156 V at fast_hot, so 1 mV
+       of ground difference between the bias diode and a tail moved that tail by about 3%.
+     - minor
+     - The tails' gate line vbn is now a net of its own, joined to the pin through the
+       power-down switch. The ground return matters once the bias is drawn, and the bias
+       is not drawn yet.
+     - none yet; the drawing of the whole filter.
+   * - M7
+     - vcm, a node of about 33 kOhm, also biased Gm5's gates through 500 kOhm, so about 12%
+       of an input common mode between 0.3 and 100 MHz reached the CMFB's reference.
+     - minor
+     - Not changed in this cut. vcm now also carries the 3.6 MOhm power-down divider, and
+       its impedance was not measured again.
+     - make cmstep-range (input common-mode steps), not rerun on this cut.
+   * - M8
+     - The degeneration strips come in three lengths (9.5, 9.9 and 10.1 um), so the Gm
+       ratios also depend on the rppd end resistance.
+     - minor
+     - Not changed. The lengths set Q and the gain at F0 on the closed loop, and the rows
+       hold at every corner and crossing.
+     - ac (rows q and gain_f0) at every corner in CI.
+   * - M9
+     - A code chosen at 27 C leaves F0 +1 to +2% at -20 C and -5 to -6% at 85 C.
+     - minor
+     - The static trim meets the F0 row only with the code chosen at the corner's
+       temperature. The fourth-order channel's tuning loop, which is not built yet, answers
+       this.
+     - signoff/pending (channel).

@@ -73,9 +73,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 wi
 On a fresh machine, each of these two commands does all the set-up and then its job:
 
     bash .ci/run ac      # the main job: AC response at typical, prints F0, Q and gain at the best code
-    bash .ci/run         # the tests: the project's own tests, then signoff run on every configuration
+    bash .ci/run         # the main job from a clean build folder, then the tests: the project's own tests and signoff run on every configuration
 
-Once set up, the test command is `make test` (about 33 minutes on eight cores, most of it in the two-tone runs), and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make headroom`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
+Every make target that runs signoff first builds what its configuration names (the cell netlists, the core's layout and the core's LVS schematic).
+
+Once set up, the test command is `make test` (about 33 minutes on eight cores, most of it in the two-tone runs), and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make iref`, `make headroom`, `make pd-levels`, `make core-report`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
 
 After a whole `signoff run signoff/biquad.toml`, `make plots` draws the datasheet's plots from its folder and `python3 doc/tables.py` types its figures into the tables of this file and of the datasheet, so both come from the same run.
 
@@ -85,9 +87,9 @@ The specification also asks for a script of our own that measures two of the kit
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and the two scripts that type out the transconductor and cap_trim sheets |
+| cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and the three scripts that type out the transconductor, cap_trim and bias sheets |
 | spice | hand-written SPICE of biquad_core and biquad |
-| layout | the Magic Tcl script that draws biquad_core, the marker step for the resistors, and the script that draws the layout picture |
+| layout | the Magic Tcl script that draws biquad_core, the marker step for the resistors, the script that draws the layout picture, and core_report.py, which reads the core's extraction |
 | benches | ngspice decks of the sign-off benches and the headroom run, their shared fixture and trim search, measure.py, which reads the transient and loop-gain records, and model.py with its decks in benches/model, the model bench |
 | benches/extra | decks, configuration and runner of the runs outside CI |
 | model | the real-number SystemVerilog model, its testbench, and the tone and two-tone harnesses that the model bench and the model sweep drive |

@@ -1,6 +1,6 @@
 # savanna-biquad datasheet
 
-savanna-biquad is a fully differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, runs from one 1.2 V supply and a 10 uA reference current, and drives 1 pF a side. A 4-bit trim code on static pins sets F0 against process and temperature. The filter contains no logic and no clock.
+savanna-biquad is a fully differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, runs from one 1.2 V supply and a 10 uA reference current (9 to 11 uA), drives 1 pF a side and has a power-down pin. A 4-bit trim code on static pins sets F0 against process and temperature. The filter contains no logic and no clock.
 
 Every transconductor is a cascoded NMOS pair with rppd degeneration, so F0 follows an rppd-times-cap_cmim product and Q and the gain follow ratios of rppd strips. The trim switches binary-weighted cap_cmim units onto both integrating capacitors.
 
@@ -15,9 +15,9 @@ Every transconductor is a cascoded NMOS pair with rppd degeneration, so F0 follo
                         |
                      buffer (NMOS followers) ---> out, 1 pF a side
 
- drawn core (biquad_core): Gm2, Gm3, the band-pass CMFB, Ca and Cb with their banks
+ drawn core (biquad_core): Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb with their banks
  each node: CMFB amplifier (cmfb) on part of every load on that node
- bias: iref -> tail line vbn, tail cascode line vbnc, load line vbp, vcasn and vcm
+ bias: iref -> tail line vbn and load line vbp; PTAT beta multiplier -> vbnc, vcm, vcasn; pd
 ```
 
 The transfer function at the buffered output is
@@ -33,7 +33,8 @@ with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb))
 | inp, inn | input | differential input, AC-coupled through about 1 pF a side, any common mode from 0.1 to 1.1 V |
 | outp, outn | output | buffered band-pass output, 0.49 to 0.53 V common mode over the corners, for 1 pF a side |
 | trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd; a higher code adds capacitance and lowers F0 |
-| iref | input | 10 uA reference current flowing into the pin |
+| iref | input | 10 uA reference current flowing into the pin, from a PMOS mirror output; held at vdd in power-down |
+| pd | input | power-down, static, high at vdd: off |
 | vdd, vss | supply | 1.2 V nominal |
 
 ## Operating conditions
@@ -42,7 +43,7 @@ with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb))
 |---|---|
 | supply | 1.14 to 1.26 V |
 | temperature | -20 to 85 C |
-| reference current | 10 uA into iref |
+| reference current | 9 to 11 uA into iref (10 uA nominal) |
 | load | 1 pF a side |
 | input level | 100 mV peak-to-peak differential a tone for the IM3 row |
 | source | 1 kOhm a side in every bench, like a follower output |
@@ -51,7 +52,7 @@ The corners of every table are those of the specification: typical (tt, 1.20 V, 
 
 ## Figures
 
-Every figure in this section comes from one sign-off run, `signoff run signoff/biquad.toml`, named below the table. Its benches simulate the filter in ngspice with the core (Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn and extracted, and every other cell as a schematic with junction areas and estimated wire loads. The mismatch rows use 30 fixed seeds at typical, in the same netlist. The model row compares the model with those transistor runs, and the Source column says which netlist each figure comes from.
+Every figure in this section comes from one sign-off run, `signoff run signoff/biquad.toml`, named below the table. Its benches simulate the filter in ngspice with the core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn and extracted, and every other cell as a schematic with junction areas and estimated wire loads. The mismatch rows use 30 fixed seeds at typical, in the same netlist. The model row compares the model with those transistor runs, and the Source column says which netlist each figure comes from.
 
 <!-- tables.py: results -->
 | Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
@@ -77,7 +78,7 @@ Every figure in this section comes from one sign-off run, `signoff run signoff/b
 
 Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit and the one that carries these tables differ only in documents, plots, comments and size notes, and in a check of the model bench that refuses a two-tone record without its tones.
 
-The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of a 1 us supply ramp until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
+The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs: from the end of a 1 us supply ramp, and from pd falling with the supply up. Each runs until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
 
 ![AC response at every corner](ac_response.png)
 
@@ -113,6 +114,23 @@ Adjacent codes are 2.8 to 4.4% apart at typical, slow_hot and fast_cold (make tr
 
 ![gain at every trim code, typical](trim_response.png)
 
+## Power-down
+
+With pd high the bias holds the tails' gate line at vss, so every tail, CMFB amplifier and buffer sink is off, and the iref pin at vdd, so the reference that feeds it carries no current. The loads' gate line is tied to vcm, which turns the PMOS loads into pull-ups, so every integrator node sits at vdd. The cascode and bias lines are held at rails, and a 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near 0.89 V, which shortens the wake-up. The supply current in power-down is a row of the table of figures (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage of the large tails and followers).
+
+The levels in power-down, from an operating point with pd high (make pd-levels, schematic, typical):
+
+| Net | Level |
+|---|---|
+| bpp, bpn, lpp, lpn, the CMFB outputs | 1.20 V (vdd) |
+| outp, outn | 1.03 V (followers with their sinks off) |
+| vcm, vcasn, vbp, Gm5's gates | 0.89 V |
+| the transconductors' pair drains and sources | 0.75 to 0.84 V |
+| vbn, vbnc, the tails' drains | vss |
+| iref | vdd |
+
+After pd falls the filter is back within 1% of its pilot tone in the start-up row's time (the figure is the worse of a supply ramp and a wake-up). The trim pins may stay at their code in power-down.
+
 ## Power, noise and area
 
 Power and noise are in the table of figures. The drawn core measures 251.3 um by 240.2 um (60,343 um2), and its extraction puts 3.4 pF of wiring capacitance on its nets. The other cells (Gm1, Gm5, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
@@ -121,13 +139,15 @@ Power and noise are in the table of figures. The drawn core measures 251.3 um by
 
 ## Model
 
-`model/biquad.sv` is a timed real-number SystemVerilog model of the filter with the ports of `biquad`: the inputs and outputs and the supply as reals (iref in amperes), the trim pins as logic. It steps two integrators by the trapezoidal rule with w0 prewarped, so the discrete peak lies exactly at the table's F0, and adds a cubic term, the offset and the common mode at the output:
+`model/biquad.sv` is a timed real-number SystemVerilog model of the filter with the ports of `biquad`: the inputs and outputs and the supply as reals (iref in amperes), the trim pins and pd as logic. It is built from the figures of the filter's blocks, not from the filter's response. The band-pass node (Ca, damped by Gm3 and the node's loss) and the low-pass node (Cb, with its loss) are two integrators joined by Gm1 and Gm2, fed by Gm5 through the input coupling, and read out through the buffer:
 
-    dx1/dt = (w0/Q) (K u - x1) - w0 x2,   dx2/dt = w0 x1,   y = x1 + a3 x1^3
+    Ca dv1/dt = k Gm5 u - Gd v1 - Gm2 v2,   Cb dv2/dt = Gm1 v1 - G_lp v2,   y = A_buf v1
 
-The parameter file of a corner holds the F0 of every code, Q, the gain at F0, the output offset, a3 and the output common mode. The model bench writes one at every corner from runs of the filter (build/signoff/biquad/spec/model/CORNER/model.params). Give it as the parameter `PARAM_FILE` or the plusarg `+params=FILE`; the step is the parameter `STEP_NS` (0.1 ns by default, at least 20 steps a period at the highest F0). The model stops with a message on a bad file or step. An X or Z on a trim pin makes both outputs NaN, and below `VDD_MIN` (1.0 V) or `IREF_MIN` (5 uA) the outputs sit at vss.
+with k the input coupling ratio, so w0 = sqrt((Gm1 Gm2 + Gd G_lp) / (Ca Cb)), Q = w0 Ca Cb / (Ca G_lp + Cb Gd) and H(j w0) = A_buf k Gm5 (j w0 Cb + G_lp) / ((j w0 Ca + Gd)(j w0 Cb + G_lp) + Gm1 Gm2), each with Ca, Cb, Gd and G_lp taken at the code. With G_lp small these are the architecture's w0 = sqrt(Gm1 Gm2 / (Ca Cb)), Q = w0 Ca / Gd and A_buf Gm5 / Gd. Every transconductor, both nodes and the buffer carry their own cubic term, so distortion arises inside the loop as in the filter. The loop's excess phase (the phases of Gm1 and Gm2 at 20 MHz) enters as the conductance that gives the same Q at the code's F0, Q / (1 - Q phi). The state is stepped every `STEP_NS` by the trapezoidal rule.
 
-The bench compares the model's F0, measured from its own output in Icarus, with the filter's at the best code and at the code farthest from it whose bit pattern is not its own reversal:
+The model bench writes a parameter file at every corner (build/signoff/biquad/spec/model/CORNER/model.params) from runs of single blocks in place in the filter, with the core extracted: two differential current injections at 20 MHz, one into each node, give the node admittances at all 16 codes and Gm1 and Gm2 with their phases; a run driven from the input gives Gm5, the input coupling and the buffer's gain; and each block's admittance at 13 offsets from its operating point gives its cubic term. Give the file as the parameter `PARAM_FILE` or the plusarg `+params=FILE`; the step is the parameter `STEP_NS` (0.1 ns by default). The model stops with a message on a bad file or step. An X or Z on a trim pin or on pd makes both outputs NaN, and below `VDD_MIN` (1.0 V) or `IREF_MIN` (5 uA) the outputs sit at vss. With pd high both integrators are cleared and both outputs sit at the output common mode; the transistor filter's outputs go to about 1.03 V instead, and its wake-up time is not modelled (the model runs from rest at the next step after pd falls).
+
+The bench then compares the model, simulated in Icarus, with the filter's own AC search: F0 at the best code and at the code farthest from it whose bit pattern is not its own reversal (row model_f0), Q and the gain at the best code (rows of our own, model_q and model_gain). The model's IM3 at the im3 bench's tones is printed beside the filter's, and gates nothing.
 
 <!-- tables.py: model -->
 | Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | filter IM3 (dBc) |
@@ -139,7 +159,7 @@ The bench compares the model's F0, measured from its own output in Icarus, with 
 | fast_hot | 10 | 20.149 | 20.150 | 1 | 27.690 | 27.694 | 0.016 | 5.40 | 0.55 | -3.86 | -43.1 |
 <!-- end -->
 
-a3 is set from the worse of the two-tone products of the transistor run at the corner's best code, and the model then repeats that IM3. Its sign is taken as compressive and is not measured, because in the filter the distortion arises inside the loop and the phases of the two products fit no memoryless cubic. The model has no noise, no mismatch, no common-mode behaviour and no start-up time, and its offset is the systematic one, below 0.1 uV at every corner in a circuit with no mismatch, while the random offset has a sigma of 2.58 mV (mismatch row). Runs on the model alone (make model-sweep) are in the record of runs.
+The model has no noise, no mismatch, no common-mode loops and no start-up time, and its offset is the systematic one, below 0.1 uV in a circuit with no mismatch, while the random offset is the mismatch row's. Runs on the model alone (make model-sweep) are in the record of runs.
 
 ## Runs outside CI
 

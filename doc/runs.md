@@ -2,6 +2,133 @@
 
 Runs made outside CI, with their figures and the command that made them. Each target runs `signoff sim` on the project's decks, so signoff supplies the models, temperature and supply of each corner. Unless a section says otherwise, the filter is simulated with the core drawn and extracted and every other cell as a schematic, exactly as in CI. Single-cell benches and runs that read device operating points by name use the schematic and say so. The targets of `mk/extra.mk` keep each corner's run in `build/extra/corners/NAME` and fail when a figure is missing or not a number.
 
+The first part holds the runs made on the present design: the bias whose levels do not follow iref, power-down, and the core redrawn with Gm1 as Gm2's twin. The second part holds runs of the previous cut (the iref-proportional bias, with Gm1 undrawn), which were not repeated on the present design. They are kept as they were, because no later run replaces them, and each of their figures belongs to that cut only.
+
+# Runs on the present design
+
+## Operating-point headroom
+
+`make headroom` prints vds - vdss of the worst device of each group at rest (trim code 7, 10 uA), at the five corners of the limits and the eight crossings of `runs/crossings.toml`, on the schematic. The crossings are ss with bcs passives at -20 C and 1.14 V, ff with wcs passives at 85 C and 1.26 V, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, and sf and fs at 1.14 V at -20 C and 85 C. The bias group holds the bias devices that are not diodes (their vds equals their vgs). Every device keeps at least 33.8 mV at the five corners and 29.9 mV at the crossings (the cascodes at ff with wcs passives at 85 C).
+
+| Group (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot | ss_bcs_cold | ff_wcs_hot | ff_low_hot | ss_high_cold | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gm1_pair | 70.6 | 83.4 | 55.2 | 86.4 | 52.9 | 81.7 | 55.5 | 38.8 | 98.2 | 77.1 | 47.2 | 76.7 | 45.8 |
+| gm1_cascode | 141.8 | 242.9 | 144.2 | 129.6 | 34.0 | 245.3 | 30.1 | 41.3 | 235.0 | 219.5 | 121.7 | 159.8 | 61.2 |
+| gm1_tail | 82.9 | 51.6 | 38.3 | 125.1 | 117.9 | 57.1 | 109.8 | 83.8 | 84.9 | 63.8 | 52.6 | 78.7 | 68.8 |
+| gm1_tail_cascode | 67.6 | 51.2 | 37.1 | 99.1 | 84.1 | 49.7 | 85.6 | 54.8 | 80.7 | 56.8 | 42.9 | 63.0 | 47.7 |
+| gm1_load | 145.5 | 117.3 | 80.6 | 207.7 | 169.4 | 120.9 | 166.9 | 121.3 | 165.4 | 124.9 | 87.7 | 150.7 | 114.6 |
+| gm1_controlled_load | 148.5 | 119.1 | 83.9 | 210.6 | 173.1 | 122.6 | 171.0 | 124.4 | 168.1 | 126.9 | 90.9 | 152.7 | 117.9 |
+| gm2_pair | 70.5 | 83.4 | 55.1 | 86.3 | 52.7 | 81.7 | 55.4 | 38.6 | 98.2 | 77.1 | 47.0 | 76.7 | 45.7 |
+| gm2_cascode | 141.6 | 243.0 | 144.0 | 129.5 | 33.8 | 245.3 | 29.9 | 41.1 | 235.0 | 219.5 | 121.5 | 159.8 | 61.0 |
+| gm2_tail | 82.9 | 51.6 | 38.3 | 125.1 | 118.0 | 57.1 | 109.9 | 83.8 | 84.9 | 63.8 | 52.6 | 78.7 | 68.8 |
+| gm2_tail_cascode | 67.7 | 51.1 | 37.2 | 99.2 | 84.3 | 49.7 | 85.7 | 55.0 | 80.7 | 56.8 | 43.1 | 63.0 | 47.9 |
+| gm2_load | 145.6 | 117.3 | 80.7 | 207.9 | 169.7 | 120.9 | 167.1 | 121.5 | 165.4 | 124.9 | 87.9 | 150.7 | 114.8 |
+| gm2_controlled_load | 148.5 | 119.1 | 84.0 | 210.6 | 173.3 | 122.6 | 171.1 | 124.5 | 168.1 | 126.9 | 91.0 | 152.7 | 118.0 |
+| gm3_pair | 70.6 | 83.4 | 55.2 | 86.4 | 52.9 | 81.7 | 55.5 | 38.8 | 98.2 | 77.1 | 47.1 | 76.7 | 45.8 |
+| gm3_cascode | 141.6 | 243.0 | 144.0 | 129.5 | 33.8 | 245.3 | 29.9 | 41.1 | 235.0 | 219.5 | 121.5 | 159.8 | 61.0 |
+| gm3_tail | 82.9 | 51.6 | 38.3 | 125.1 | 117.9 | 57.1 | 109.8 | 83.8 | 84.9 | 63.8 | 52.6 | 78.7 | 68.8 |
+| gm3_tail_cascode | 67.6 | 51.2 | 37.1 | 99.1 | 84.1 | 49.7 | 85.6 | 54.8 | 80.7 | 56.8 | 42.9 | 63.0 | 47.7 |
+| gm3_load | 145.7 | 117.4 | 80.9 | 208.0 | 169.8 | 121.0 | 167.3 | 121.7 | 165.6 | 125.0 | 88.0 | 150.8 | 114.9 |
+| gm3_controlled_load | 148.6 | 119.2 | 84.1 | 210.7 | 173.4 | 122.7 | 171.2 | 124.6 | 168.2 | 127.0 | 91.1 | 152.8 | 118.1 |
+| gm5_pair | 62.5 | 72.6 | 42.9 | 81.9 | 47.0 | 71.0 | 49.2 | 30.1 | 90.5 | 69.7 | 38.8 | 66.1 | 33.1 |
+| gm5_cascode | 141.7 | 243.0 | 144.0 | 129.5 | 33.8 | 245.4 | 30.0 | 41.1 | 235.0 | 219.5 | 121.5 | 159.8 | 61.0 |
+| gm5_tail | 83.5 | 52.2 | 39.3 | 125.4 | 118.4 | 57.8 | 110.3 | 84.5 | 85.3 | 64.2 | 53.3 | 79.4 | 69.8 |
+| gm5_tail_cascode | 75.1 | 61.2 | 48.3 | 103.3 | 89.5 | 59.7 | 91.4 | 62.8 | 87.9 | 63.6 | 50.5 | 72.8 | 59.3 |
+| gm5_load | 145.6 | 117.3 | 80.8 | 207.9 | 169.7 | 120.9 | 167.2 | 121.6 | 165.5 | 125.0 | 88.0 | 150.7 | 114.9 |
+| gm5_controlled_load | 148.6 | 119.2 | 84.1 | 210.7 | 173.4 | 122.7 | 171.2 | 124.6 | 168.2 | 127.0 | 91.1 | 152.8 | 118.1 |
+| cmfb_bp_pair | 111.0 | 73.5 | 44.1 | 182.4 | 152.9 | 79.0 | 147.6 | 95.5 | 131.3 | 132.4 | 104.0 | 63.2 | 33.8 |
+| cmfb_bp_tail | 342.0 | 294.5 | 280.7 | 400.4 | 389.5 | 298.8 | 382.7 | 328.0 | 355.5 | 309.8 | 297.5 | 324.2 | 311.0 |
+| cmfb_bp_diode | 290.4 | 372.5 | 283.8 | 280.3 | 190.5 | 371.2 | 192.3 | 189.8 | 373.1 | 302.1 | 212.2 | 350.9 | 262.3 |
+| cmfb_lp_pair | 111.1 | 73.5 | 44.2 | 182.5 | 153.0 | 79.0 | 147.7 | 95.6 | 131.3 | 132.5 | 104.1 | 63.2 | 33.8 |
+| cmfb_lp_tail | 342.0 | 294.4 | 280.8 | 400.4 | 389.7 | 298.8 | 382.8 | 328.1 | 355.5 | 309.8 | 297.6 | 324.2 | 311.1 |
+| cmfb_lp_diode | 290.4 | 372.5 | 283.7 | 280.2 | 190.4 | 371.1 | 192.3 | 189.8 | 373.1 | 302.1 | 212.1 | 350.9 | 262.2 |
+| buffer_follower | 526.3 | 565.2 | 472.5 | 572.4 | 476.7 | 560.8 | 483.7 | 421.4 | 621.3 | 547.8 | 453.7 | 532.0 | 439.3 |
+| buffer_sink | 433.8 | 371.5 | 386.7 | 481.0 | 499.3 | 375.8 | 492.4 | 434.4 | 435.5 | 387.6 | 404.2 | 401.7 | 417.0 |
+| bias | 102.1 | 67.1 | 57.5 | 144.0 | 140.7 | 73.0 | 132.2 | 104.2 | 102.4 | 81.9 | 74.8 | 93.3 | 86.4 |
+| worst | 62.5 | 51.1 | 37.1 | 81.9 | 33.8 | 49.7 | 29.9 | 30.1 | 80.7 | 56.8 | 38.8 | 63.0 | 33.1 |
+| worst group | gm5_pair | gm2_tail_cascode | gm3_tail_cascode | gm5_pair | gm3_cascode | gm1_tail_cascode | gm3_cascode | gm5_pair | gm1_tail_cascode | gm3_tail_cascode | gm5_pair | gm2_tail_cascode | gm5_pair |
+
+## Power-down levels
+
+`make pd-levels` takes an operating point with pd high at typical and fast_hot, on the schematic, and prints the supply current and the level of every named net. The supply current is 0.60 uA at typical and 7.25 uA at fast_hot (the power bench's transient gives 0.58 uA at typical).
+
+| Net | typical (V) | fast_hot (V) |
+|---|---|---|
+| bpp, bpn, lpp, lpn | 1.200 | 1.260 |
+| outp, outn | 1.034 | 1.093 |
+| vcm, vcasn, vbp, Gm5's gates | 0.891 | 0.914 |
+| Gm2's pair drain and source | 0.837 | 0.858 |
+| Gm5's pair source | 0.752 | 0.768 |
+| the band-pass CMFB's tail node | 0.969 | 1.011 |
+| iref pin | 1.219 | 1.275 |
+| vbn, vbnc, the tails' drains | below 1 mV | below 1 mV |
+
+The iref pin sits slightly above vdd because the bench's ideal 10 uA source keeps pushing its current through the pull-up. The tails' drains are held only by the off tails and their off cascodes, at leakage level.
+
+## Wiring of the drawn core
+
+`make core-report` extracts the core (`signoff extract`) and reads the netlist with layout/core_report.py. Largest coupling between inner nets of two different transconductors: 0.002 fF (the aim is below 2 fF; the previous drawing had 25.4 fF). Largest coupling of the CMFB to a transconductor: 1.71 fF (its tail node to Gm3's pair drain). The band-pass and low-pass nodes couple by 2.005 fF p to p and n to n and 1.979 fF crossed, so about 0.03 fF differentially (19.3 fF a side before). The block is 172.8 um by 324.6 um, 56,094 um2, with 3,922 fF of wiring. Totals of the two nets of each differential pair:
+
+| Pair | p total (fF) | n total (fF) | mismatch (%) |
+|---|---|---|---|
+| bpp/bpn | 279.31 | 279.17 | 0.05 |
+| lpp/lpn | 238.95 | 238.67 | 0.12 |
+| Gm1 sp/sn | 34.80 | 34.53 | 0.78 |
+| Gm1 dn/dp | 29.26 | 29.65 | 1.35 |
+| Gm1 ta/tb | 47.03 | 47.03 | 0.00 |
+| Gm1 lbp/lbn | 39.68 | 39.68 | 0.00 |
+| Gm1 lcp/lcn | 16.66 | 16.71 | 0.30 |
+| Gm2 sp/sn | 35.46 | 36.03 | 1.59 |
+| Gm2 dn/dp | 30.73 | 30.17 | 1.83 |
+| Gm2 ta/tb | 47.12 | 47.12 | 0.00 |
+| Gm2 lbp/lbn | 39.68 | 39.68 | 0.00 |
+| Gm2 lcp/lcn | 16.66 | 16.71 | 0.30 |
+| Gm3 sp/sn | 16.80 | 17.00 | 1.16 |
+| Gm3 dn/dp | 17.47 | 17.07 | 2.34 |
+| Gm3 ta/tb | 11.21 | 11.21 | 0.01 |
+| Gm3 lbp/lbn | 5.14 | 5.14 | 0.02 |
+| Gm3 lcp/lcn | 4.90 | 4.90 | 0.03 |
+| CMFB sense | 5.36 | 5.36 | 0.00 |
+| Gm1 and Gm2 load resistor midpoints | 4.48 | 4.48 | 0.05 |
+| Gm1 and Gm2 controlled load resistor midpoints | 2.23 | 2.27 | 2.06 |
+
+Every pair is within the 3% aim; the worst is Gm3's pair drains (2.34%).
+
+## Closed-loop excess phase
+
+The loop_phase bench (`benches/extra/run.sh --corners typical,slow_cold,slow_hot,fast_cold,fast_hot loop_phase ...`, the figures of `make loop_phase` at all five corners) reads each integrator's phase in place from two current injections at code 7, with the core extracted.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| F0 at code 7 (MHz) | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
+| Q at code 7 | 4.99 | 4.74 | 4.52 | 5.35 | 5.12 |
+| Gm1 in place (deg from -90) | -0.251 | -0.167 | -0.215 | -0.283 | -0.347 |
+| Gm2 in place (deg from -90) | -0.241 | -0.155 | -0.204 | -0.274 | -0.339 |
+| loop excess phase in place (deg) | 0.49 | 0.32 | 0.42 | 0.56 | 0.69 |
+| band-pass node loss (uS) | 4.49 | 4.77 | 5.22 | 4.34 | 4.79 |
+| low-pass node loss (uS) | 3.57 | 3.71 | 4.14 | 3.47 | 3.95 |
+
+The twins agree within 0.013 degrees. Both lag by more than the 0.3 degree aim at fast_hot (design notes).
+
+## Trim codes at the crossings
+
+`signoff sim runs/crossings.toml crossing_ac --corner <the eight crossings>` (the ac part of `make crossings`), extracted core, 10 uA. Every crossing lands on codes 3 to 13, so none needs an end code, and every binding ac row holds.
+
+| Crossing | F0 at code 7 (MHz) | code | F0 (MHz) | Q | gain (dB) |
+|---|---|---|---|---|---|
+| ss_bcs_cold | 23.92 | 13 | 20.02 | 4.87 | -0.12 |
+| ff_wcs_hot | 17.14 | 3 | 19.97 | 4.97 | -0.08 |
+| ff_low_hot | 22.41 | 11 | 19.84 | 4.82 | -0.46 |
+| ss_high_cold | 18.21 | 5 | 19.63 | 5.04 | 0.29 |
+| sf_low_cold | 20.71 | 8 | 20.02 | 4.85 | -0.12 |
+| sf_low_hot | 19.19 | 6 | 19.86 | 4.68 | -0.74 |
+| fs_low_cold | 20.77 | 8 | 20.08 | 4.95 | 0.08 |
+| fs_low_hot | 19.28 | 6 | 19.96 | 4.80 | -0.51 |
+
+The IM3 part of `make crossings` was not run on the present design.
+
+# Runs on the previous cut
+
 The runs were made on this cut before its last two adjustments: Gm1's estimated wire loads gained the couplings between its own nets that Gm2 extracts, and Gm5's strips went from 9.9 um to 10.1 um. Together these moved Q by about +1% and the gain by about -0.1 dB at every corner (ac bench, before and after). The closed-loop phase run, the trim step and the 200 mismatch seeds were made after them, and the other runs before. The single-cell phase run and the operating points do not depend on either. The figures of every row in CI come from CI's own run.
 
 ## Operating-point headroom
