@@ -19,6 +19,11 @@ viy_lp cmfb_lp_y jlp dc 0 ac 0
 vix_lp jlp cmfb_lp_x dc 0 ac 0
 iinj_lp 0 jlp dc 0 ac 0
 
+* A first guess for the CMFB outputs. Without it the operating point of the opened filter
+* fails at slow_cold (singular matrix in the extracted sense chains) and each of the run's
+* 22 operating points falls back to a slow transient one.
+.nodeset v(cmfb_bp_y)=0.6 v(cmfb_lp_y)=0.6
+
 .include $ROOT/benches/trim_search.inc
 
 .control

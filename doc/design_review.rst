@@ -363,10 +363,10 @@ their run; doc/runs.md holds the records.
      - serious
      - The levels come from a weak-inversion beta multiplier (a PTAT current across rppd)
        and from a tap of vdd - vcm, and only the tail and load currents copy iref. With
-       9, 10 and 11 uA every binding row holds at every corner, every stack device keeps
-       at least 31 mV beyond saturation at the five corners (schematic), and Q spans 4.46
-       to 5.29 on the schematic. The aim of Q within 4.5 to 5.5 is missed at slow_hot with
-       11 uA (three attempts in doc/design_notes.md). The datasheet states the range.
+       9 and 11 uA every binding row holds at every corner on the extracted core (Q 4.45
+       to 5.30, IM3 -43.8 dBc at worst), and every stack device keeps at least 31.4 mV
+       beyond saturation at the five corners (schematic). The aim of Q within 4.5 to 5.5
+       is missed at slow_hot with 11 uA, 4.45 (three attempts in doc/design_notes.md). The datasheet states the range.
      - make iref (ac and im3 on the extracted core, headroom on the schematic, 9 and 11 uA
        at every corner); make headroom; the rows of the filter at 10 uA in CI.
    * - AR10

@@ -163,19 +163,23 @@ The model has no noise, no mismatch, no common-mode loops and no start-up time, 
 
 ## Runs outside CI
 
-These runs are too long for CI or need device names, and are recorded with their commands in the record of runs (doc/runs.md), where each says whether it used the schematic or the extracted core.
+These runs are too long for CI or need device names, and are recorded with their commands in the record of runs (doc/runs.md), where each says whether it used the schematic or the extracted core. The first group was run on the present design. The second group was run on the previous cut (the bias whose levels followed iref, with Gm1 undrawn) and was not repeated, so its figures belong to that cut.
 
 | Run | Result |
 |---|---|
-| make headroom | every device is in saturation at rest at every corner and crossing; the stacks keep at least 15 mV (pair cascode at ff, wcs passives, 85 C) and the bias 8.8 mV (schematic) |
-| make crossings | every binding row holds at the eight crossings of process, supply and temperature, with codes 2 to 12 (extracted core) |
-| make im3-mismatch | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
-| make mismatch200 | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
-| make cascade | two filters in series keep their bias and gain at slow_cold and fast_hot |
-| make trimstep | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
-| make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
-| make noise-parts | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
-| make model-sweep | on the model: IM3 rises 2 dB for every dB of tone level and reaches -36 dBc at 149 mV pp a tone at fast_hot (192 mV at typical); F0 follows the table within 0.002% at all 16 codes |
+| make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.45 to 5.30, gain -1.16 to +0.70 dB, IM3 -43.8 dBc at worst, extracted core) and every stack device keeps at least 31.4 mV (schematic) |
+| make headroom | every stack device keeps at least 33.8 mV beyond saturation at rest at the five corners and 29.9 mV at the eight crossings (schematic, 10 uA) |
+| make pd-levels | with pd high every net sits at a rail or a held level; 0.60 uA at typical and 7.25 uA at fast_hot (schematic) |
+| make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.34%, 56,094 um2 (extracted core) |
+| loop_phase at five corners | Gm1 and Gm2 within -0.15 to -0.35 degrees of -90 in place, the twins within 0.013 degrees of each other (extracted core) |
+| crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
+| make im3-mismatch (previous cut) | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
+| make mismatch200 (previous cut) | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
+| make cascade (previous cut) | two filters in series keep their bias and gain at slow_cold and fast_hot |
+| make trimstep (previous cut) | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
+| make cmstep-range (previous cut) | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
+| make noise-parts (previous cut) | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
+| make model-sweep (previous model) | IM3 against tone level and the response at every code, on the model of the previous cut |
 
 ## Known limits
 

@@ -70,7 +70,7 @@ Controlled loads built from the fixed loads' 16 um / 2 um finger put about 3 pF 
 
 The first drawing of the bank used 86 fF units and one bottom-plate net and switch for each bit. The extraction put 23 to 80 fF on those nets, which stays in series with each bit's capacitors when it is off, so the bits were no longer binary. Adjacent codes moved F0 by 2.6% to 6.4%, and one crossing trimmed only to +2.5%. Every unit capacitor now has its own switch right beside it and its own short bottom-plate wire, so each bit's parasitic grows with its weight (5 to 6 fF a unit). The unit went down to 75 fF with 11 fixed units. The steps are now 2.8% to 4.4%, falling smoothly over the codes (make trimsweep).
 
-## Aims of this cut that are not met
+## Aims of the second cut that were not met
 
 Three aims of this cut stand short of their targets after the attempts recorded above.
 
@@ -136,4 +136,15 @@ Drawn as twins, Gm1 and Gm2 lag -0.25 degrees in place at typical and -0.35 at f
 
 - A floating cap_cmim across the two sources gave +0.15 to +0.43 degrees on the schematic. Magic's cap_cmim generator draws nothing under 2 um, so one small capacitor cannot be drawn symmetrically, and a symmetric pair over-corrects.
 - A 3 um cap_cmim (about 14 fF) from each source to vss, drawn at the ends of the tail rows, brought fast_hot to -0.13/-0.02 degrees but pushed Gm2 to +0.30 at slow_cold.
-- A 2 um cap_cmim (6.3 fF) from each source to vss put every corner within -0.22 to +0.16 degrees, with Q about 3.5% lower and the gain at F0 0.33 dB lower at every corner (this was run on the earlier bias). It was not kept. It holds the loop's phase by a lead that cancels a lag, which the architecture's revision after the first cut rules out because the two terms track different parameters (Rs C against Cgd / Gm), and Gm3 and Gm5 would need 1 to 2 fF for the same lead, below the smallest cap_cmim, so the three cells would no longer be scaled replicas. With the present bias it would also take the gain at slow_hot with 11 uA of reference current toward the -1.5 dB limit.
+- A 2 um cap_cmim (6.3 fF) from each source to vss put every corner within -0.22 to +0.16 degrees, with Q about 3.5% lower and the gain at F0 0.33 dB lower at every corner (this was run on the earlier bias). It was not kept. It holds the loop's phase by a lead that cancels a lag, which the architecture's revision after the first cut rules out because the two terms track different parameters (Rs C against Cgd / Gm), and Gm3 and Gm5 would need 1 to 2 fF for the same lead, below the smallest cap_cmim, so the three cells would no longer be scaled replicas. With the present bias it would also take the gain at slow_hot with 11 uA of reference current to about -1.49 dB (make iref gives -1.16 dB there without the capacitors), at the edge of the -1.5 dB limit.
+
+## Aims of the present cut that are not met
+
+Two aims of the present cut stand short after the attempts recorded above. The binding rows hold everywhere.
+
+| Aim | Best figure | Attempts |
+|---|---|---|
+| Q within 4.5 to 5.5 at every corner with iref at 9, 10 and 11 uA | 4.45 at slow_hot with 11 uA (make iref, extracted core); 4.46 on the schematic | R2 46 um with R6 78 um (Q 4.55 on the schematic, but the tail at slow_hot with 11 uA kept 27.4 mV and the cascode at fast_hot with 9 uA 29.5 mV); R2 44 um with R6 76 um (4.505, tail 29.6 mV); R2 45 um with R6 74 um (4.494, 30.0 mV). The kept R2 44 um with R6 72 um keeps every margin at 31.4 mV or more |
+| Gm1 and Gm2 within +-0.3 degrees of -90 at 20 MHz in place | -0.347 and -0.339 at fast_hot (loop_phase, extracted core) | a floating capacitor across the sources (cannot be drawn small and symmetric); 14 fF from each source to vss (+0.30 at slow_cold); 6.3 fF from each source to vss (met, not kept, see above) |
+
+At slow_hot with 11 uA, Q trades directly against the tail's margin there and the cascode's margin at fast_hot, because both follow the height that vcasn leaves the pair. The excess phase at fast_hot is the pair's own gate-drain feedforward, which only a lead that cancels it could meet.

@@ -6,6 +6,25 @@ The first part holds the runs made on the present design: the bias whose levels 
 
 # Runs on the present design
 
+## Reference current
+
+`make iref` runs the ac and im3 benches on the extracted core and the headroom bench on the schematic, with the reference current at 9 and 11 uA, at each of the five corners (the 10 uA figures are CI's). Every binding row holds at both currents and every corner: F0 at the best code 19.69 to 20.29 MHz, Q 4.45 to 5.30, gain -1.16 to +0.70 dB, IM3 -43.8 dBc at worst, and every stack device keeps at least 31.4 mV beyond saturation. The aim of Q within 4.5 to 5.5 is missed at slow_hot with 11 uA (4.45). The worst headroom column is the least margin of any device group at rest, with its group.
+
+| corner | iref_ua | code | f0_untrimmed_mhz | f0_mhz | q | gain_db | im3_dbc | worst_headroom_mv | worst_group |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 9 | 7 | 19.85 | 19.85 | 5.12 | 0.22 | -46.79 | 63.18 | gm5_pair |
+| typical | 11 | 8 | 20.45 | 19.77 | 4.86 | -0.16 | -49.41 | 61.82 | gm5_pair |
+| slow_cold | 9 | 4 | 17.79 | 19.93 | 4.96 | 0.03 | -46.94 | 53.25 | gm2_tail_cascode |
+| slow_cold | 11 | 5 | 18.28 | 19.69 | 4.65 | -0.46 | -49.60 | 46.51 | gm2_tail |
+| slow_hot | 9 | 2 | 16.49 | 20.01 | 4.82 | -0.56 | -44.25 | 39.48 | gm3_tail_cascode |
+| slow_hot | 11 | 3 | 16.98 | 19.75 | 4.45 (missed) | -1.16 | -44.73 | 31.99 | gm3_tail |
+| fast_cold | 9 | 13 | 24.03 | 20.09 | 5.30 | 0.70 | -45.27 | 82.52 | gm5_pair |
+| fast_cold | 11 | 14 | 24.75 | 20.15 | 5.07 | 0.39 | -47.99 | 81.18 | gm5_pair |
+| fast_hot | 9 | 10 | 22.26 | 20.29 | 5.14 | 0.11 | -43.79 | 31.41 | gm3_cascode |
+| fast_hot | 11 | 12 | 23.00 | 19.78 | 4.90 | -0.19 | -48.08 | 35.83 | gm3_cascode |
+
+The previous bias, with every level a copy of iref across rppd, left the tail cascode 19 mV at fast_hot with 9 uA (IM3 -39.9 dBc) and the CMFB error pair 7.6 mV at slow_hot with 11 uA, on the schematic.
+
 ## Operating-point headroom
 
 `make headroom` prints vds - vdss of the worst device of each group at rest (trim code 7, 10 uA), at the five corners of the limits and the eight crossings of `runs/crossings.toml`, on the schematic. The crossings are ss with bcs passives at -20 C and 1.14 V, ff with wcs passives at 85 C and 1.26 V, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, and sf and fs at 1.14 V at -20 C and 85 C. The bias group holds the bias devices that are not diodes (their vds equals their vgs). Every device keeps at least 33.8 mV at the five corners and 29.9 mV at the crossings (the cascodes at ff with wcs passives at 85 C).
