@@ -32,6 +32,11 @@ xdut inp inn outp outn trim0 trim1 trim2 trim3 iref pd vdd vss biquad
 cop outp vss 1p
 con outn vss 1p
 
+* 1 TOhm from every node to ground. Without it the operating point with pd high fails at
+* slow_cold, where most nets sit at a rail behind off devices, and ngspice falls back to a
+* transient one. It adds about 1 pA a volt a node, far below the leakage in power-down.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -380,7 +380,7 @@ their run; doc/runs.md holds the records.
        coupling between inner nets of two transconductors is 0.002 fF, the band-pass to
        low-pass coupling cancels to about 0.03 fF, the two nets of every differential pair
        agree within 2.34%, and the block is 56,094 um2. Gm1 and Gm2 sit within -0.15 to
-       -0.29 degrees of -90 at four corners and at -0.35 at fast_hot, against an aim of
+       -0.28 degrees of -90 at four corners and at -0.35 at fast_hot, against an aim of
        +-0.3 (attempts in doc/design_notes.md).
      - signoff/core.toml (DRC, LVS, extraction, core_q at every corner, the planted layout
        fault) in CI; make core-report; make loop_phase.

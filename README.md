@@ -60,11 +60,11 @@ The table is typed out by doc/tables.py from one sign-off run, the same run as t
 | input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 179 |  |  |  |  |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit and the one that carries these tables differ only in documents, plots, comments and size notes, and in a check of the model bench that refuses a two-tone record without its tones.
+@@RUN@@
 
-The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time runs from the end of the 1 us supply ramp until both node common modes, the output offset and the pilot tone's amplitude at the output have settled. 200 seeds on the schematic give an offset sigma of 2.92 mV (doc/runs.md). The stretch IM3 row is missed at fast_hot, where the transconductor stacks keep the least height at rest. Noise is judged at typical only.
+The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage) and the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB). The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 
-Two planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration typed as 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0, and the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp. The core's own configuration, signoff/core.toml, holds its DRC (zero errors in the kit's deck), its LVS match, its extraction, the planted layout fault and the locked row core_q. The extraction puts 3.4 pF of wiring capacitance on the core's nets. Runs outside CI (operating-point headroom at every corner and crossing, the crossings themselves, IM3 over mismatch, integrator and loop phase, two sections in series, trim and common-mode steps, the IM3 slope, the trim response, the noise contributions, 200 mismatch seeds and the sweeps on the model) are recorded in doc/runs.md.
+Two planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration typed as 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0, and the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp. The core's own configuration, signoff/core.toml, lists only the drawn core, so its locked row core_q is judged on the extraction, and it holds the core's DRC (zero errors in the kit's deck), its LVS match, its extraction and the planted layout fault (tests/faults/pair_gates_straight.patch, Gm2's upper pair row wired straight instead of crossed, which must fail LVS). The runs outside CI are recorded in doc/runs.md, with those of the present design first.
 
 ## Getting started
 
@@ -100,4 +100,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met is listed in signoff/pending, which CI prints. The stretch IM3 row (-44 dBc) is missed at fast_hot and at one crossing, where the transconductor stacks keep the least height at rest; it gates nothing, and the binding -36 dBc row keeps about 7 dB at fast_hot. The row core_q of the core's own configuration is also listed, with a reason that starts with 'tool:', because signoff reads it as met only on the schematic while the cells outside the core have no layout; the same Q, from the extracted core, is the binding row q of the filter. Two design aims were missed after three attempts each (doc/design_notes.md). The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met or not built is listed in signoff/pending, which CI prints. @@IM3@@ The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot), both in doc/design_notes.md. The filter has no logic, so it has no logic bench, reset test or synthesis flow.

@@ -133,7 +133,7 @@ After pd falls the filter is back within 1% of its pilot tone in the start-up ro
 
 ## Power, noise and area
 
-Power and noise are in the table of figures. The drawn core measures 251.3 um by 240.2 um (60,343 um2), and its extraction puts 3.4 pF of wiring capacitance on its nets. The other cells (Gm1, Gm5, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
+Power and noise are in the table of figures. The drawn core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) measures 172.8 um by 324.6 um (56,094 um2), and its extraction puts 3.9 pF of wiring capacitance on its nets. The other cells (Gm5 with its input coupling, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
 
 ![layout of biquad_core](core_layout.png)
 
@@ -183,4 +183,4 @@ These runs are too long for CI or need device names, and are recorded with their
 
 ## Known limits
 
-The stretch IM3 row is missed at fast_hot and at ff, 1.14 V, 85 C, by 0.1 to 0.9 dB. Two design aims were missed after three attempts each: 40 mV of saturation margin in every stack at the fast and hot corners, and a gain at F0 within 0.75 dB at every corner. The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner.
+@@IM3@@ Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current.
