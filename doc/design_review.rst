@@ -395,7 +395,8 @@ their run; doc/runs.md holds the records.
        block's cubic term from its admittance at 13 offsets. It computes F0, Q and the gain
        from the two-integrator equations, and the bench compares them with the filter's
        own AC search (F0 at the best and a distant code, Q and gain at the best code).
-       Tests scale Gm1 to make the model 3% high and 3% low, and both fail.
+       Tests scale Gm1 to make the model 3% high and 3% low, and both fail. In CI the model
+       agrees within 0.053% on F0, 0.17% on Q and 0.002 dB on the gain at every corner.
      - model bench in CI (row model_f0, and rows of our own model_q, at most 1%, and
        model_gain, at most 0.1 dB); tests/test_model_bench.py.
    * - AR12

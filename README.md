@@ -36,31 +36,35 @@ The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make l
 
 ## Results
 
-The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs. The Source column says which netlist each figure comes from.
+The table is typed out by doc/tables.py from one sign-off run, the same run as the datasheet's tables and plots, and that run is named below it. Every figure is from ngspice runs of the filter with the core drawn and extracted (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) and every other cell as a schematic with junction areas and estimated wire loads, at each corner of the locked limits. The mismatch figures are from 30 fixed seeds at typical in the same netlist. The model row compares the real-number model with those transistor runs. The Source column says which netlist each figure comes from.
 
 <!-- tables.py: results -->
 | Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
-| best trim code | | extracted core | 7 | 3 | 2 | 13 | 10 |
-| F0 before trim, code 7 (MHz) | | extracted core | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
-| Q | at least 4, at most 6 | extracted core | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
-| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
-| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.68 |  |  |  |  |
-| sigma of output offset (mV) | at most 4, typical | extracted core | 2.58 |  |  |  |  |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| supply power (mW) | at most 1, typical | extracted core | 0.571 |  |  |  |  |
-| model against filter on F0 (%) | at most 2 | model against extracted core | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
-| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.22 |  |  |  |  |
-| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
-| band-pass CM loop margin (deg) | at least 45 | extracted core | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
-| low-pass CM loop margin (deg) | at least 45 | extracted core | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
-| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 179 |  |  |  |  |
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.17 | 20.22 | 20.32 | 19.88 | 20.05 |
+| best trim code | | extracted core | 7 | 4 | 2 | 14 | 11 |
+| F0 before trim, code 7 (MHz) | | extracted core | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
+| Q | at least 4, at most 6 | extracted core | 4.99 | 4.81 | 4.65 | 5.17 | 5.01 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.04 | -0.21 | -0.85 | 0.53 | -0.04 |
+| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.66 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | extracted core | 2.55 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| supply power (mW) | at most 1, typical | extracted core | 0.585 |  |  |  |  |
+| model against filter on F0 (%) | at most 2 | model against extracted core | 0.014 | 0.045 | 0.053 | 0.040 | 0.015 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.00 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.0 | 18.2 | 17.9 |
+| band-pass CM loop margin (deg) | at least 45 | extracted core | 63.8 | 64.4 | 67.9 | 61.2 | 63.5 |
+| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.6 | 61.4 | 65.2 | 57.2 | 60.6 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.24 | 1.67 | 1.68 | 0.74 | 0.86 |
+| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 180 |  |  |  |  |
+| supply current in power-down (uA) | at most 1, typical | extracted core | 0.58 |  |  |  |  |
+| supply current in power-down, fast_hot (uA) | at most 10, fast_hot | extracted core |  |  |  |  | 7.30 |
+| model against filter on Q (%) | at most 1 | model against extracted core | 0.050 | 0.026 | 0.170 | 0.043 | 0.122 |
+| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0005 | 0.0005 | 0.0017 | 0.0008 | 0.0002 |
 <!-- end -->
 
-@@RUN@@
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 87f72eb with an empty HOME (SIGNOFF PASS, every row met and both planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commit that carries these tables differs from it only in documents and plots. The wake-up from pd falling takes 0.74 to 1.36 us and the supply ramp 0.68 to 1.68 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
 
 The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage) and the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB). The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 
@@ -77,11 +81,29 @@ On a fresh machine, each of these two commands does all the set-up and then its 
 
 Every make target that runs signoff first builds what its configuration names (the cell netlists, the core's layout and the core's LVS schematic).
 
-Once set up, the test command is `make test` (about 33 minutes on eight cores, most of it in the two-tone runs), and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make iref`, `make headroom`, `make pd-levels`, `make core-report`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
+Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make iref`, `make headroom`, `make pd-levels`, `make core-report`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
 
 After a whole `signoff run signoff/biquad.toml`, `make plots` draws the datasheet's plots from its folder and `python3 doc/tables.py` types its figures into the tables of this file and of the datasheet, so both come from the same run.
 
 The specification also asks for a script of our own that measures two of the kit's rules, LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules. That script is not written. The kit's KLayout deck, which signoff's DRC check runs on the core, holds both rules, and the project writes no check that its sign-off already makes.
+
+## CI time
+
+`.ci/run` on a clean clone of commit 87f72eb with an empty HOME on eight cores took 27.4 minutes (1644 s), the main job from a clean build folder included. The specification aims at 30 minutes. signoff runs the simulations side by side, one a core, so the longest chain of runs sets the time. The table gives each bench's runs and minutes of one core in that run, from its run folders; the two planted circuit faults rerun ac and cmloop at every corner (about 17 more minutes of one core), and the main job runs ac once at typical. In all CI simulates for about 153 minutes of one core, which fits in its two-hour limit on a two-core machine.
+
+| Configuration | Bench | Runs | Minutes of one core | Longest run (min) |
+|---|---|---|---|---|
+| biquad | ac | 5 | 5.1 | 1.1 |
+| biquad | tone | 5 | 22.6 | 6.3 |
+| biquad | im3 | 5 | 37.3 | 10.3 |
+| biquad | power | 2 | 1.8 | 1.0 |
+| biquad | mismatch | 30 | 15.4 | 1.2 |
+| biquad | noise | 1 | 0.9 | 0.9 |
+| biquad | startup | 5 | 13.5 | 2.8 |
+| biquad | cmloop | 5 | 12.3 | 5.2 |
+| biquad | model | 5 | 21.7 | 4.8 |
+| core | ac | 5 | 4.7 | 1.0 |
+| sum | | | 135.2 | |
 
 ## Layout of the repository
 
@@ -100,4 +122,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met or not built is listed in signoff/pending, which CI prints. @@IM3@@ The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot), both in doc/design_notes.md. The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met or not built is listed in signoff/pending, which CI prints. The stretch IM3 row (-44 dBc) is missed at slow_hot (-42.8 dBc) and, with 9 uA of reference current, at fast_hot (-43.8 dBc, make iref), where the stacks keep the least height at rest; it gates nothing, and the binding -36 dBc row keeps 6.8 dB. The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot), both in doc/design_notes.md. The filter has no logic, so it has no logic bench, reset test or synthesis flow.

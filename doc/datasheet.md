@@ -31,7 +31,7 @@ with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb))
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, AC-coupled through about 1 pF a side, any common mode from 0.1 to 1.1 V |
-| outp, outn | output | buffered band-pass output, 0.49 to 0.53 V common mode over the corners, for 1 pF a side |
+| outp, outn | output | buffered band-pass output, 0.48 to 0.64 V common mode over the corners (model bench), for 1 pF a side |
 | trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd; a higher code adds capacitance and lowers F0 |
 | iref | input | 10 uA reference current flowing into the pin, from a PMOS mirror output; held at vdd in power-down |
 | pd | input | power-down, static, high at vdd: off |
@@ -57,32 +57,36 @@ Every figure in this section comes from one sign-off run, `signoff run signoff/b
 <!-- tables.py: results -->
 | Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 19.66 | 20.31 | 19.72 | 19.94 | 20.15 |
-| best trim code | | extracted core | 7 | 3 | 2 | 13 | 10 |
-| F0 before trim, code 7 (MHz) | | extracted core | 19.66 | 17.48 | 16.29 | 23.89 | 22.15 |
-| Q | at least 4, at most 6 | extracted core | 5.19 | 4.62 | 4.65 | 5.49 | 5.40 |
-| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.36 | -0.59 | -0.85 | 1.02 | 0.55 |
-| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.68 |  |  |  |  |
-| sigma of output offset (mV) | at most 4, typical | extracted core | 2.58 |  |  |  |  |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| supply power (mW) | at most 1, typical | extracted core | 0.571 |  |  |  |  |
-| model against filter on F0 (%) | at most 2 | model against extracted core | 0.010 | 0.013 | 0.005 | 0.010 | 0.016 |
-| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.22 |  |  |  |  |
-| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 18.3 | 16.8 | 17.5 | 18.7 | 18.5 |
-| band-pass CM loop margin (deg) | at least 45 | extracted core | 77.4 | 79.5 | 80.8 | 75.1 | 74.2 |
-| low-pass CM loop margin (deg) | at least 45 | extracted core | 64.8 | 66.8 | 69.3 | 61.2 | 63.7 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.52 | 2.16 | 1.87 | 1.08 | 0.88 |
-| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -47.9 | -46.6 | -46.3 | -45.0 | -43.1 |
-| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 179 |  |  |  |  |
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.17 | 20.22 | 20.32 | 19.88 | 20.05 |
+| best trim code | | extracted core | 7 | 4 | 2 | 14 | 11 |
+| F0 before trim, code 7 (MHz) | | extracted core | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
+| Q | at least 4, at most 6 | extracted core | 4.99 | 4.81 | 4.65 | 5.17 | 5.01 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.04 | -0.21 | -0.85 | 0.53 | -0.04 |
+| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.66 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | extracted core | 2.55 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| supply power (mW) | at most 1, typical | extracted core | 0.585 |  |  |  |  |
+| model against filter on F0 (%) | at most 2 | model against extracted core | 0.014 | 0.045 | 0.053 | 0.040 | 0.015 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.00 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.0 | 18.2 | 17.9 |
+| band-pass CM loop margin (deg) | at least 45 | extracted core | 63.8 | 64.4 | 67.9 | 61.2 | 63.5 |
+| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.6 | 61.4 | 65.2 | 57.2 | 60.6 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.24 | 1.67 | 1.68 | 0.74 | 0.86 |
+| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 180 |  |  |  |  |
+| supply current in power-down (uA) | at most 1, typical | extracted core | 0.58 |  |  |  |  |
+| supply current in power-down, fast_hot (uA) | at most 10, fast_hot | extracted core |  |  |  |  | 7.30 |
+| model against filter on Q (%) | at most 1 | model against extracted core | 0.050 | 0.026 | 0.170 | 0.043 | 0.122 |
+| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0005 | 0.0005 | 0.0017 | 0.0008 | 0.0002 |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 9b7d6a0 with an empty HOME (SIGNOFF PASS, 13 of 13 rows and both planted circuit faults caught). That commit and the one that carries these tables differ only in documents, plots, comments and size notes, and in a check of the model bench that refuses a two-tone record without its tones.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 87f72eb with an empty HOME (SIGNOFF PASS, every row met and both planted circuit faults caught). The commit that carries these tables differs from it only in documents and plots. The last four rows are rows of our own: the supply current in power-down and the model's agreement with the filter on Q and gain.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs: from the end of a 1 us supply ramp, and from pd falling with the supply up. Each runs until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
 
 ![AC response at every corner](ac_response.png)
 
-The stretch IM3 row (-44 dBc) is missed at fast_hot, where the transconductor stacks keep the least height at rest. The two-tone spectrum there shows third-order products at 17 and 23 MHz, and a run at half the tone level (make im3-slope, in the record of runs) falls by 2 dB for every dB. The bins beside each tone (16, 18, 20, 22 and 24 MHz) hold the Hann window's spill, not distortion.
+The stretch IM3 row (-44 dBc) is missed at slow_hot, where the transconductor stacks keep the least height at rest. The two-tone spectrum there shows third-order products at 17 and 23 MHz, and on the model IM3 falls by 2 dB for every dB of tone level (make model-sweep, in the record of runs). The bins beside each tone (16, 18, 20, 22 and 24 MHz) hold the Hann window's spill, not distortion.
 
 ![two-tone spectrum at the worst corner](two_tone.png)
 
@@ -93,11 +97,11 @@ The chip chooses the trim code. In the sign-off benches a search picks the code 
 <!-- tables.py: trim -->
 | Corner | F0 at code 7, before trim (MHz) | chosen code | F0 at the chosen code (MHz) |
 |---|---|---|---|
-| typical | 19.66 | 7 | 19.66 |
-| slow_cold | 17.48 | 3 | 20.31 |
-| slow_hot | 16.29 | 2 | 19.72 |
-| fast_cold | 23.89 | 13 | 19.94 |
-| fast_hot | 22.15 | 10 | 20.15 |
+| typical | 20.17 | 7 | 20.17 |
+| slow_cold | 18.05 | 4 | 20.22 |
+| slow_hot | 16.75 | 2 | 20.32 |
+| fast_cold | 24.42 | 14 | 19.88 |
+| fast_hot | 22.66 | 11 | 20.05 |
 <!-- end -->
 
 F0 at every code at typical, from the model bench's AC search:
@@ -105,12 +109,12 @@ F0 at every code at typical, from the model bench's AC search:
 <!-- tables.py: codes -->
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| F0 (MHz) | 25.87 | 24.74 | 23.71 | 22.76 | 21.90 | 21.10 | 20.35 | 19.66 |
+| F0 (MHz) | 26.53 | 25.40 | 24.32 | 23.37 | 22.50 | 21.68 | 20.88 | 20.17 |
 | Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-| F0 (MHz) | 19.00 | 18.39 | 17.84 | 17.31 | 16.80 | 16.33 | 15.89 | 15.48 |
+| F0 (MHz) | 19.50 | 18.88 | 18.31 | 17.76 | 17.24 | 16.76 | 16.30 | 15.86 |
 <!-- end -->
 
-Adjacent codes are 2.8 to 4.4% apart at typical, slow_hot and fast_cold (make trimsweep, extracted core), so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
+Adjacent codes are 2.8 to 4.4% apart at typical (the table above, extracted core), so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
 
 ![gain at every trim code, typical](trim_response.png)
 
@@ -150,13 +154,13 @@ The model bench writes a parameter file at every corner (build/signoff/biquad/sp
 The bench then compares the model, simulated in Icarus, with the filter's own AC search: F0 at the best code and at the code farthest from it whose bit pattern is not its own reversal (row model_f0), Q and the gain at the best code (rows of our own, model_q and model_gain). The model's IM3 at the im3 bench's tones is printed beside the filter's, and gates nothing.
 
 <!-- tables.py: model -->
-| Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | filter F0 (MHz) | model F0 (MHz) | worse error (%) | Q | gain (dB) | a3 (1/V2) | filter IM3 (dBc) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 7 | 19.658 | 19.660 | 14 | 15.893 | 15.891 | 0.010 | 5.19 | 0.36 | -2.27 | -47.9 |
-| slow_cold | 3 | 20.308 | 20.307 | 14 | 14.082 | 14.080 | 0.013 | 4.62 | -0.59 | -3.08 | -46.6 |
-| slow_hot | 2 | 19.716 | 19.716 | 14 | 13.127 | 13.127 | 0.005 | 4.65 | -0.85 | -3.55 | -46.3 |
-| fast_cold | 13 | 19.935 | 19.933 | 1 | 29.878 | 29.877 | 0.010 | 5.49 | 1.02 | -2.93 | -45.0 |
-| fast_hot | 10 | 20.149 | 20.150 | 1 | 27.690 | 27.694 | 0.016 | 5.40 | 0.55 | -3.86 | -43.1 |
+| Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | filter F0 (MHz) | model F0 (MHz) | worse F0 error (%) | filter Q | model Q | filter gain (dB) | model gain (dB) | filter IM3 (dBc) | model IM3 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 7 | 20.171 | 20.169 | 14 | 16.298 | 16.300 | 0.014 | 4.994 | 4.991 | 0.036 | 0.036 | -46.8 | -47.6 |
+| slow_cold | 4 | 20.219 | 20.216 | 14 | 14.488 | 14.495 | 0.045 | 4.809 | 4.808 | -0.209 | -0.210 | -46.9 | -48.1 |
+| slow_hot | 2 | 20.323 | 20.319 | 14 | 13.461 | 13.469 | 0.053 | 4.645 | 4.637 | -0.848 | -0.850 | -42.8 | -44.0 |
+| fast_cold | 14 | 19.877 | 19.876 | 1 | 30.450 | 30.438 | 0.040 | 5.172 | 5.170 | 0.532 | 0.531 | -47.8 | -48.5 |
+| fast_hot | 11 | 20.054 | 20.052 | 1 | 28.230 | 28.225 | 0.015 | 5.013 | 5.007 | -0.044 | -0.044 | -46.3 | -47.0 |
 <!-- end -->
 
 The model has no noise, no mismatch, no common-mode loops and no start-up time, and its offset is the systematic one, below 0.1 uV in a circuit with no mismatch, while the random offset is the mismatch row's. Runs on the model alone (make model-sweep) are in the record of runs.
@@ -173,14 +177,14 @@ These runs are too long for CI or need device names, and are recorded with their
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.34%, 56,094 um2 (extracted core) |
 | loop_phase at five corners | Gm1 and Gm2 within -0.15 to -0.35 degrees of -90 in place, the twins within 0.013 degrees of each other (extracted core) |
 | crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
+| make model-sweep | on the model: IM3 reaches -36 dBc at about 155 mV pp a tone at slow_hot and 193 mV at typical; F0 within 0.006% of the closed form at all 16 codes |
 | make im3-mismatch (previous cut) | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
 | make mismatch200 (previous cut) | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
 | make cascade (previous cut) | two filters in series keep their bias and gain at slow_cold and fast_hot |
 | make trimstep (previous cut) | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
 | make cmstep-range (previous cut) | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
 | make noise-parts (previous cut) | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
-| make model-sweep (previous model) | IM3 against tone level and the response at every code, on the model of the previous cut |
 
 ## Known limits
 
-@@IM3@@ Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current.
+The stretch IM3 row (-44 dBc) is missed at slow_hot by 1.2 dB, and at fast_hot with 9 uA of reference current by 0.2 dB (make iref). Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current.

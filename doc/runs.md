@@ -146,6 +146,22 @@ The twins agree within 0.013 degrees. Both lag by more than the 0.3 degree aim a
 
 The IM3 part of `make crossings` was not run on the present design.
 
+## Sweeps on the model
+
+`make model-sweep` (runs/model_sweep.py) runs the real-number model under Icarus on the parameter files that the model bench wrote at each corner, here from the sign-off run of `.ci/run` on a clean clone of commit 74d6325 (block runs with the core extracted; that commit and the one of the README's tables differ only in the start-up bench and the documents). Every figure in this section is a model figure. The five corners took 499 s.
+
+Two tones at 19 and 21 MHz at the code nearest 20 MHz, from 25 to 200 mV peak-to-peak differential a tone:
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| IM3 at 100 mV pp a tone (dBc) | -47.6 | -48.1 | -44.0 | -48.5 | -47.0 |
+| IM3 at 25 mV pp a tone (dBc) | -71.5 | -71.9 | -67.7 | -72.5 | -70.9 |
+| tone level where the closed form reaches -36 dBc (mV pp) | 193 | 198 | 155 | 205 | 186 |
+
+IM3 rises by 1.9 to 2.0 dB for every dB of tone level, and the run agrees with the closed form of the cubic terms within 0.1 dB at 25 and 100 mV and within 0.3 dB at the -36 dBc level once the tones' own compression is included. So the specification's -36 dBc holds up to about 155 mV pp a tone at slow_hot and 190 mV at typical, on the model.
+
+At every code and corner the model's measured F0 lies within 0.006% of the closed form of its block figures, with the same gain and Q, so the model follows the trim pins over all 16 codes.
+
 # Runs on the previous cut
 
 The runs were made on this cut before its last two adjustments: Gm1's estimated wire loads gained the couplings between its own nets that Gm2 extracts, and Gm5's strips went from 9.9 um to 10.1 um. Together these moved Q by about +1% and the gain by about -0.1 dB at every corner (ac bench, before and after). The closed-loop phase run, the trim step and the 200 mismatch seeds were made after them, and the other runs before. The single-cell phase run and the operating points do not depend on either. The figures of every row in CI come from CI's own run.
