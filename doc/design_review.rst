@@ -436,3 +436,14 @@ their run; doc/runs.md holds the records.
        temperature. The fourth-order channel's tuning loop, which is not built yet, answers
        this.
      - signoff/pending (channel).
+   * - M10
+     - Found after the redraw by make trimstep: a code change from 7 to 8 kicks the
+       differential output by 25 to 30 mV (1.0 to 1.6 mV on the previous drawing). In the
+       extraction trim0 couples about 32 fF to bpp and lpp but 1.4 to 1.6 fF to bpn and lpn,
+       and trim3 the reverse, so an edge on those pins lands on one side of each node.
+     - minor
+     - Not mended in this cut. No row is hit, because the pins are static and the kick
+       dies out with the code change, but it is a twin asymmetry: the trim0 and trim3 lines
+       must be routed alike past both sides of each array, or shielded, and the core report
+       must compare each twin's coupling to every third net.
+     - make trimstep (doc/runs.md).

@@ -177,14 +177,14 @@ These runs are too long for CI or need device names, and are recorded with their
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.34%, 56,094 um2 (extracted core) |
 | loop_phase at five corners | Gm1 and Gm2 within -0.15 to -0.35 degrees of -90 in place, the twins within 0.013 degrees of each other (extracted core) |
 | crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
+| make trimstep | a code step moves the node common modes by up to 0.30 V for under 0.08 us and kicks the differential output by 25 to 30 mV, from trim0 and trim3 coupling to one side of each node (extracted core) |
+| make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot (extracted core) |
 | make model-sweep | on the model: IM3 reaches -36 dBc at about 155 mV pp a tone at slow_hot and 193 mV at typical; F0 within 0.006% of the closed form at all 16 codes |
 | make im3-mismatch (previous cut) | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
 | make mismatch200 (previous cut) | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
 | make cascade (previous cut) | two filters in series keep their bias and gain at slow_cold and fast_hot |
-| make trimstep (previous cut) | a code step disturbs the nodes for at most 1 us and the output by 1.6 mV |
-| make cmstep-range (previous cut) | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold |
 | make noise-parts (previous cut) | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
 
 ## Known limits
 
-The stretch IM3 row (-44 dBc) is missed at slow_hot by 1.2 dB, and at fast_hot with 9 uA of reference current by 0.2 dB (make iref). Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current.
+The stretch IM3 row (-44 dBc) is missed at slow_hot by 1.2 dB, and at fast_hot with 9 uA of reference current by 0.2 dB (make iref). Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code kicks the differential output by 25 to 30 mV, which rings down with the band-pass envelope (2Q / w0, about 80 ns), because trim0 and trim3 couple to one side of each node in the present drawing, so change the code between receive windows.

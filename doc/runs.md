@@ -146,6 +146,43 @@ The twins agree within 0.013 degrees. Both lag by more than the 0.3 degree aim a
 
 The IM3 part of `make crossings` was not run on the present design.
 
+## Trim code step
+
+`make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `bp_peak1_mv` | -259 | -268 | -209 |
+| `lp_peak1_mv` | -288 | -298 | -230 |
+| `bp_settle1_us` | 0.073 | 0.071 | 0.075 |
+| `lp_settle1_us` | 0.072 | 0.071 | 0.072 |
+| `out_step1_mv` | 28.3 | 26.3 | 29.6 |
+| `bp_peak2_mv` | -11.7 | -11.3 | -12.4 |
+| `lp_peak2_mv` | -9.8 | -9.0 | -11.7 |
+| `bp_settle2_us` | 0.055 | 0.055 | 0.054 |
+| `lp_settle2_us` | 0.049 | 0.051 | 0.047 |
+| `out_step2_mv` | -26.2 | -24.8 | -30.0 |
+
+Both common modes now come back within 5 mV in under 0.08 us. The differential output, though, jumps by 25 to 30 mV at each edge, against 1.0 to 1.6 mV on the previous drawing. The extraction shows why: trim0 couples 31.9 fF to bpp and 31.8 fF to lpp but only 1.4 and 1.6 fF to bpn and lpn, and trim3 couples 30.4 and 30.1 fF to bpn and lpn but 0.8 and 1.0 fF to bpp and lpp. An edge on those pins puts about 30 fF times the pin's swing into one side of each node. It is a transient of the code change, and no row is hit, but it is a p/n asymmetry of the drawing (design review, M10). layout/core_report.py compares the two totals of each pair and the couplings between transconductors, not each twin's coupling to a third net, so it did not show it.
+
+## Input common-mode steps
+
+`make cmstep-range` runs the filter with a 20 mV pp tone at 20 MHz on an input common mode that steps from 1.1 V to 0.1 V at 2 us and back at 10 us, with 10 ns edges, at slow_cold and fast_hot. The settling time runs from the step until the tone's amplitude at the output is within 1% of its amplitude over the last microsecond before the next step.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| `code` | 4 | 11 |
+| `tone0_mv` | 9.711 | 9.938 |
+| `settle1_us` | 2.686 | 1.289 |
+| `bp_peak1_mv` | 94.2 | 118.9 |
+| `gate_peak1_mv` | -971.0 | -959.4 |
+| `settle2_us` | 3.162 | 1.465 |
+| `bp_peak2_mv` | 33.9 | 54.6 |
+| `gate_peak2_mv` | 965.9 | 952.7 |
+| `settle_us` | 3.162 | 1.465 |
+
+A starved Gm5 moves the band-pass common mode by at most 119 mV, and the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot.
+
 ## Sweeps on the model
 
 `make model-sweep` (runs/model_sweep.py) runs the real-number model under Icarus on the parameter files that the model bench wrote at each corner, here from the sign-off run of `.ci/run` on a clean clone of commit 74d6325 (block runs with the core extracted; that commit and the one of the README's tables differ only in the start-up bench and the documents). Every figure in this section is a model figure. The five corners took 499 s.
