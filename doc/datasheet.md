@@ -177,12 +177,12 @@ These runs are too long for CI or need device names, and are recorded with their
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.34%, 56,094 um2 (extracted core) |
 | loop_phase at five corners | Gm1 and Gm2 within -0.15 to -0.35 degrees of -90 in place, the twins within 0.013 degrees of each other (extracted core) |
 | crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
+| make cascade | two filters in series keep their bias at typical, slow_cold and fast_hot, and lose at most 0.59 dB at 20 MHz (extracted core) |
 | make trimstep | a code step moves the node common modes by up to 0.30 V for under 0.08 us and kicks the differential output by 25 to 30 mV, from trim0 and trim3 coupling to one side of each node (extracted core) |
 | make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot (extracted core) |
 | make model-sweep | on the model: IM3 reaches -36 dBc at about 155 mV pp a tone at slow_hot and 193 mV at typical; F0 within 0.006% of the closed form at all 16 codes |
 | make im3-mismatch (previous cut) | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |
 | make mismatch200 (previous cut) | 200 seeds: offset sigma 2.92 mV, Q sigma 0.68% (schematic) |
-| make cascade (previous cut) | two filters in series keep their bias and gain at slow_cold and fast_hot |
 | make noise-parts (previous cut) | Gm1 and Gm2 make 85% of the output noise, mostly in their tails |
 
 ## Known limits

@@ -146,6 +146,26 @@ The twins agree within 0.013 degrees. Both lag by more than the 0.3 degree aim a
 
 The IM3 part of `make crossings` was not run on the present design.
 
+## Two filters in series
+
+`make cascade` drives the first `biquad` through 1 kOhm a side from a 0.3 V common mode. Its outputs drive the second section's inputs directly, and the second section drives 1 pF a side. Each section has its own 10 uA reference, and both run at the code that a reference filter's search picks at that corner.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `code` | 7 | 4 | 11 |
+| `gain_ref_db` | 0.004 | -0.257 | -0.047 |
+| `gain1_db` | -0.084 | -0.343 | -0.138 |
+| `gain2_db` | -0.066 | -0.589 | -0.165 |
+| `tail1_ua_p`, `tail1_ua_n` | 14.74 | 13.39 | 16.17 |
+| `tail2_ua_p`, `tail2_ua_n` | 14.74 | 13.39 | 16.17 |
+| `bp1_cm_v`, `bp2_cm_v` | 0.873 | 0.860 | 0.887 |
+| `lp1_cm_v`, `lp2_cm_v` | 0.872 | 0.859 | 0.886 |
+| `gate2_cm_v` | 0.883 | 0.873 | 0.895 |
+| `mid_cm_v`, `out_cm_v` | 0.556 | 0.476 | 0.644 |
+| `vcm1_v`, `vcm2_v` | 0.883 | 0.873 | 0.895 |
+
+Both sections bias alike, and the second Gm5's tails carry their full current at every corner, because its input is AC-coupled with its gates at its own vcm. The two sections in series lose at most 0.59 dB at 20 MHz (slow_cold).
+
 ## Trim code step
 
 `make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value.
