@@ -36,9 +36,7 @@ def sheet():
     sh.text("typed out by cells/bias_sheet.py; edit the script, not this sheet", -560, -285, 0.3, 8)
     sh.text("MOS ad/as/pd/ps are explicit, computed with the kit model's formula for the device's ng", -560, -260, 0.3, 8)
     sh.text("ports, in .subckt order", -560, -170, 0.3, None)
-    for i, (kind, net) in enumerate(PORTS):
-        x = -440 if kind == "ipin" else -470
-        sh.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 {{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
+    sh.ports(PORTS)
 
     # reference diode and the tails' gate line
     sh.text("reference diode", -80, 260, 0.35, 4)

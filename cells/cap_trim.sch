@@ -16,8 +16,8 @@ C {devices/ipin.sym} -440 -40 0 0 {name=p4 lab=trim1 sim_pinnumber=4}
 C {devices/ipin.sym} -440 -10 0 0 {name=p5 lab=trim2 sim_pinnumber=5}
 C {devices/ipin.sym} -440 20 0 0 {name=p6 lab=trim3 sim_pinnumber=6}
 C {devices/iopin.sym} -470 50 0 0 {name=p7 lab=vss sim_pinnumber=7}
-T {fixed part, nfix units of 7 um (about 75 fF) a side; 11 units
-on the extracted node put typical on code 7 (19.66 MHz, the code
+T {fixed part, nfix units of 7 um (about 75 fF) a side; 8 units
+on the extracted node put typical on code 7 (20.17 MHz, the code
 nearest 20 MHz) and keep every corner off the end codes} 175 -100 0 0 0.25 0.25 {layer=11}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cfp
 model=cap_cmim

@@ -29,12 +29,10 @@ def sheet():
     sh.text("ports, in .subckt order", -560, -170, 0.3, None)
     ports = [("iopin", "p"), ("iopin", "n"), ("ipin", "trim0"), ("ipin", "trim1"), ("ipin", "trim2"),
              ("ipin", "trim3"), ("iopin", "vss")]
-    for i, (kind, net) in enumerate(ports):
-        x = -440 if kind == "ipin" else -470
-        sh.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 {{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
+    sh.ports(ports)
 
-    sh.text(f"fixed part, nfix units of {num(UNIT)} um (about 75 fF) a side; 11 units\n"
-            "on the extracted node put typical on code 7 (19.66 MHz, the code\n"
+    sh.text(f"fixed part, nfix units of {num(UNIT)} um (about 75 fF) a side; 8 units\n"
+            "on the extracted node put typical on code 7 (20.17 MHz, the code\n"
             "nearest 20 MHz) and keep every corner off the end codes", 175, -100)
     for row, side in enumerate("pn"):
         y = 420 * row

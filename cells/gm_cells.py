@@ -64,6 +64,12 @@ class Sheet:
         attr = f"{{layer={layer}}}" if layer else "{}"
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {attr}")
 
+    def ports(self, ports):
+        for i, (kind, net) in enumerate(ports):
+            x = -440 if kind == "ipin" else -470
+            self.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 "
+                              f"{{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
+
     def lab(self, x, y, net, left=False):
         self.label += 1
         flip = "0 0" if left else "0 1"
@@ -105,9 +111,7 @@ def sheet(cell, c):
     sh.text("typed out by cells/gm_cells.py from one unit cell; edit the script, not this sheet", -560, -285, 0.3, 8)
     sh.text("MOS ad/as/pd/ps are explicit, computed with the kit model's formula for the device's ng", -560, -260, 0.3, 8)
     sh.text("ports, in .subckt order", -560, -170, 0.3, None)
-    for i, (kind, net) in enumerate(PORTS):
-        x = -440 if kind == "ipin" else -470
-        sh.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 {{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
+    sh.ports(PORTS)
 
     # loads
     sh.text("loads, fixed part", -80, -100, 0.35, 4)

@@ -12,7 +12,7 @@ The band-pass node (Ca) is driven by the input transconductor Gm5 and damped by 
 
 The bias copies the reference current into every tail and load, but its voltage levels do not follow it. A chip's reference is only good to about 10%, and a level made as iref times a resistor would move every stack's height with it. The levels instead come from a weak-inversion beta multiplier, whose PTAT current (about 6 uA) across rppd gives drops that rise with temperature like the tails' saturation voltage, and from a resistor tap between vdd and vcm for vcasn. The filter meets its rows with iref anywhere from 9 to 11 uA (make iref, doc/runs.md).
 
-With pd high the tails' gate line is held at vss and the iref pin at vdd, so the chip's reference (a PMOS mirror output) carries no current, the loads' gate line is tied to vcm so every integrator node sits at vdd, and the cascode and bias lines are held at rails. A 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near their level, which keeps the wake-up short. The filter then draws 0.58 uA at typical.
+With pd high the tails' gate line is held at vss and the iref pin at vdd, so the chip's reference (a PMOS mirror output) carries no current, the loads' gate line is tied to vcm so every integrator node sits at vdd. The tail cascode line vbnc is held at vss, the level chain is opened at both ends, and vcasn settles at vcm through its resistor. A 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near their level, which keeps the wake-up short. The filter then draws 0.58 uA at typical.
 
 ## Cells
 

@@ -120,7 +120,7 @@ Adjacent codes are 2.8 to 4.4% apart at typical (the table above, extracted core
 
 ## Power-down
 
-With pd high the bias holds the tails' gate line at vss, so every tail, CMFB amplifier and buffer sink is off, and the iref pin at vdd, so the reference that feeds it carries no current. The loads' gate line is tied to vcm, which turns the PMOS loads into pull-ups, so every integrator node sits at vdd. The cascode and bias lines are held at rails, and a 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near 0.89 V, which shortens the wake-up. The supply current in power-down is a row of the table of figures (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage of the large tails and followers).
+With pd high the bias holds the tails' gate line at vss, so every tail, CMFB amplifier and buffer sink is off, and the iref pin at vdd, so the reference that feeds it carries no current. The loads' gate line is tied to vcm, which turns the PMOS loads into pull-ups, so every integrator node sits at vdd. The tail cascode line vbnc is held at vss and the level chain is opened at both ends, so vcasn settles at vcm, and a 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near 0.89 V, which shortens the wake-up. The supply current in power-down is a row of the table of figures (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage of the large tails and followers).
 
 The levels in power-down, from an operating point with pd high (make pd-levels, schematic, typical):
 
