@@ -151,7 +151,21 @@ IREF_AIMS = {
     "gain_db": (-1.5, 1.5),
     "im3_dbc": (None, -36.0),
     "worst_headroom_mv": (30.0, None),
+    "pm_bp_deg": (45.0, None),
+    "pm_lp_deg": (45.0, None),
+    "settle_us": (None, 5.0),
+    "ptat_ramp_mv": (50.0, 115.0),
+    "ptat_wake_mv": (50.0, 115.0),
 }
+
+# the loops, the start-up and the bias generator over the same sweep
+IREF_LOOP_COLUMNS = (
+    ("pm_bp_deg", "crossing_cmloop", "pm_bp_deg"),
+    ("pm_lp_deg", "crossing_cmloop", "pm_lp_deg"),
+    ("settle_us", "crossing_startup", "settle_us"),
+    ("ptat_ramp_mv", "crossing_bias", "ptat_ramp_mv"),
+    ("ptat_wake_mv", "crossing_bias", "ptat_wake_mv"),
+)
 
 
 def swept_corner(corner: str, current: float) -> str:
@@ -176,17 +190,19 @@ def aim_cell(name: str, value: float) -> str:
     return text + " (missed)" if missed else text
 
 
-def iref_row(out: Path, headroom_out: Path, corner: str, current: float) -> tuple[list[str], int, int]:
-    """One row of the sweep: its cells, its failed runs and its missed aims."""
+def iref_row(out: Path, headroom_out: Path | None, corner: str, current: float,
+             columns=CROSSING_COLUMNS) -> tuple[list[str], int, int]:
+    """One row of the sweep: its cells, its failed runs and its missed aims. With no
+    headroom folder the row has no headroom cells."""
     run = swept_corner(corner, current)
     cells = [corner, f"{current:g}"]
     failed = missed = 0
-    for bench in dict.fromkeys(bench for _, bench, _ in CROSSING_COLUMNS):
+    for bench in dict.fromkeys(bench for _, bench, _ in columns):
         try:
             found = read_figures(run_folder(out, bench, run))
         except RunError:
             found = None
-        for _, column_bench, name in CROSSING_COLUMNS:
+        for _, column_bench, name in columns:
             if column_bench != bench:
                 continue
             if found is None or name not in found:
@@ -195,6 +211,8 @@ def iref_row(out: Path, headroom_out: Path, corner: str, current: float) -> tupl
                 continue
             cells.append(aim_cell(name, found[name]))
             missed += cells[-1].endswith("(missed)")
+    if headroom_out is None:
+        return cells, failed, missed
     try:
         _, worst, group = headroom(headroom_out, run)
         cells += [aim_cell("worst_headroom_mv", worst), group]
@@ -206,14 +224,19 @@ def iref_row(out: Path, headroom_out: Path, corner: str, current: float) -> tupl
 
 
 def iref_table(out: Path, corners: list[str], currents: list[float],
-               headroom_out: Path | None = None) -> tuple[str, int, int]:
-    header = (["corner", "iref_ua"] + [c for c, _, _ in CROSSING_COLUMNS]
-              + ["worst_headroom_mv", "worst_group"])
+               headroom_out: Path | None = None, loops: bool = False) -> tuple[str, int, int]:
+    if loops:
+        columns, headroom_folder = IREF_LOOP_COLUMNS, None
+        header = ["corner", "iref_ua"] + [c for c, _, _ in columns]
+    else:
+        columns, headroom_folder = CROSSING_COLUMNS, headroom_out or out
+        header = (["corner", "iref_ua"] + [c for c, _, _ in columns]
+                  + ["worst_headroom_mv", "worst_group"])
     lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
     failed = missed = 0
     for corner in corners:
         for current in currents:
-            cells, row_failed, row_missed = iref_row(out, headroom_out or out, corner, current)
+            cells, row_failed, row_missed = iref_row(out, headroom_folder, corner, current, columns)
             lines.append("| " + " | ".join(cells) + " |")
             failed += row_failed
             missed += row_missed
@@ -261,6 +284,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", required=True)
     p.add_argument("--currents", required=True, help="the iref_ua values of the sweep, with commas")
     p.add_argument("--headroom-out", type=Path, help="folder of the headroom runs, if not out")
+    p.add_argument("--loops", action="store_true",
+                   help="the common-mode loops, start-up and bias runs instead of ac, im3 and headroom")
     p.add_argument("--table", type=Path, help="also write the table here")
 
     p = sub.add_parser("stats", help="mean, sigma and worst of a figure over mismatch samples")
@@ -286,7 +311,7 @@ def main(argv: list[str] | None = None) -> int:
         corners = split_corners(args.corners)
         if args.kind == "iref":
             table, failed, missed = iref_table(args.out, corners, split_currents(args.currents),
-                                               args.headroom_out)
+                                               args.headroom_out, args.loops)
             if args.table:
                 args.table.parent.mkdir(parents=True, exist_ok=True)
                 args.table.write_text(table)

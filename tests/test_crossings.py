@@ -281,3 +281,41 @@ def test_iref_missing_headroom_is_a_failure(tmp_path):
 def test_iref_needs_currents(tmp_path):
     assert "currents" in fails("iref", tmp_path, "--corners", "typical", "--currents", "9,x")
     assert "currents" in fails("iref", tmp_path, "--corners", "typical", "--currents", "-1")
+
+
+# the loops, start-up and bias over the reference current
+
+
+def write_loops(out, corner, current, pm_bp=61.2, pm_lp=57.1, settle=1.31, ramp=77.8, wake=77.8):
+    run = crossings.swept_corner(corner, current)
+    for bench, figures in (("crossing_cmloop", [f"pm_bp_deg = {pm_bp}", f"pm_lp_deg = {pm_lp}"]),
+                           ("crossing_startup", [f"settle_us = {settle}"])):
+        write_log(out / "spec" / bench / run, ["Note: Simulation executed from .control section"])
+        write_log(out / "spec" / bench / run, figures, "post.log")
+    write_log(out / "spec" / "crossing_bias" / run, [f"ptat_ramp_mv = {ramp}", f"ptat_wake_mv = {wake}"])
+
+
+def test_iref_loops_rows_and_aims(tmp_path):
+    write_loops(tmp_path, "slow_cold", 9, pm_lp=43.0)
+    write_loops(tmp_path, "slow_cold", 11, wake=0.03)
+    write_loops(tmp_path, "fast_hot", 9, settle=5.2, ramp=121.0)
+    write_loops(tmp_path, "fast_hot", 11)
+    p = run("iref", tmp_path, "--corners", "slow_cold,fast_hot", "--currents", "9,11", "--loops")
+    assert p.returncode == 0, p.stderr
+    rows = table_rows(p.stdout)
+    assert p.stdout.splitlines()[0].split("|")[3].strip() == "pm_bp_deg"
+    assert rows[0] == ["slow_cold", "9", "61.20", "43.00 (missed)", "1.31", "77.80", "77.80"]
+    assert rows[1][6] == "0.03 (missed)"
+    assert rows[2][4:6] == ["5.20 (missed)", "121.00 (missed)"]
+    assert rows[3] == ["fast_hot", "11", "61.20", "57.10", "1.31", "77.80", "77.80"]
+    assert "4 missed aims" in p.stderr
+
+
+def test_iref_loops_missing_bias_run_fails(tmp_path):
+    write_loops(tmp_path, "typical", 9)
+    folder = tmp_path / "spec" / "crossing_bias" / crossings.swept_corner("typical", 9)
+    (folder / "run.log").unlink()
+    p = run("iref", tmp_path, "--corners", "typical", "--currents", "9", "--loops")
+    assert p.returncode == 1
+    assert table_rows(p.stdout)[0][5:] == ["failed", "failed"]
+    assert "2 failed" in p.stderr
