@@ -2,8 +2,7 @@
 
 .include $ROOT/spice/biquad.spice
 
-.param code=7 iref_ua=10 quiet=0
-.param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2}
+.param iref_ua=10
 
 vdd vdd 0 dc {vdd} ac 1
 vss vss 0 0
@@ -13,11 +12,17 @@ cref iref vss 0.2p
 vpd pd vss 0
 
 * A high trim pin follows vdd, as a register on the filter's own supply would drive it.
-* quiet=1 keeps the pins' levels and drops their ripple.
-bt0 trim0 vss v = {bit0} * ((1 - {quiet}) * v(vdd) + {quiet} * {vdd})
-bt1 trim1 vss v = {bit1} * ((1 - {quiet}) * v(vdd) + {quiet} * {vdd})
-bt2 trim2 vss v = {bit2} * ((1 - {quiet}) * v(vdd) + {quiet} * {vdd})
-bt3 trim3 vss v = {bit3} * ((1 - {quiet}) * v(vdd) + {quiet} * {vdd})
+* The code's bits and the switch to quiet pins (vquiet at 1 V) are DC sources that the
+* control section alters, so that each operating point starts from the last one.
+vbit0 bit0 vss 0
+vbit1 bit1 vss 0
+vbit2 bit2 vss 0
+vbit3 bit3 vss 0
+vquiet quiet vss 0
+bt0 trim0 vss v = v(bit0) * ((1 - v(quiet)) * v(vdd) + v(quiet) * {vdd})
+bt1 trim1 vss v = v(bit1) * ((1 - v(quiet)) * v(vdd) + v(quiet) * {vdd})
+bt2 trim2 vss v = v(bit2) * ((1 - v(quiet)) * v(vdd) + v(quiet) * {vdd})
+bt3 trim3 vss v = v(bit3) * ((1 - v(quiet)) * v(vdd) + v(quiet) * {vdd})
 
 * input at rest, 1 kOhm a side like a follower output
 vsp sp vss dc 0.3
@@ -43,9 +48,15 @@ set runs = 0
 foreach q 0 1
   set c = 0
   while $c < 16
-    alterparam quiet = $q
-    alterparam code = $c
-    reset
+    alter vquiet dc = $q
+    let b0 = $c % 2
+    let b1 = floor($c / 2) % 2
+    let b2 = floor($c / 4) % 2
+    let b3 = floor($c / 8) % 2
+    alter vbit0 dc = $&b0
+    alter vbit1 dc = $&b1
+    alter vbit2 dc = $&b2
+    alter vbit3 dc = $&b3
     ac lin 3 1e6 39e6
     let diff = db(mag(v(outp) - v(outn)))
     let cm = db(mag((v(outp) + v(outn)) / 2))

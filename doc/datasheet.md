@@ -143,13 +143,13 @@ Power and noise are in the table of figures. The drawn core (Gm1, Gm2, Gm3, the 
 
 ## Model
 
-`model/biquad.sv` is a timed real-number SystemVerilog model of the filter with the ports of `biquad`: the inputs and outputs and the supply as reals (iref in amperes), the trim pins and pd as logic. It is built from the figures of the filter's blocks, not from the filter's response. The band-pass node (Ca, damped by Gm3 and the node's loss) and the low-pass node (Cb, with its loss) are two integrators joined by Gm1 and Gm2, fed by Gm5 through the input coupling, and read out through the buffer:
+`model/biquad.sv` is a timed real-number SystemVerilog model of the filter with the ports of `biquad`: the inputs and outputs and the supply as reals (iref in amperes), the trim pins and pd as logic. It is built from figures measured on the filter's blocks in place, not from the filter's response. The band-pass node (Ca, damped by Gm3 and the node's loss) and the low-pass node (Cb, with its loss) are two integrators joined by Gm1 and Gm2, fed by Gm5 through the input coupling, and read out through the buffer:
 
     Ca dv1/dt = k Gm5 u - Gd v1 - Gm2 v2,   Cb dv2/dt = Gm1 v1 - G_lp v2,   y = A_buf v1
 
 with k the input coupling ratio, so w0 = sqrt((Gm1 Gm2 + Gd G_lp) / (Ca Cb)), Q = w0 Ca Cb / (Ca G_lp + Cb Gd) and H(j w0) = A_buf k Gm5 (j w0 Cb + G_lp) / ((j w0 Ca + Gd)(j w0 Cb + G_lp) + Gm1 Gm2), each with Ca, Cb, Gd and G_lp taken at the code. With G_lp small these are the architecture's w0 = sqrt(Gm1 Gm2 / (Ca Cb)), Q = w0 Ca / Gd and A_buf Gm5 / Gd. Every transconductor, both nodes and the buffer carry their own cubic term, so distortion arises inside the loop as in the filter. The loop's excess phase (the phases of Gm1 and Gm2 at 20 MHz) enters as the conductance that gives the same Q at the code's F0, Q / (1 - Q phi). The state is stepped every `STEP_NS` by the trapezoidal rule.
 
-The model bench writes a parameter file at every corner (build/signoff/biquad/spec/model/CORNER/model.params) from runs of single blocks in place in the filter, with the core extracted: two differential current injections at 20 MHz, one into each node, give the node admittances at all 16 codes and Gm1 and Gm2 with their phases; a run driven from the input gives Gm5, the input coupling and the buffer's gain; and each block's admittance at 13 offsets from its operating point gives its cubic term. Give the file as the parameter `PARAM_FILE` or the plusarg `+params=FILE`; the step is the parameter `STEP_NS` (0.1 ns by default). The model stops with a message on a bad file or step. An X or Z on a trim pin or on pd makes both outputs NaN, and below `VDD_MIN` (1.0 V) or `IREF_MIN` (5 uA) the outputs sit at vss. With pd high both integrators are cleared and both outputs sit at the output common mode; the transistor filter's outputs go to about 1.03 V instead, and its wake-up time is not modelled (the model runs from rest at the next step after pd falls).
+The model bench writes a parameter file at every corner (build/signoff/biquad/spec/model/CORNER/model.params) from runs of the whole filter with the core extracted, not from runs of single blocks on their own benches. Two differential current injections at 20 MHz, one into each node of the closed filter, give the node admittances in place at all 16 codes and Gm1 and Gm2 with their phases. One run driven from the input is broken down into Gm5, the input coupling and the buffer's gain. Each block's admittance at 13 offsets from its operating point gives its cubic term. Give the file as the parameter `PARAM_FILE` or the plusarg `+params=FILE`; the step is the parameter `STEP_NS` (0.1 ns by default). The model stops with a message on a bad file or step. An X or Z on a trim pin or on pd makes both outputs NaN, and below `VDD_MIN` (1.0 V) or `IREF_MIN` (5 uA) the outputs sit at vss. With pd high both integrators are cleared and both outputs sit at the output common mode; the transistor filter's outputs go to about 1.03 V instead, and its wake-up time is not modelled (the model runs from rest at the next step after pd falls).
 
 The bench then compares the model, simulated in Icarus, with the filter's own AC search: F0 at the best code and at the code farthest from it whose bit pattern is not its own reversal (row model_f0), Q and the gain at the best code (rows of our own, model_q and model_gain). The model's IM3 at the im3 bench's tones is printed beside the filter's, and gates nothing.
 
