@@ -3,7 +3,8 @@
 
 from pathlib import Path
 
-from gm_cells import Sheet, num
+# junction figures of the kit's MOS model (um)
+Z1, Z2, WMIN = 0.34, 0.38, 0.15
 
 # level chain, rppd 1 um wide (lengths in um)
 R_TOP = 72.0
@@ -19,6 +20,66 @@ R_KEEP_BOTTOM = 985.0
 
 PORTS = [("iopin", "iref"), ("ipin", "pd"), ("opin", "vbn"), ("opin", "vbnc"), ("opin", "vbp"),
          ("opin", "vcasn"), ("opin", "vcm"), ("iopin", "vdd"), ("iopin", "vss")]
+
+
+def num(x):
+    return f"{x:.6g}"
+
+
+def junctions(w, ng):
+    """ad, as, pd, ps as the kit model computes them for ng fingers (um, um2)."""
+    wf = max(w / ng, WMIN)
+    if ng % 2:
+        a = wf * (Z1 + (ng - 1) / 2 * Z2)
+        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
+        return a, a, p, p
+    as_ = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
+    ad = wf * Z2 / 2 * ng
+    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
+    pd = (wf + Z2) * ng
+    return ad, as_, pd, ps
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.label = 0
+
+    def text(self, s, x, y, size=0.25, layer=11):
+        attr = f"{{layer={layer}}}" if layer else "{}"
+        self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {attr}")
+
+    def ports(self, ports):
+        for i, (kind, net) in enumerate(ports):
+            x = -440 if kind == "ipin" else -470
+            self.lines.append(f"C {{devices/{kind}.sym}} {x} {-130 + 30 * i} 0 0 "
+                              f"{{name=p{i + 1} lab={net} sim_pinnumber={i + 1}}}")
+
+    def lab(self, x, y, net, left=False):
+        self.label += 1
+        flip = "0 0" if left else "0 1"
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {flip} {{name=l{self.label} sig_type=std_logic lab={net}}}")
+
+    def mos(self, kind, name, x, y, d, g, s, b, w, l, ng):
+        ad, as_, pd, ps = junctions(w, ng)
+        self.lines.append(
+            f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name}\n"
+            f"l={num(l)}u\nw={num(w)}u\nng={ng}\nm=1\nmodel=sg13_lv_{kind}\nspiceprefix=X\n"
+            f"ad={num(ad)}p\nas={num(as_)}p\npd={num(pd)}u\nps={num(ps)}u\n"
+            'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"\n}')
+        if kind == "pmos":
+            d, s = s, d
+        self.lab(x - 20, y, g, left=True)
+        self.lab(x + 20, y - 30, d)
+        self.lab(x + 20, y + 30, s)
+        self.lab(x + 20, y, b)
+
+    def res(self, name, x, y, top, bottom, body, w, l):
+        self.lines.append(
+            f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name}\nw={num(w)}u\nl={num(l)}u\n"
+            f"model=rppd\nbody={body}\nspiceprefix=X\nb=0\nm=1\n}}")
+        self.lab(x, y - 30, top)
+        self.lab(x, y + 30, bottom)
 
 
 def rhigh(sh, name, x, y, top, bottom, w, l):

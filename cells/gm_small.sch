@@ -4,23 +4,169 @@ K {}
 V {}
 S {}
 E {}
-T {gm_small: Gm3, the damping, a scaled replica of gm_large} -560 -330 0 0 0.5 0.5 {}
-T {typed out by cells/gm_cells.py from one unit cell; edit the script, not this sheet} -560 -285 0 0 0.3 0.3 {layer=8}
-T {MOS ad/as/pd/ps are explicit, computed with the kit model's formula for the device's ng} -560 -260 0 0 0.3 0.3 {layer=8}
-T {ports, in .subckt order} -560 -170 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -440 -130 0 0 {name=p1 lab=inp sim_pinnumber=1}
-C {devices/ipin.sym} -440 -100 0 0 {name=p2 lab=inn sim_pinnumber=2}
-C {devices/opin.sym} -470 -70 0 0 {name=p3 lab=outp sim_pinnumber=3}
-C {devices/opin.sym} -470 -40 0 0 {name=p4 lab=outn sim_pinnumber=4}
-C {devices/ipin.sym} -440 -10 0 0 {name=p5 lab=vbn sim_pinnumber=5}
-C {devices/ipin.sym} -440 20 0 0 {name=p6 lab=vbnc sim_pinnumber=6}
-C {devices/ipin.sym} -440 50 0 0 {name=p7 lab=vbp sim_pinnumber=7}
-C {devices/ipin.sym} -440 80 0 0 {name=p8 lab=vcmfb sim_pinnumber=8}
-C {devices/ipin.sym} -440 110 0 0 {name=p9 lab=vcasn sim_pinnumber=9}
-C {devices/iopin.sym} -470 140 0 0 {name=p10 lab=vdd sim_pinnumber=10}
-C {devices/iopin.sym} -470 170 0 0 {name=p11 lab=vss sim_pinnumber=11}
-T {loads, fixed part} -80 -100 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R2
+B 4 -80 -770 1950 -530 {dash=6 fill=false}
+B 4 1960 -770 3030 -530 {dash=6 fill=false}
+B 4 -80 -450 1950 -340 {dash=6 fill=false}
+B 4 -80 -300 1950 -190 {dash=6 fill=false}
+B 4 -80 -180 1950 -30 {dash=6 fill=false}
+B 4 -80 -15 1950 215 {dash=6 fill=false}
+T {gm_small: Gm3, the damping, a scaled replica of gm_large} -380 -1000 0 0 0.5 0.5 {}
+T {built from one unit: a 1 um / 0.2 um pair finger at 2.5 uA a side with its tail, tail cascode and load fingers} -380 -950 0 0 0.3 0.3 {}
+T {MOS ad/as/pd/ps are explicit, the kit model's junction figures for the device's w and ng; recompute them when w or ng changes.} -380 -915 0 0 0.25 0.25 {layer=8}
+T {With f = w/ng in um (at least 0.15), odd ng: ad = as = f (0.34 + 0.19 (ng-1)), pd = ps = f (ng+1) + 0.68 + 0.38 (ng-1);} -380 -893 0 0 0.25 0.25 {layer=8}
+T {even ng: ad = 0.19 f ng, as = f (0.68 + 0.19 (ng-2)), pd = (f + 0.38) ng, ps = f (ng+2) + 1.36 + 0.38 (ng-2).} -380 -871 0 0 0.25 0.25 {layer=8}
+T {fixed loads} 1500 -762 0 0 0.35 0.35 {layer=4}
+T {R2, R3: 2 units of 0.6 um / 46 um in parallel; 50 mV at 2.5 uA
+a unit, a small drop that leaves headroom at 1.14 V} 1500 -730 0 0 0.25 0.25 {}
+T {M5, M6: 2 fingers of the bias block's 16 um / 2 um, 5 uA;
+wide for a low saturation voltage at slow_hot} 1500 -600 0 0 0.25 0.25 {}
+T {CMFB-controlled loads} 2620 -762 0 0 0.35 0.35 {layer=4}
+T {R4, R5: 2 units of 0.6 um / 46 um, as R2} 2620 -730 0 0 0.25 0.25 {}
+T {M7, M8: 2 fingers of the CMFB diode's 8 um / 1 um,
+5 uA at rest; small gates keep the diode pole high
+enough for the loop's phase margin} 2620 -610 0 0 0.25 0.25 {}
+T {pair cascodes} 1500 -442 0 0 0.35 0.35 {layer=4}
+T {M9, M10: 4 um fingers, 2 um a unit. Wide fingers sit about 0.1 V
+below the pair's Vgs, so vcasn stays low enough for the bias
+mirror at 1.14 V; the small gate area keeps the pole at the
+pair drain far above F0} 1500 -420 0 0 0.25 0.25 {}
+T {input pair} 1500 -292 0 0 0.35 0.35 {layer=4}
+T {M1, M2: 4 unit fingers, 10 uA: the pair density of gm_large,
+so the 2/gm share tracks it over the corners} 1500 -272 0 0 0.25 0.25 {}
+T {degeneration strips} 1500 -172 0 0 0.35 0.35 {layer=4}
+T {R1_0 to R1_11: 12 strips of 1 um / 9.9 um in series, six times
+gm_large's two at a seventh of its current; 0.4 um longer to
+centre Q on 5 with the node losses. Q follows the strip ratio} 1500 -135 0 0 0.25 0.25 {}
+T {tails and tail cascodes} 1500 -7 0 0 0.35 0.35 {layer=4}
+T {M11, M12: tail cascodes, the pair's own finger and density, so
+the bias replica sets their source; they hide the tails' drain
+capacitance from the pair's sources} 1500 15 0 0 0.25 0.25 {}
+T {M3, M4: 4 fingers of the bias block's 8 um / 2 um, 10 uA; weak
+inversion for a saturation voltage near 0.15 V at 85 C, and gate
+area for matching} 1500 140 0 0 0.25 0.25 {}
+N -340 -800 20 -800 {lab=vdd}
+N 20 -800 1320 -800 {lab=vdd}
+N 1320 -800 2120 -800 {lab=vdd}
+N 2120 -800 2440 -800 {lab=vdd}
+N -340 260 20 260 {lab=vss}
+N 20 260 1320 260 {lab=vss}
+N -340 -580 -20 -580 {lab=vbp}
+N -340 -390 -20 -390 {lab=vcasn}
+N -340 -250 -20 -250 {lab=inp}
+N -340 40 -20 40 {lab=vbnc}
+N -340 160 -20 160 {lab=vbn}
+N 20 -800 20 -730 {lab=vdd}
+N 20 -670 20 -640 {lab=lbp}
+N 20 -640 20 -610 {lab=lbp}
+N 20 -550 20 -510 {lab=outn}
+N 20 -510 20 -420 {lab=outn}
+N 20 -360 20 -320 {lab=dn}
+N 20 -320 20 -280 {lab=dn}
+N 20 -220 20 -80 {lab=sp}
+N 20 -80 20 10 {lab=sp}
+N 20 70 20 100 {lab=ta}
+N 20 100 20 130 {lab=ta}
+N 20 190 20 260 {lab=vss}
+N 20 -580 100 -580 {lab=vdd}
+N 20 -390 100 -390 {lab=vss}
+N 20 -250 100 -250 {lab=vss}
+N 20 40 100 40 {lab=vss}
+N 20 160 100 160 {lab=vss}
+N 20 -640 -20 -640 {lab=lbp}
+N 20 -320 -20 -320 {lab=dn}
+N 20 -80 -20 -80 {lab=sp}
+N 20 100 -20 100 {lab=ta}
+N 20 -510 -20 -510 {lab=outn}
+N 1320 -800 1320 -730 {lab=vdd}
+N 1320 -670 1320 -640 {lab=lbn}
+N 1320 -640 1320 -610 {lab=lbn}
+N 1320 -550 1320 -470 {lab=outp}
+N 1320 -470 1320 -420 {lab=outp}
+N 1320 -360 1320 -320 {lab=dp}
+N 1320 -320 1320 -280 {lab=dp}
+N 1320 -220 1320 -80 {lab=sn}
+N 1320 -80 1320 10 {lab=sn}
+N 1320 70 1320 100 {lab=tb}
+N 1320 100 1320 130 {lab=tb}
+N 1320 190 1320 260 {lab=vss}
+N 1320 -580 1400 -580 {lab=vdd}
+N 1320 -390 1400 -390 {lab=vss}
+N 1320 -250 1400 -250 {lab=vss}
+N 1320 40 1400 40 {lab=vss}
+N 1320 160 1400 160 {lab=vss}
+N 1320 -640 1360 -640 {lab=lbn}
+N 1320 -320 1360 -320 {lab=dp}
+N 1320 -80 1360 -80 {lab=sn}
+N 1320 100 1360 100 {lab=tb}
+N 1240 -580 1280 -580 {lab=vbp}
+N 1240 -390 1280 -390 {lab=vcasn}
+N 1240 -250 1280 -250 {lab=inn}
+N 1240 40 1280 40 {lab=vbnc}
+N 1240 160 1280 160 {lab=vbn}
+N 1320 -470 2120 -470 {lab=outp}
+N 2120 -470 3060 -470 {lab=outp}
+N 2440 -510 3060 -510 {lab=outn}
+N 2120 -800 2120 -730 {lab=vdd}
+N 2120 -670 2120 -640 {lab=lcn}
+N 2120 -640 2120 -610 {lab=lcn}
+N 2120 -640 2160 -640 {lab=lcn}
+N 2120 -550 2120 -470 {lab=outp}
+N 2040 -580 2080 -580 {lab=vcmfb}
+N 2120 -580 2200 -580 {lab=vdd}
+N 2440 -800 2440 -730 {lab=vdd}
+N 2440 -670 2440 -640 {lab=lcp}
+N 2440 -640 2440 -610 {lab=lcp}
+N 2440 -640 2480 -640 {lab=lcp}
+N 2440 -550 2440 -510 {lab=outn}
+N 2360 -580 2400 -580 {lab=vcmfb}
+N 2440 -580 2520 -580 {lab=vdd}
+N 20 -80 110 -80 {lab=sp}
+N 170 -80 190 -80 {lab=sm1}
+N 190 -80 210 -80 {lab=sm1}
+N 190 -80 190 -50 {lab=sm1}
+N 270 -80 290 -80 {lab=sm2}
+N 290 -80 310 -80 {lab=sm2}
+N 290 -80 290 -50 {lab=sm2}
+N 370 -80 390 -80 {lab=sm3}
+N 390 -80 410 -80 {lab=sm3}
+N 390 -80 390 -50 {lab=sm3}
+N 470 -80 490 -80 {lab=sm4}
+N 490 -80 510 -80 {lab=sm4}
+N 490 -80 490 -50 {lab=sm4}
+N 570 -80 590 -80 {lab=sm5}
+N 590 -80 610 -80 {lab=sm5}
+N 590 -80 590 -50 {lab=sm5}
+N 670 -80 690 -80 {lab=sm6}
+N 690 -80 710 -80 {lab=sm6}
+N 690 -80 690 -50 {lab=sm6}
+N 770 -80 790 -80 {lab=sm7}
+N 790 -80 810 -80 {lab=sm7}
+N 790 -80 790 -50 {lab=sm7}
+N 870 -80 890 -80 {lab=sm8}
+N 890 -80 910 -80 {lab=sm8}
+N 890 -80 890 -50 {lab=sm8}
+N 970 -80 990 -80 {lab=sm9}
+N 990 -80 1010 -80 {lab=sm9}
+N 990 -80 990 -50 {lab=sm9}
+N 1070 -80 1090 -80 {lab=sm10}
+N 1090 -80 1110 -80 {lab=sm10}
+N 1090 -80 1090 -50 {lab=sm10}
+N 1170 -80 1190 -80 {lab=sm11}
+N 1190 -80 1210 -80 {lab=sm11}
+N 1190 -80 1190 -50 {lab=sm11}
+N 1270 -80 1320 -80 {lab=sn}
+C {devices/ipin.sym} -340 -250 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -340 -210 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 3060 -470 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 3060 -510 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -340 160 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} -340 40 0 0 {name=p6 lab=vbnc}
+C {devices/ipin.sym} -340 -580 0 0 {name=p7 lab=vbp}
+C {devices/ipin.sym} -340 -640 0 0 {name=p8 lab=vcmfb}
+C {devices/ipin.sym} -340 -390 0 0 {name=p9 lab=vcasn}
+C {devices/iopin.sym} -340 -800 2 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -340 260 2 0 {name=p11 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 -700 0 0 {name=R2
 w=1.2u
 l=46u
 model=rppd
@@ -28,10 +174,9 @@ body=vdd
 spiceprefix=X
 b=0
 m=1
+value=9.98k
 }
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=lbp}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3
+C {sg13g2_pr/rppd.sym} 1320 -700 0 0 {name=R3
 w=1.2u
 l=46u
 model=rppd
@@ -39,13 +184,9 @@ body=vdd
 spiceprefix=X
 b=0
 m=1
+value=9.98k
 }
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l4 sig_type=std_logic lab=lbn}
-T {2 units of 0.6 um / 46 um in parallel, 50 mV at
-2.5 uA a unit; a small drop, for headroom at 1.14 V} 175 -40 0 0 0.25 0.25 {layer=11}
-T {as R2} 775 -40 0 0 0.25 0.25 {layer=11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 210 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -580 0 0 {name=M5
 l=2u
 w=32u
 ng=2
@@ -58,11 +199,7 @@ pd=32.76u
 ps=65.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} -20 210 0 0 {name=l5 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l6 sig_type=std_logic lab=lbp}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l7 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 210 0 0 {name=M6
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -580 0 0 {name=M6
 l=2u
 w=32u
 ng=2
@@ -75,15 +212,7 @@ pd=32.76u
 ps=65.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 580 210 0 0 {name=l9 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l10 sig_type=std_logic lab=lbn}
-C {devices/lab_pin.sym} 620 240 0 1 {name=l11 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 620 210 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {2 units of the bias block's 16 um / 2 um finger, 5 uA;
-wide for a low saturation voltage at slow_hot} 175 170 0 0 0.25 0.25 {layer=11}
-T {as M5} 775 170 0 0 0.25 0.25 {layer=11}
-T {loads, common-mode part} 1120 -100 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R4
+C {sg13g2_pr/rppd.sym} 2440 -700 0 0 {name=R4
 w=1.2u
 l=46u
 model=rppd
@@ -91,10 +220,9 @@ body=vdd
 spiceprefix=X
 b=0
 m=1
+value=9.98k
 }
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l14 sig_type=std_logic lab=lcp}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R5
+C {sg13g2_pr/rppd.sym} 2120 -700 0 0 {name=R5
 w=1.2u
 l=46u
 model=rppd
@@ -102,12 +230,9 @@ body=vdd
 spiceprefix=X
 b=0
 m=1
+value=9.98k
 }
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l16 sig_type=std_logic lab=lcn}
-T {2 units, as R2} 1375 -40 0 0 0.25 0.25 {layer=11}
-T {as R4} 1975 -40 0 0 0.25 0.25 {layer=11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 210 0 0 {name=M7
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -580 0 0 {name=M7
 l=1u
 w=16u
 ng=2
@@ -120,11 +245,7 @@ pd=16.76u
 ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 1180 210 0 0 {name=l17 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 1220 180 0 1 {name=l18 sig_type=std_logic lab=lcp}
-C {devices/lab_pin.sym} 1220 240 0 1 {name=l19 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 210 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -580 0 0 {name=M8
 l=1u
 w=16u
 ng=2
@@ -137,16 +258,7 @@ pd=16.76u
 ps=33.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 1780 210 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 1820 180 0 1 {name=l22 sig_type=std_logic lab=lcn}
-C {devices/lab_pin.sym} 1820 240 0 1 {name=l23 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1820 210 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {2 units of the CMFB diode's 8 um / 1 um finger,
-5 uA nominal; small gates keep the diode pole
-high enough for the loop's phase margin} 1375 170 0 0 0.25 0.25 {layer=11}
-T {as M7} 1975 170 0 0 0.25 0.25 {layer=11}
-T {cascodes} -80 320 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M9
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -390 0 0 {name=M9
 l=0.3u
 w=8u
 ng=2
@@ -159,11 +271,7 @@ pd=8.76u
 ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} -20 420 0 0 {name=l25 sig_type=std_logic lab=vcasn}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l26 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l27 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M10
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -390 0 0 {name=M10
 l=0.3u
 w=8u
 ng=2
@@ -176,17 +284,7 @@ pd=8.76u
 ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 580 420 0 0 {name=l29 sig_type=std_logic lab=vcasn}
-C {devices/lab_pin.sym} 620 390 0 1 {name=l30 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l31 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 620 420 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {4 um fingers, 2 um a unit: wide fingers sit about
-0.1 V below the pair's Vgs, so vcasn stays low
-enough for the bias mirror at 1.14 V; small gate
-area keeps the pole at the pair drain far above F0} 175 380 0 0 0.25 0.25 {layer=11}
-T {as M9} 775 380 0 0 0.25 0.25 {layer=11}
-T {input pair} -80 530 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 630 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M1
 l=0.2u
 w=4u
 ng=4
@@ -199,11 +297,7 @@ pd=5.52u
 ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} -20 630 0 0 {name=l33 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l34 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l35 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 630 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M2
 l=0.2u
 w=4u
 ng=4
@@ -216,15 +310,7 @@ pd=5.52u
 ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 580 630 0 0 {name=l37 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l38 sig_type=std_logic lab=dp}
-C {devices/lab_pin.sym} 620 660 0 1 {name=l39 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {4 unit fingers, 10 uA: the pair density of gm_large,
-so the 2/gm share tracks it over the corners} 175 590 0 0 0.25 0.25 {layer=11}
-T {same as M1, matched pair} 775 590 0 0 0.25 0.25 {layer=11}
-T {degeneration} 1120 530 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/rppd.sym} 1200 700 0 0 {name=R1_0
+C {sg13g2_pr/rppd.sym} 140 -80 3 0 {name=R1_0
 w=1u
 l=9.9u
 model=rppd
@@ -232,10 +318,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1200 670 0 1 {name=l41 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1200 730 0 1 {name=l42 sig_type=std_logic lab=sm1}
-C {sg13g2_pr/rppd.sym} 1300 700 0 0 {name=R1_1
+C {sg13g2_pr/rppd.sym} 240 -80 3 0 {name=R1_1
 w=1u
 l=9.9u
 model=rppd
@@ -243,10 +328,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1300 670 0 1 {name=l43 sig_type=std_logic lab=sm1}
-C {devices/lab_pin.sym} 1300 730 0 1 {name=l44 sig_type=std_logic lab=sm2}
-C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=R1_2
+C {sg13g2_pr/rppd.sym} 340 -80 3 0 {name=R1_2
 w=1u
 l=9.9u
 model=rppd
@@ -254,10 +338,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1400 670 0 1 {name=l45 sig_type=std_logic lab=sm2}
-C {devices/lab_pin.sym} 1400 730 0 1 {name=l46 sig_type=std_logic lab=sm3}
-C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=R1_3
+C {sg13g2_pr/rppd.sym} 440 -80 3 0 {name=R1_3
 w=1u
 l=9.9u
 model=rppd
@@ -265,10 +348,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1500 670 0 1 {name=l47 sig_type=std_logic lab=sm3}
-C {devices/lab_pin.sym} 1500 730 0 1 {name=l48 sig_type=std_logic lab=sm4}
-C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=R1_4
+C {sg13g2_pr/rppd.sym} 540 -80 3 0 {name=R1_4
 w=1u
 l=9.9u
 model=rppd
@@ -276,10 +358,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1600 670 0 1 {name=l49 sig_type=std_logic lab=sm4}
-C {devices/lab_pin.sym} 1600 730 0 1 {name=l50 sig_type=std_logic lab=sm5}
-C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=R1_5
+C {sg13g2_pr/rppd.sym} 640 -80 3 0 {name=R1_5
 w=1u
 l=9.9u
 model=rppd
@@ -287,10 +368,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1700 670 0 1 {name=l51 sig_type=std_logic lab=sm5}
-C {devices/lab_pin.sym} 1700 730 0 1 {name=l52 sig_type=std_logic lab=sm6}
-C {sg13g2_pr/rppd.sym} 1800 700 0 0 {name=R1_6
+C {sg13g2_pr/rppd.sym} 740 -80 3 0 {name=R1_6
 w=1u
 l=9.9u
 model=rppd
@@ -298,10 +378,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1800 670 0 1 {name=l53 sig_type=std_logic lab=sm6}
-C {devices/lab_pin.sym} 1800 730 0 1 {name=l54 sig_type=std_logic lab=sm7}
-C {sg13g2_pr/rppd.sym} 1900 700 0 0 {name=R1_7
+C {sg13g2_pr/rppd.sym} 840 -80 3 0 {name=R1_7
 w=1u
 l=9.9u
 model=rppd
@@ -309,10 +388,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 1900 670 0 1 {name=l55 sig_type=std_logic lab=sm7}
-C {devices/lab_pin.sym} 1900 730 0 1 {name=l56 sig_type=std_logic lab=sm8}
-C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=R1_8
+C {sg13g2_pr/rppd.sym} 940 -80 3 0 {name=R1_8
 w=1u
 l=9.9u
 model=rppd
@@ -320,10 +398,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 2000 670 0 1 {name=l57 sig_type=std_logic lab=sm8}
-C {devices/lab_pin.sym} 2000 730 0 1 {name=l58 sig_type=std_logic lab=sm9}
-C {sg13g2_pr/rppd.sym} 2100 700 0 0 {name=R1_9
+C {sg13g2_pr/rppd.sym} 1040 -80 3 0 {name=R1_9
 w=1u
 l=9.9u
 model=rppd
@@ -331,10 +408,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 2100 670 0 1 {name=l59 sig_type=std_logic lab=sm9}
-C {devices/lab_pin.sym} 2100 730 0 1 {name=l60 sig_type=std_logic lab=sm10}
-C {sg13g2_pr/rppd.sym} 2200 700 0 0 {name=R1_10
+C {sg13g2_pr/rppd.sym} 1140 -80 3 0 {name=R1_10
 w=1u
 l=9.9u
 model=rppd
@@ -342,10 +418,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 2200 670 0 1 {name=l61 sig_type=std_logic lab=sm10}
-C {devices/lab_pin.sym} 2200 730 0 1 {name=l62 sig_type=std_logic lab=sm11}
-C {sg13g2_pr/rppd.sym} 2300 700 0 0 {name=R1_11
+C {sg13g2_pr/rppd.sym} 1240 -80 3 0 {name=R1_11
 w=1u
 l=9.9u
 model=rppd
@@ -353,14 +428,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1
+value=2.63k
 }
-C {devices/lab_pin.sym} 2300 670 0 1 {name=l63 sig_type=std_logic lab=sm11}
-C {devices/lab_pin.sym} 2300 730 0 1 {name=l64 sig_type=std_logic lab=sn}
-T {12 rppd strips of 1 um / 9.9 um in series: 12 strips, 6 times gm_large's two at a seventh of
-its current, 0.4 um longer to centre Q on 5 with the
-node losses; Q follows the strip ratio} 1200 760 0 0 0.25 0.25 {layer=11}
-T {tails} -80 840 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=M3
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M3
 l=2u
 w=32u
 ng=4
@@ -373,11 +443,7 @@ pd=33.52u
 ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} -20 940 0 0 {name=l65 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l66 sig_type=std_logic lab=ta}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 940 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 940 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=M4
 l=2u
 w=32u
 ng=4
@@ -390,15 +456,7 @@ pd=33.52u
 ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 580 940 0 0 {name=l69 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 910 0 1 {name=l70 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 940 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {4 units of the bias block's 8 um / 2 um finger,
-10 uA; weak inversion for a saturation voltage
-near 0.15 V at 85 C, and gate area for matching} 175 900 0 0 0.25 0.25 {layer=11}
-T {as M3} 775 900 0 0 0.25 0.25 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 940 0 0 {name=M11
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M11
 l=0.2u
 w=4u
 ng=4
@@ -411,11 +469,7 @@ pd=5.52u
 ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 1180 940 0 0 {name=l73 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1220 910 0 1 {name=l74 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l75 sig_type=std_logic lab=ta}
-C {devices/lab_pin.sym} 1220 940 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 940 0 0 {name=M12
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=M12
 l=0.2u
 w=4u
 ng=4
@@ -428,11 +482,44 @@ pd=5.52u
 ps=8.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {devices/lab_pin.sym} 1780 940 0 0 {name=l77 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1820 910 0 1 {name=l78 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l79 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 1820 940 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {tail cascode, the pair's own finger and density,
-so the bias replica sets its source; hides the
-tail's drain capacitance from the pair's sources} 1375 900 0 0 0.25 0.25 {layer=11}
-T {as M11} 1975 900 0 0 0.25 0.25 {layer=11}
+C {devices/lab_pin.sym} 100 -580 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 -390 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 -250 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 40 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 160 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 -640 0 0 {name=l6 sig_type=std_logic lab=lbp}
+C {devices/lab_pin.sym} -20 -320 0 0 {name=l7 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l8 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l9 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} -20 -510 0 0 {name=l10 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1400 -580 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 -390 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 -250 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 40 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 160 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1360 -640 0 1 {name=l16 sig_type=std_logic lab=lbn}
+C {devices/lab_pin.sym} 1360 -320 0 1 {name=l17 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1360 -80 0 1 {name=l18 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1360 100 0 1 {name=l19 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 1240 -580 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1240 -390 0 0 {name=l21 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1240 -250 0 0 {name=l22 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1240 40 0 0 {name=l23 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1240 160 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2160 -640 0 1 {name=l25 sig_type=std_logic lab=lcn}
+C {devices/lab_pin.sym} 2040 -580 0 0 {name=l26 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 2200 -580 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 -640 0 1 {name=l28 sig_type=std_logic lab=lcp}
+C {devices/lab_pin.sym} 2360 -580 0 0 {name=l29 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 2520 -580 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 190 -50 0 0 {name=l31 sig_type=std_logic lab=sm1}
+C {devices/lab_pin.sym} 290 -50 0 0 {name=l32 sig_type=std_logic lab=sm2}
+C {devices/lab_pin.sym} 390 -50 0 0 {name=l33 sig_type=std_logic lab=sm3}
+C {devices/lab_pin.sym} 490 -50 0 0 {name=l34 sig_type=std_logic lab=sm4}
+C {devices/lab_pin.sym} 590 -50 0 0 {name=l35 sig_type=std_logic lab=sm5}
+C {devices/lab_pin.sym} 690 -50 0 0 {name=l36 sig_type=std_logic lab=sm6}
+C {devices/lab_pin.sym} 790 -50 0 0 {name=l37 sig_type=std_logic lab=sm7}
+C {devices/lab_pin.sym} 890 -50 0 0 {name=l38 sig_type=std_logic lab=sm8}
+C {devices/lab_pin.sym} 990 -50 0 0 {name=l39 sig_type=std_logic lab=sm9}
+C {devices/lab_pin.sym} 1090 -50 0 0 {name=l40 sig_type=std_logic lab=sm10}
+C {devices/lab_pin.sym} 1190 -50 0 0 {name=l41 sig_type=std_logic lab=sm11}
