@@ -16,8 +16,8 @@ XSCHEM_NETLIST = $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
 
 netlists: $(CELL_NETLISTS)
 
-# A cell with subcircuit parameters has a symbol of its own next to its sheet;
-# xschem takes that cell's port order and .subckt parameters from it. xschem
+# Where a cell has a symbol next to its sheet, xschem takes the cell's port
+# order from it, and for cap_trim its .subckt parameters as well. xschem
 # 3.4.7 writes no template parameters on a top-level .subckt line, but it does
 # copy the symbol format's tokens before @symname, so that format carries e.g.
 # @nfix=10 (an instance line drops the unknown token; extra="nfix" keeps a

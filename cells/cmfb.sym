@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=inp dir=in}
+L 4 -100 -20 -80 -20 {}
+T {inp} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=inn dir=in}
+L 4 -100 0 -80 0 {}
+T {inn} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcm dir=in}
+L 4 -100 20 -80 20 {}
+T {vcm} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vcmfb dir=out}
+L 4 80 -20 100 -20 {}
+T {vcmfb} 75 -26 0 1 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
+L 4 -100 40 -80 40 {}
+T {vbn} -75 34 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 -80 0 -60 {}
+T {vdd} 4 -56 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 0 60 0 80 {}
+T {vss} 4 44 0 0 0.2 0.2 {}
+T {@symname} -80 85 0 0 0.3 0.3 {}
+T {@name} -80 -90 0 0 0.25 0.25 {}
