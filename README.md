@@ -12,23 +12,23 @@ The band-pass node (Ca) is driven by the input transconductor Gm5 and damped by 
 
 The bias copies the reference current into every tail and load, but its voltage levels do not follow it. A chip's reference is only good to about 10%, and a level made as iref times a resistor would move every stack's height with it. The levels instead come from a weak-inversion beta multiplier, whose PTAT current (about 6 uA) across rppd gives drops that rise with temperature like the tails' saturation voltage, and from a resistor tap between vdd and vcm for vcasn. The filter meets its rows with iref anywhere from 9 to 11 uA (make iref, doc/runs.md).
 
-With pd high the tails' gate line is held at vss and the iref pin at vdd, so the chip's reference (a PMOS mirror output) carries no current, the loads' gate line is tied to vcm so every integrator node sits at vdd. The tail cascode line vbnc is held at vss, the level chain is opened at both ends, and vcasn settles at vcm through its resistor. A 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near their level, which keeps the wake-up short. The filter then draws 0.58 uA at typical.
+With pd high the tails' gate line is held at vss and the iref pin at vdd, so the chip's reference (a PMOS mirror output) carries no current, the loads' gate line is tied to vcm so every integrator node sits at vdd. The tail cascode line vbnc is held at vss, the level chain is opened at both ends, and vcasn settles at vcm through its resistor. A rhigh divider from vdd to vss (about 4.3 MOhm in the kit's model at 27 C) keeps vcm and Gm5's gates near their level, which keeps the wake-up short. The filter then draws 0.58 uA at typical.
 
 ## Cells
 
-| Cell | Source | Job |
+| Cell | Sheet and symbol | Job |
 |---|---|---|
-| gm_large | cells/gm_large.sch | Gm1 and Gm2, both in the core: cascoded NMOS pair with two rppd strips of degeneration, cascoded tails, 70 uA a side, about 130 uS |
-| gm_small | cells/gm_small.sch | Gm3, the damping: 4 units (10 uA a side) and 12 strips |
-| gm_input | cells/gm_input.sch | Gm5, the input: 6 units (15 uA a side) and 7 strips, sized for unity gain at F0 |
-| cmfb | cells/cmfb.sch | common-mode feedback, 1 MOhm rhigh sensing bridged by 200 fF, NMOS error pair, PMOS output diode |
-| cap_trim | cells/cap_trim.sch | grounded cap_cmim of 75 fF units: a fixed part (parameter nfix, 8 in the filter) and a 4-bit binary bank of 15 unit cells, each with its own NMOS switch |
-| buffer | cells/buffer.sch | NMOS source followers, 36 uA a side, into 1 pF a side |
-| bias | cells/bias.sch | reference diode on iref, PMOS load replica, a PTAT beta multiplier with its start-up for the levels, a pair replica under vcm, and the power-down switches |
-| biquad_core | spice/biquad_core.spice, layout/biquad_core.tcl | Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb; drawn |
-| biquad | spice/biquad.spice | the core with Gm5 and its input coupling, the low-pass CMFB, the buffer and the bias |
+| gm_large | cells/gm_large.sch, .sym | Gm1 and Gm2, both in the core: cascoded NMOS pair with two rppd strips of degeneration, cascoded tails, 70 uA a side, about 130 uS |
+| gm_small | cells/gm_small.sch, .sym | Gm3, the damping: 4 units (10 uA a side) and 12 strips |
+| gm_input | cells/gm_input.sch, .sym | Gm5, the input: 6 units (15 uA a side) and 7 strips, sized for unity gain at F0 |
+| cmfb | cells/cmfb.sch, .sym | common-mode feedback, 1 MOhm rhigh sensing bridged by 200 fF, NMOS error pair, PMOS output diode |
+| cap_trim | cells/cap_trim.sch, .sym | grounded cap_cmim of 75 fF units: a fixed part (parameter nfix, 8 in the filter) and a 4-bit binary bank of 15 unit cells, each with its own NMOS switch |
+| buffer | cells/buffer.sch, .sym | NMOS source followers, 36 uA a side, into 1 pF a side |
+| bias | cells/bias.sch, .sym | reference diode on iref, PMOS load replica, a PTAT beta multiplier with its start-up for the levels, a pair replica under vcm, and the power-down switches |
+| biquad_core | spice/biquad_core.spice, cells/biquad_core.sym, layout/biquad_core.tcl | Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb; drawn |
+| biquad | spice/biquad.spice, cells/biquad.sym | the core with Gm5 and its input coupling, the low-pass CMFB, the buffer and the bias |
 
-The leaf cells are xschem schematics, netlisted by the Makefile into build/cells. The three transconductor sheets are typed out by cells/gm_cells.py from the unit, the cap_trim sheet by cells/cap_trim_sheet.py and the bias sheet by cells/bias_sheet.py, so they are edited there. The two upper levels are hand-written SPICE. `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. The nets outside the core carry estimated wire loads (cparasitic) in spice/biquad.spice.
+The leaf cells are wired xschem schematics, edited in xschem and netlisted by the Makefile into build/cells. Each sheet reads from left to right with vdd at the top and vss at the bottom, groups its devices by function under a short title, and gives every device's size with its reason beside it. The junction areas and perimeters (ad, as, pd, ps) are typed on each device, and each sheet carries the kit model's formula for them, so they must be worked out again when a width or finger count changes. Every leaf cell has a symbol beside its sheet, and xschem takes the subcircuit's port order from it. The two upper levels are hand-written SPICE, and their symbols cells/biquad_core.sym and cells/biquad.sym bring that SPICE in through `spice_sym_def`, so the filter can be placed in an xschem testbench of a user's own (tests/cases/biquad_tb.sch is one; the deck also needs the cell netlists from `make netlists` and the kit's models, and cells/ must be on xschem's library path). `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. The nets outside the core carry estimated wire loads (cparasitic) in spice/biquad.spice.
 
 The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It stacks, from bottom to top, Cb, Gm1, Gm3 with the band-pass CMFB, Gm2 and Ca, so Gm1 and Gm2 each have their own capacitor array on one side and Gm3 on the other. Gm1 is Gm2's rows turned upside down. Each transconductor is its own group, with its input pair cross-coupled over two rows and its degeneration strips between dummies, and a vss rail over a substrate tie separates neighbouring groups. In every wiring channel the p net and its twin take mirrored tracks, and the vertical spines run in a mirrored bundle on the axis. Ca and Cb each interleave their p and n unit columns with both centroids on the axis, with the bank bits spread through the array. The block is 172.8 um by 324.6 um (56,094 um2, signoff's area figure), and its extraction holds 3.9 pF of wiring. `make core-report` extracts the core and prints, with layout/core_report.py, the largest coupling between inner nets of two transconductors, the two totals of every differential net pair and the area (doc/runs.md). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
 
@@ -68,7 +68,7 @@ Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 8
 
 The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage) and the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB). The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 
-Two planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration typed as 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0, and the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp. The core's own configuration, signoff/core.toml, lists only the drawn core, so its locked row core_q is judged on the extraction, and it holds the core's DRC (zero errors in the kit's deck), its LVS match, its extraction and the planted layout fault (tests/faults/pair_gates_straight.patch, Gm2's upper pair row wired straight instead of crossed, which must fail LVS). The runs outside CI are recorded in doc/runs.md, with those of the present design first.
+Three planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration chain drawn with 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0; the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp; and the PTAT generator's start-up device with its drain on the NMOS gate line instead of the PMOS one (tests/faults/ptat_startup_drain.patch), which holds the generator off after a wake-up and must fail ptat_wake. The core's own configuration, signoff/core.toml, lists only the drawn core, so its locked row core_q is judged on the extraction, and it holds the core's DRC (zero errors in the kit's deck), its LVS match, its extraction and the planted layout fault (tests/faults/pair_gates_straight.patch, Gm2's upper pair row wired straight instead of crossed, which must fail LVS). The runs outside CI are recorded in doc/runs.md, with those of the present design first.
 
 ## Getting started
 
@@ -109,7 +109,7 @@ The specification also asks for a script of our own that measures two of the kit
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics of the leaf cells, the symbol of cap_trim (the one with a parameter), and the three scripts that type out the transconductor, cap_trim and bias sheets |
+| cells | wired xschem schematics of the leaf cells with their symbols, and the symbols of biquad_core and biquad |
 | spice | hand-written SPICE of biquad_core and biquad |
 | layout | the Magic Tcl script that draws biquad_core, the marker step for the resistors, the script that draws the layout picture, and core_report.py, which reads the core's extraction |
 | benches | ngspice decks of the sign-off benches and the headroom run, their shared fixture and trim search, measure.py, which reads the transient and loop-gain records, and model.py with its decks in benches/model, the model bench |
