@@ -103,3 +103,52 @@ def test_missing_twin_fails():
             ("lpn", "vss"): 1e-15, ("xgm2_sp", "vss"): 1e-15}
     with pytest.raises(core_report.ReportError, match="xgm2_sn"):
         core_report.pair_rows(caps, [])
+
+
+def twin_rows(text):
+    out = []
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 5 and cells[0] not in ("twins", "---"):
+            out.append((cells[0], cells[1], *(float(c) for c in cells[2:])))
+    return out
+
+
+def test_twin_known_answer(gds):
+    result = run(CASES / "core_report_twins.spice", "--gds", gds)
+    assert result.returncode == 0, result.stderr
+    fig = figures(result.stdout)
+    assert fig["twin_third_net_max_ff"] == "0.30 (bpp/bpn to trim0)"
+    rows = twin_rows(result.stdout)
+    assert rows[0] == ("bpp/bpn", "trim0", 1.2, 0.9, 0.3)
+    assert rows[1] == ("xgm2_dn/dp", "trim1", 0.25, 0.05, 0.2)
+    # the bank plates behind each node's switch are one net each, compared mirrored
+    assert rows[2] == ("lpp/lpn", "[bpp trim1 vss]/[bpn trim1 vss]", 0.35, 0.2, 0.15)
+    # a twin third net is compared p to p and n to n
+    assert ("bpp/bpn", "lpp/lpn", 2.0, 2.1, 0.1) in rows
+    names = {row[1] for row in rows}
+    # vss (3 fF apart) and the floating net_f (0.8 fF on bpp only) are left out
+    assert "vss" not in names
+    assert "net_f" not in names
+
+
+def test_twin_either_side(gds):
+    known = run(CASES / "core_report_twins.spice", "--gds", gds)
+    swapped = run(CASES / "core_report_twins_swapped.spice", "--gds", gds)
+    assert swapped.returncode == 0, swapped.stderr
+    assert figures(swapped.stdout)["twin_third_net_max_ff"] == figures(known.stdout)["twin_third_net_max_ff"]
+    assert twin_rows(swapped.stdout)[0] == ("bpp/bpn", "trim0", 0.9, 1.2, 0.3)
+
+
+def test_garbled_netlist(gds):
+    result = run(CASES / "core_report_garbled.spice", "--gds", gds)
+    assert result.returncode != 0
+    assert "not a value: 0.5.0f" in result.stderr
+    assert result.stdout == ""
+
+
+def test_twin_missing_net_fails():
+    caps = {("bpp", "vss"): 1e-15, ("lpp", "vss"): 1e-15, ("lpn", "vss"): 1e-15,
+            ("bpp", "trim0"): 1e-15}
+    with pytest.raises(core_report.ReportError, match="bpn"):
+        core_report.twin_differences(caps, [])
