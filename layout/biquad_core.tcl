@@ -657,7 +657,7 @@ set cap_cell [dev_cell cap_cmim [list w $unit l $unit nx 1 ny 1]]
 set cap_w [lindex [cell_size $cap_cell] 0]
 set cap_p [expr {$cap_w + $cap_gap}]
 # the middle of each array is kept free for the shared nets' spines
-set cap_mid 10.5
+set cap_mid 15.2
 set columns {}
 for {set k 0} {$k < $ncols} {incr k} {
   set x0 [expr {-$cap_mid - ($k + 1) * $cap_p + $cap_gap}]
@@ -804,10 +804,19 @@ proc make_tracks {c part} {
   foreach net $shared {
     if {[lsearch -exact $::power_nets $net] >= 0} { lappend power $net } else { lappend signal $net }
   }
+  # A pair's whole tracks run the channel's width with the P track on one side of
+  # the shared rails and the N track on the other, so each would run along a
+  # different shared net: vss rails part them from the shared ones.
+  set guard [expr {[llength $cross] && [llength [lsearch -all -inline -not -exact $shared vss]]}]
+  if {$guard} { set power [lsearch -all -inline -not -exact $power vss] }
   set half [expr {([llength $signal] + 1) / 2}]
   set middle $split
   foreach net [concat [lrange $signal 0 [expr {$half - 1}]] $power [lrange $signal $half end]] {
     lappend middle [list [list $net F]]
+  }
+  if {$guard} {
+    set middle [concat [list [list [list vss F ${part}_shield_below]]] $middle \
+      [list [list [list vss F ${part}_shield_above]]]]
   }
   set below {}
   set above {}
@@ -819,8 +828,13 @@ proc make_tracks {c part} {
   return [concat $below $middle $above]
 }
 
+# shield rails: a whole group boundary's, or a pair's guard in a channel part
+proc shield_part {part} {
+  return [string match *shield* $part]
+}
+
 # rails: y and half (L, R, or F for a whole track) of each (channel, part, net),
-# bottom up
+# bottom up; a track entry may name a part of its own (the guards' shields)
 set y 0
 for {set c -1} {$c < $nrow} {incr c} {
   if {$c >= 0} {
@@ -847,10 +861,11 @@ for {set c -1} {$c < $nrow} {incr c} {
       set w 0
       foreach e $track { set w [expr {max($w, [rail_width [lindex $e 0]])}] }
       foreach e $track {
-        lassign $e net half
-        set raily($c,$part,$net) [expr {$y + $w / 2.0}]
-        set railside($c,$part,$net) $half
-        lappend railsof($net) [list $c $part]
+        lassign $e net half own
+        set at [expr {$own eq "" ? $part : $own}]
+        set raily($c,$at,$net) [expr {$y + $w / 2.0}]
+        set railside($c,$at,$net) $half
+        lappend railsof($net) [list $c $at]
       }
       set y [expr {$y + $w + $rail_gap}]
     }
@@ -1147,13 +1162,14 @@ foreach net {bpp bpn shield lpp lpn} {
 
 # Every other spine runs in the bundle on the axis, which the arrays leave free.
 # Its columns hold a place on the left and one at its mirror image on the right:
-# vdd and vss share the middle one, an inner net's spine and its twin's share one.
-# A column takes a spine where it fits, so each group's inner nets reuse the
-# columns of the others.
+# vdd and vss share the middle one, a shared net takes both places of one, and an
+# inner net's spine and its twin's share one. A column takes a spine where it
+# fits, so each group's inner nets reuse the columns of the others.
 
-# the first column where one of the choices fits, each choice a list of halves and spans
-proc bundle_take {choices} {
-  for {set k 1} {1} {incr k} {
+# the first column from first on where one of the choices fits, each choice a list
+# of halves and spans
+proc bundle_take {choices {first 1}} {
+  for {set k $first} {1} {incr k} {
     while {[llength $::bundle] <= $k} { lappend ::bundle {{} {}} }
     foreach side $choices {
       set ok 1
@@ -1189,44 +1205,42 @@ proc by_height {a b} {
   if {$c != 0} { return [expr {$c > 0 ? 1 : -1}] }
   return [string compare $a $b]
 }
-# Shared nets go in twos, one on each side of a column and both drawn over the
-# union of their spans, so that the bundle stays a mirror image; one left over
-# gets a spine on both sides.
-set shared [lsort -command by_height $shared]
-while {[llength $shared]} {
-  set a [lindex $shared 0]
-  set shared [lrange $shared 1 end]
-  lassign $span($a,M) lo hi
-  # the partner that adds the least to the span
-  set b ""
-  set best 1e9
-  foreach c $shared {
-    lassign $span($c,M) clo chi
-    set grow [expr {max($hi, $chi) - min($lo, $clo) - ($hi - $lo)}]
-    if {$grow < $best} { set best $grow; set b $c }
-  }
-  set shared [lsearch -all -inline -not -exact $shared $b]
-  if {$b ne ""} {
-    lassign $span($b,M) blo bhi
-    set lo [expr {min($lo, $blo)}]
-    set hi [expr {max($hi, $bhi)}]
-  }
-  lassign [bundle_take [list [list L [list $lo $hi] R [list $lo $hi]]]] k
-  set span($a,M) [list $lo $hi]
-  set place($a,M) [list $k L]
-  if {$b ne ""} {
-    set span($b,M) [list $lo $hi]
-    set place($b,M) [list $k R]
-  } else {
-    set span($a,MR) [list $lo $hi]
-    set place($a,MR) [list $k R]
+# Each shared net takes both sides of a column, so that a twin's spine, or a rail
+# that crosses the bundle, meets the same shared net as its twin's does.
+proc bundle_shared {net} {
+  lassign [bundle_take [list [list L $::span($net,M) R $::span($net,M)]]] k
+  set ::span($net,MR) $::span($net,M)
+  set ::place($net,M) [list $k L]
+  set ::place($net,MR) [list $k R]
+}
+
+# The trim lines come from a register on a logic supply, so they take the columns
+# next to the power column, and a vss column parts them from the bias lines.
+set logic {}
+foreach net [lsort -command by_height $shared] {
+  if {[lsearch -exact $track_nets $net] >= 0} {
+    lappend logic $net
+    bundle_shared $net
   }
 }
+if {[llength $logic]} {
+  set k [llength $bundle]
+  lappend bundle [list [list $span(vss,M)] [list $span(vss,M)]]
+  foreach h {L R} {
+    set span(vss,G$h) $span(vss,M)
+    set place(vss,G$h) [list $k $h]
+  }
+}
+foreach net [lsort -command by_height $shared] {
+  if {[lsearch -exact $logic $net] < 0} { bundle_shared $net }
+}
+# Column 1 runs along the power column, whose halves differ, so the inner nets
+# start outside it.
 foreach net [lsort -command by_pair $inner] {
   set t [mirror $net]
   set pair [list L $span($net,L)]
   if {[info exists span($t,R)]} { lappend pair R $span($t,R) }
-  lassign [bundle_take [list $pair]] k
+  lassign [bundle_take [list $pair] 2] k
   set place($net,L) [list $k L]
   if {[info exists span($t,R)]} { set place($t,R) [list $k R] }
 }
@@ -1259,7 +1273,7 @@ foreach key [array names span] {
   if {[info exists slotof($key)]} {
     set spine($key) [list $spine_w [side_x $h $slotof($key)]]
   } else {
-    set sw [expr {[lsearch -exact $power_nets $net] >= 0 ? $spine_pw : $spine_w}]
+    set sw [expr {[lindex $place($key) 0] == 0 ? $spine_pw : $spine_w}]
     set spine($key) [list $sw [bundle_x {*}$place($key)]]
   }
   lappend spinesof($net) $key
@@ -1305,7 +1319,7 @@ foreach net [lsort [array names railsof]] {
     lassign $cp c part
     set yr $raily($c,$part,$net)
     set keys [rail_spines $c $part $net]
-    if {$part eq "shield"} {
+    if {[shield_part $part]} {
       set all [list [expr {-$block_half}] $block_half]
       lappend keys shield,L shield,R
     } else {
