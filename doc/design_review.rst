@@ -447,3 +447,96 @@ their run; doc/runs.md holds the records.
        must be routed alike past both sides of each array, or shielded, and the core report
        must compare each twin's coupling to every third net.
      - make trimstep (doc/runs.md).
+
+Review of the third cut
+-----------------------
+
+A reviewer who had no part in the third cut (the PTAT bias, power-down, Gm1 drawn as Gm2's
+twin and the model from the filter's admittances) read it and ran short simulations of its
+own, one corner at a time. Its serious finding was checked again here with its own deck on a
+copy of that cut. Every row passed; the finding is a twin asymmetry that no row looked at.
+The same reading found two gaps that a review would stop at, the sheets and the unwatched
+bias, which are listed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - In the core's extraction trim0 coupled 31.9 fF to bpp and 31.8 fF to lpp but 1.4 and
+       1.6 fF to bpn and lpn, and trim3 the reverse. With the trim pins driven from vdd, as
+       a register on the same supply would drive them, the differential output at 20 MHz
+       was -21.6 dB a volt at typical (code 7) and -21.9 to -22.2 dB at the other corners,
+       against -47.3 to -48.6 dB with quiet pins.
+     - serious
+     - The layout script's channel code put a pair's whole tracks round the shared trim
+       rails, so trim0 ran beside the p nodes and trim3 beside the n nodes. A vss rail now
+       separates a pair's whole tracks from any shared rail, every shared spine takes both
+       sides of its bundle column, and a vss column separates the trim spines from the bias
+       spines, all in the shared procedures. The trim lines now couple 1.0 to 1.9 fF to
+       every node net, the largest twin difference to a third net is 0.33 fF (aim 0.5 fF),
+       and the psrr bench gives -48.7 to -49.2 dB at the five corners with the trim pins from vdd
+       (-49.4 to -49.8 dB with quiet pins). The block
+       grew to 59,452 um2.
+     - psrr bench in CI at every corner (row of our own psrr_trim, at most -40 dB, which
+       the previous drawing fails by 18 dB); make core-report (twin comparison); make
+       trimstep; doc/runs.md.
+   * - M10
+     - A code change kicked the differential output by 25 to 30 mV.
+     - minor
+     - Closed by R1's fix: at most 0.17 mV at typical, slow_cold and fast_hot (aim 3 mV).
+     - make trimstep (doc/runs.md).
+   * - R2
+     - Every leaf sheet was typed out by a script, or drawn as a grid of devices with a
+       label on every pin and no wire. xschem netlisted them correctly, but the bias sheet
+       showed forty devices in rows, with no beta multiplier, start-up or power-down switch
+       to be found.
+     - serious
+     - The seven leaf sheets are wired schematics, read from left to right with vdd at the
+       top and vss at the bottom, grouped by function with a title, and every device's size
+       and reason beside it. The scripts are gone, and every leaf cell, biquad_core and
+       biquad have symbols, the last two bringing in the hand-written SPICE. The netlists
+       before and after agree device for device (runs/netlist_compare.py).
+     - doc/runs.md (netlist comparison); tests/test_netlist_compare.py;
+       tests/test_biquad_symbol.py (the filter's symbol in an xschem testbench); the rows
+       in CI run on the new netlists.
+   * - M11
+     - No row read the PTAT generator. With its loop broken, vcm fell by 57 to 73 mV, which
+       the filter's rows might not catch.
+     - minor
+     - A bench of the filter (bias), 3.5 us from a supply ramp and from pd falling, prints
+       the PTAT drop after each, judged by rows of our own at every corner (50 to 115 mV;
+       the corners give 61 to 98 mV). A planted fault puts the start-up device's drain on
+       the wrong gate line and must fail ptat_wake.
+     - bias bench and the fault ptat_startup_drain in CI; make iref-loops (9 and 11 uA).
+   * - M12
+     - vcm follows vdd at 0.55 V/V, so the output common mode follows the supply at about
+       -4.8 dB at 1 MHz.
+     - minor
+     - Not changed. The locked corners pair each process with its worst supply, and every
+       stack keeps its margin there.
+     - psrr bench (vdd_cm_1mhz_db, printed at every corner); make headroom.
+   * - M13
+     - After pd falls, the band-pass common mode dips to 0.445 V (typical, code 7) before
+       settling in 0.86 us, because the nodes rest at vdd in power-down.
+     - minor
+     - Not changed; the wake-up stays inside its 2 us aim.
+     - startup bench in CI (the worse of the ramp and the wake-up).
+   * - M14
+     - The datasheet said the model's parameters came from runs of single blocks; they are
+       the closed filter's node admittances at 20 MHz and a breakdown of one driven run.
+     - minor
+     - The datasheet now says so.
+     - model bench in CI; tests/test_model_bench.py.
+   * - M15
+     - make iref ran ac, im3 and headroom at 9 and 11 uA, but not the common-mode loops or
+       the start-up.
+     - minor
+     - make iref-loops, which make iref runs first, adds cmloop, startup and the bias bench
+       at 9 and 11 uA at every corner.
+     - make iref (doc/runs.md).

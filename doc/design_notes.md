@@ -138,6 +138,18 @@ Drawn as twins, Gm1 and Gm2 lag -0.25 degrees in place at typical and -0.35 at f
 - A 3 um cap_cmim (about 14 fF) from each source to vss, drawn at the ends of the tail rows, brought fast_hot to -0.13/-0.02 degrees but pushed Gm2 to +0.30 at slow_cold.
 - A 2 um cap_cmim (6.3 fF) from each source to vss put every corner within -0.22 to +0.16 degrees, with Q about 3.5% lower and the gain at F0 0.33 dB lower at every corner (this was run on the earlier bias). It was not kept. It holds the loop's phase by a lead that cancels a lag, which the architecture's revision after the first cut rules out because the two terms track different parameters (Rs C against Cgd / Gm), and Gm3 and Gm5 would need 1 to 2 fF for the same lead, below the smallest cap_cmim, so the three cells would no longer be scaled replicas. With the present bias it would also take the gain at slow_hot with 11 uA of reference current to about -1.49 dB (make iref gives -1.16 dB there without the capacitors), at the edge of the -1.5 dB limit.
 
+## Trim lines beside one side of each node
+
+The core's extraction showed trim0 coupling about 32 fF to bpp and lpp and 1.4 to 1.6 fF to bpn and lpn, and trim3 the reverse. With the trim pins driven from vdd, as a register on the same supply would drive them, the differential output at 20 MHz was -21.6 to -22.2 dB a volt at the five corners against -47.3 to -48.4 dB with quiet pins (psrr bench), and a code change kicked the output by 25 to 30 mV (make trimstep). The cause was the channel code of the layout script. A pair that reaches both halves of a channel gets two whole tracks nested round the shared nets, so in Cb's channel the rails ran lpp, trim0, trim1, vss, trim2, trim3, lpn from the bottom, and Ca's channel the same order reversed. trim0 therefore ran beside the p node and trim3 beside the n node over the whole width. We now put a vss rail between a pair's whole tracks and any shared rail they run along, in the shared procedures, so that a second drawing from the same script gets it too.
+
+## Shared spines paired with different twins
+
+The core report's new twin comparison found a second, smaller asymmetry of the same kind. The spine bundle on the axis put two different shared nets in each column, one on each side, so a twin's spine ran beside a different bias net from its twin's spine: about 1.1 fF for Gm3's pair drains to vbnc and vbn, and 0.97 fF for Gm1's and Gm2's to vbp and vcasn. A vss column between the paired columns and the twins' columns still left 0.54 fF through rails that cross the bundle. Every shared net now takes both sides of its column. That put trim3 beside vbp (34.9 fF), which slowed the common-mode settling after a code change to 0.12 to 0.14 us, so a vss column now separates the trim spines from the bias spines. The bundle grew from 11.0 to 14.2 um a side, and the arrays' middle was widened from 21.0 to 30.4 um to hold it. The block grew from 56,094 to 59,452 um2.
+
+## A start-up slip that the ramp hides
+
+The first slip tried for the planted bias fault, the start-up device M36 with its gate on ng instead of st, takes the start-up out of the loop. The beta multiplier still started from the supply ramp at all five corners, and from pd falling at four of them, and stayed at zero current only after the wake-up at slow_cold (0.03 mV across its resistor against 61 mV). The generator therefore needs its start-up mainly when it wakes from power-down. The planted fault is the drain slip instead (M36's drain on ng instead of pg), which actively holds the loop off and leaves the PTAT drop at 0.03 to 6.3 mV after the wake-up at four corners and after the ramp at slow_cold.
+
 ## Aims of the present cut that are not met
 
 Two aims of the present cut stand short after the attempts recorded above. The binding rows hold everywhere.

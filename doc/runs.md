@@ -86,32 +86,60 @@ The iref pin sits slightly above vdd because the bench's ideal 10 uA source keep
 
 ## Wiring of the drawn core
 
-`make core-report` extracts the core (`signoff extract`) and reads the netlist with layout/core_report.py. Largest coupling between inner nets of two different transconductors: 0.002 fF (the aim is below 2 fF; the previous drawing had 25.4 fF). Largest coupling of the CMFB to a transconductor: 1.71 fF (its tail node to Gm3's pair drain). The band-pass and low-pass nodes couple by 2.005 fF p to p and n to n and 1.979 fF crossed, so about 0.03 fF differentially (19.3 fF a side before). The block is 172.8 um by 324.6 um, 56,094 um2, with 3,922 fF of wiring. Totals of the two nets of each differential pair:
+`make core-report` extracts the core (`signoff extract`) and reads the netlist with layout/core_report.py. These figures are from the present drawing, with the trim lines shielded. The block is 182.2 um by 326.3 um, 59,452 um2 (56,094 um2 before the shielding), with 4,371 fF of wiring (3,929 fF before). The largest coupling between inner nets of two different transconductors is 0.002 fF (the aim is below 2 fF). The largest coupling of the CMFB to a transconductor is 2.09 fF (its sense midpoint to Gm3's controlled load). The band-pass and low-pass nodes couple by 2.129 fF p to p and n to n and 2.104 fF crossed, so about 0.03 fF differentially.
 
-| Pair | p total (fF) | n total (fF) | mismatch (%) |
+Each trim line now couples 1.0 to 1.9 fF to each of the four node nets. On the drawing before, trim0 coupled 31.93 fF to bpp and 31.81 fF to lpp but 1.38 and 1.61 fF to bpn and lpn, and trim3 0.84 and 1.01 fF to bpp and lpp but 30.36 and 30.11 fF to bpn and lpn:
+
+| Line | bpp (fF) | bpn (fF) | lpp (fF) | lpn (fF) |
+|---|---|---|---|---|
+| trim0 | 1.68 | 1.87 | 1.70 | 1.90 |
+| trim1 | 1.08 | 0.99 | 1.01 | 0.93 |
+| trim2 | 1.04 | 0.94 | 0.96 | 0.86 |
+| trim3 | 1.10 | 1.10 | 1.00 | 1.01 |
+
+The report compares, for every differential pair of the core, the pair's coupling to every third net other than vss. A third net that has a twin of its own is compared mirrored (p to it against n to its twin), and an unnamed net is named in brackets by the named nets that its devices reach. The largest difference is 0.33 fF (Gm1's controlled load resistor nets to vdd), inside the aim of 0.5 fF; on the drawing before it was 30.55 fF (bpp and bpn to trim0). The eight largest:
+
+| twins | third net | p side (fF) | n side (fF) | difference (fF) |
+|---|---|---|---|---|
+| xgm1_lcp/lcn | vdd | 6.30 | 5.97 | 0.33 |
+| xgm2_lcp/lcn | vdd | 6.30 | 5.97 | 0.33 |
+| lpp/lpn | [vdd xgm1_lbn]/[vdd xgm1_lbp] | 0.01 | 0.34 | 0.32 |
+| lpp/lpn | [vdd xgm1_lbp]/[vdd xgm1_lbn] | 0.01 | 0.34 | 0.32 |
+| bpp/bpn | [vdd xgm2_lbn]/[vdd xgm2_lbp] | 0.01 | 0.34 | 0.32 |
+| bpp/bpn | [vdd xgm2_lbp]/[vdd xgm2_lbn] | 0.01 | 0.34 | 0.32 |
+| xgm2_dn/dp | cmfb_in | 0.71 | 0.39 | 0.32 |
+| xgm3_sp/sn | xgm3_dp/xgm3_dn | 1.86 | 2.09 | 0.23 |
+
+Totals of the two nets of each differential pair:
+
+| pair | p total (fF) | n total (fF) | mismatch (%) |
 |---|---|---|---|
-| bpp/bpn | 279.31 | 279.17 | 0.05 |
-| lpp/lpn | 238.95 | 238.67 | 0.12 |
-| Gm1 sp/sn | 34.80 | 34.53 | 0.78 |
-| Gm1 dn/dp | 29.26 | 29.65 | 1.35 |
-| Gm1 ta/tb | 47.03 | 47.03 | 0.00 |
-| Gm1 lbp/lbn | 39.68 | 39.68 | 0.00 |
-| Gm1 lcp/lcn | 16.66 | 16.71 | 0.30 |
-| Gm2 sp/sn | 35.46 | 36.03 | 1.59 |
-| Gm2 dn/dp | 30.73 | 30.17 | 1.83 |
-| Gm2 ta/tb | 47.12 | 47.12 | 0.00 |
-| Gm2 lbp/lbn | 39.68 | 39.68 | 0.00 |
-| Gm2 lcp/lcn | 16.66 | 16.71 | 0.30 |
-| Gm3 sp/sn | 16.80 | 17.00 | 1.16 |
-| Gm3 dn/dp | 17.47 | 17.07 | 2.34 |
-| Gm3 ta/tb | 11.21 | 11.21 | 0.01 |
-| Gm3 lbp/lbn | 5.14 | 5.14 | 0.02 |
-| Gm3 lcp/lcn | 4.90 | 4.90 | 0.03 |
-| CMFB sense | 5.36 | 5.36 | 0.00 |
-| Gm1 and Gm2 load resistor midpoints | 4.48 | 4.48 | 0.05 |
-| Gm1 and Gm2 controlled load resistor midpoints | 2.23 | 2.27 | 2.06 |
+| bpp/bpn | 289.01 | 290.13 | 0.39 |
+| lpp/lpn | 245.84 | 246.97 | 0.46 |
+| xgm1_sp/sn | 40.28 | 40.09 | 0.47 |
+| xgm1_dn/dp | 32.77 | 33.17 | 1.20 |
+| xgm1_ta/tb | 47.41 | 47.41 | 0.00 |
+| xgm1_lbp/lbn | 38.43 | 38.43 | 0.00 |
+| xgm1_lcp/lcn | 17.24 | 17.29 | 0.29 |
+| xgm2_sp/sn | 40.99 | 41.20 | 0.53 |
+| xgm2_dn/dp | 33.36 | 32.91 | 1.34 |
+| xgm2_ta/tb | 47.62 | 47.62 | 0.00 |
+| xgm2_lbp/lbn | 38.43 | 38.43 | 0.00 |
+| xgm2_lcp/lcn | 17.25 | 17.30 | 0.29 |
+| xgm3_sp/sn | 24.65 | 24.85 | 0.81 |
+| xgm3_dn/dp | 22.06 | 21.67 | 1.77 |
+| xgm3_ta/tb | 11.95 | 11.95 | 0.00 |
+| xgm3_lbp/lbn | 4.92 | 4.92 | 0.02 |
+| xgm3_lcp/lcn | 8.52 | 8.52 | 0.00 |
+| xcm sense | 5.37 | 5.37 | 0.00 |
+| xgm1 rload mid | 4.49 | 4.49 | 0.00 |
+| xgm1 rcm mid | 2.29 | 2.34 | 2.17 |
+| xgm2 rload mid | 4.49 | 4.49 | 0.00 |
+| xgm2 rcm mid | 2.29 | 2.34 | 2.17 |
+| xgm3 rload mid | 0.72 | 0.72 | 0.00 |
+| xgm3 rcm mid | 0.73 | 0.73 | 0.02 |
 
-Every pair is within the 3% aim; the worst is Gm3's pair drains (2.34%).
+Every pair is within the 3% aim; the worst is the controlled load resistor midpoints of Gm1 and Gm2 (2.17%). The node pairs now differ by 0.39% and 0.46%, against 0.05% and 0.12% before, where the two one-sided trim couplings happened to cancel in the totals. The nested node tracks still face different things on their outer side (a load resistor row on the n side, the array on the p side), which gives the 0.32 fF rows above; a vss rail on the outer side of both would take about 3.4 um more height and was not added.
 
 ## Closed-loop excess phase
 
@@ -168,22 +196,64 @@ Both sections bias alike, and the second Gm5's tails carry their full current at
 
 ## Trim code step
 
-`make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value.
+`make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value (0 where it never leaves that band).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `bp_peak1_mv` | -259 | -268 | -209 |
-| `lp_peak1_mv` | -288 | -298 | -230 |
-| `bp_settle1_us` | 0.073 | 0.071 | 0.075 |
-| `lp_settle1_us` | 0.072 | 0.071 | 0.072 |
-| `out_step1_mv` | 28.3 | 26.3 | 29.6 |
-| `bp_peak2_mv` | -11.7 | -11.3 | -12.4 |
-| `lp_peak2_mv` | -9.8 | -9.0 | -11.7 |
-| `bp_settle2_us` | 0.055 | 0.055 | 0.054 |
-| `lp_settle2_us` | 0.049 | 0.051 | 0.047 |
-| `out_step2_mv` | -26.2 | -24.8 | -30.0 |
+| `bp_peak1_mv` | -257 | -266 | -206 |
+| `lp_peak1_mv` | -288 | -297 | -232 |
+| `bp_settle1_us` | 0.071 | 0.069 | 0.073 |
+| `lp_settle1_us` | 0.065 | 0.064 | 0.065 |
+| `out_step1_mv` | -0.170 | -0.168 | -0.128 |
+| `bp_peak2_mv` | 2.6 | 5.7 | -5.7 |
+| `lp_peak2_mv` | 2.4 | 6.1 | -10.0 |
+| `bp_settle2_us` | 0 | 0.002 | 0.009 |
+| `lp_settle2_us` | 0 | 0.003 | 0.014 |
+| `out_step2_mv` | 0.023 | 0.009 | 0.032 |
 
-Both common modes now come back within 5 mV in under 0.08 us. The differential output, though, jumps by 25 to 30 mV at each edge, against 1.0 to 1.6 mV on the previous drawing. The extraction shows why: trim0 couples 31.9 fF to bpp and 31.8 fF to lpp but only 1.4 and 1.6 fF to bpn and lpn, and trim3 couples 30.4 and 30.1 fF to bpn and lpn but 0.8 and 1.0 fF to bpp and lpp. An edge on those pins puts about 30 fF times the pin's swing into one side of each node. It is a transient of the code change, and no row is hit, but it is a p/n asymmetry of the drawing (design review, M10). layout/core_report.py compares the two totals of each pair and the couplings between transconductors, not each twin's coupling to a third net, so it did not show it.
+A code change now kicks the differential output by at most 0.17 mV, inside the aim of 3 mV, against 25 to 30 mV on the drawing before the trim lines were shielded (26.3 to 29.6 mV on the first edge and -24.8 to -30.0 mV on the second) and 1.0 to 1.6 mV on the drawing before that. The common modes still dip by 0.21 to 0.30 V when the units that were off are switched on, and come back within 5 mV in under 0.08 us.
+
+## Supply rejection through the trim pins
+
+The psrr bench (in CI, row psrr_trim) puts 1 V of AC on vdd, with the reference's mirror, the input source and every high trim pin taken from vdd, as a register on the filter's own supply would drive them. It runs all 16 codes, once with the trim pins from vdd and once with quiet pins at the same levels, and prints the worst differential output at 20 MHz of each, with its code, and the worst output common mode at 1 MHz. `signoff sim signoff/biquad.toml psrr` at the five corners, extracted core, on the drawing before the trim lines were shielded and on the present one:
+
+| Figure | Drawing | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| `vdd_diff_db` (code) | before | -21.65 (7) | -22.00 (5) | -21.86 (3) | -22.04 (14) | -22.18 (10) |
+| `vdd_diff_quiet_db` (code) | before | -47.62 (7) | -47.39 (4) | -47.28 (2) | -48.38 (13) | -48.19 (11) |
+| `vdd_diff_db` (code) | present | -49.16 (7) | -49.03 (3) | -49.24 (1) | -48.68 (13) | -49.00 (11) |
+| `vdd_diff_quiet_db` (code) | present | -49.38 (7) | -49.37 (4) | -49.82 (2) | -49.39 (13) | -49.82 (11) |
+| `vdd_cm_1mhz_db` | present | -4.82 | -4.69 | -4.69 | -5.01 | -5.05 |
+
+The row's limit of our own, -40 dB, fails on the drawing before by about 18 dB at every corner and holds on the present one with 8.7 dB to spare. With the trim pins from vdd the output is now within 0.8 dB of the quiet case. The worst code is the one whose F0 lies nearest 20 MHz, where the filter's own gain from a node to the output is largest. The output common mode follows vdd at about -5 dB, through vcm (design review, M12).
+
+## PTAT generator
+
+The bias bench (in CI, rows ptat_ramp and ptat_wake) runs the filter from a 1 us supply ramp and, with the supply up, from pd falling at 0.5 us, and prints the drop across the PTAT generator's resistor and vcm at 3.4 us. `signoff sim signoff/biquad.toml bias` at the five corners, on the drawing before the trim lines were shielded (the bias is a schematic in both; CI's figures of the present drawing are in the datasheet):
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| `ptat_ramp_mv` | 77.76 | 61.40 | 89.03 | 68.64 | 98.12 |
+| `ptat_wake_mv` | 77.76 | 61.40 | 89.03 | 68.64 | 98.12 |
+| `vcm_ramp_v` | 0.882 | 0.871 | 0.866 | 0.897 | 0.895 |
+
+Two slips in the start-up were run the same way on a copy of the bias netlist, to choose the planted fault. With M36's gate on ng instead of st, which takes the start-up out of the loop, the generator still started everywhere except after the wake-up at slow_cold (0.03 mV, vcm 0.818 V). With M36's drain on ng instead of pg, which holds the NMOS gate line at vss while st is high, the drop after the wake-up was 1.86, 0.03, 6.27 and 0.66 mV at typical, slow_cold, slow_hot and fast_cold, 98.1 mV at fast_hot, and 0.03 mV after the ramp at slow_cold, with vcm 55 to 72 mV low where the generator stayed off. The second slip is the planted fault (tests/faults/ptat_startup_drain.patch); the row's window of 50 to 115 mV lies well clear of both ends.
+
+## Sheets redrawn as wired schematics
+
+The seven leaf sheets were redrawn as wired schematics, and the scripts that had typed out five of them were removed. runs/netlist_compare.py compares two netlists of one cell device for device: the subcircuit's name and port order, and the multiset of devices with their models, terminals and every parameter (ad, as, pd and ps included), with instance names aside and inner nets matched by the devices on them where their names differ. Run on the netlists that xschem made from the sheets before and after (`make netlists`, the earlier ones kept from the previous commit):
+
+| Cell | Result |
+|---|---|
+| gm_large | 18 devices, the same |
+| gm_small | 28 devices, the same |
+| gm_input | 23 devices, the same |
+| cmfb | 10 devices, the same |
+| cap_trim | 62 devices, the same |
+| buffer | 4 devices, the same |
+| bias | 36 devices, the same |
+
+Every instance and net name was kept as well, because benches probe them. Six of the netlists are identical line for line apart from xschem's path comment. cap_trim lists its bank units in another order, because each bank bit is now one vector instance, and it sits inside the drawn core, so its extraction and not its schematic is simulated in every row. The fault patches were remade against the new sheets and change exactly the devices they name (the same comparison on the patched netlists).
 
 ## Input common-mode steps
 
