@@ -42,6 +42,9 @@ ROWS = {
     "model_gain": ("model against filter on gain at F0 (dB)", 4, 1),
     "pd_current": ("supply current in power-down (uA)", 2, 1),
     "pd_current_fast_hot": ("supply current in power-down, fast_hot (uA)", 2, 1),
+    "psrr_trim": ("vdd to differential output at 20 MHz, trim pins from vdd (dB)", 1, 1),
+    "ptat_ramp": ("PTAT drop after a supply ramp (mV)", 1, 1),
+    "ptat_wake": ("PTAT drop after a wake-up (mV)", 1, 1),
 }
 
 

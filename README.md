@@ -30,7 +30,7 @@ With pd high the tails' gate line is held at vss and the iref pin at vdd, so the
 
 The leaf cells are wired xschem schematics, edited in xschem and netlisted by the Makefile into build/cells. Each sheet reads from left to right with vdd at the top and vss at the bottom, groups its devices by function under a short title, and gives every device's size with its reason beside it. The junction areas and perimeters (ad, as, pd, ps) are typed on each device, and each sheet carries the kit model's formula for them, so they must be worked out again when a width or finger count changes. Every leaf cell has a symbol beside its sheet, and xschem takes the subcircuit's port order from it. The two upper levels are hand-written SPICE, and their symbols cells/biquad_core.sym and cells/biquad.sym bring that SPICE in through `spice_sym_def`, so the filter can be placed in an xschem testbench of a user's own (tests/cases/biquad_tb.sch is one; the deck also needs the cell netlists from `make netlists` and the kit's models, and cells/ must be on xschem's library path). `biquad_open` in spice/biquad.spice is the same filter with both common-mode loops brought out, for the loop-gain bench. The nets outside the core carry estimated wire loads (cparasitic) in spice/biquad.spice.
 
-The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It stacks, from bottom to top, Cb, Gm1, Gm3 with the band-pass CMFB, Gm2 and Ca, so Gm1 and Gm2 each have their own capacitor array on one side and Gm3 on the other. Gm1 is Gm2's rows turned upside down. Each transconductor is its own group, with its input pair cross-coupled over two rows and its degeneration strips between dummies, and a vss rail over a substrate tie separates neighbouring groups. In every wiring channel the p net and its twin take mirrored tracks, and the vertical spines run in a mirrored bundle on the axis. Ca and Cb each interleave their p and n unit columns with both centroids on the axis, with the bank bits spread through the array. The block is 172.8 um by 324.6 um (56,094 um2, signoff's area figure), and its extraction holds 3.9 pF of wiring. `make core-report` extracts the core and prints, with layout/core_report.py, the largest coupling between inner nets of two transconductors, the two totals of every differential net pair and the area (doc/runs.md). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
+The core is drawn by one Magic Tcl script, layout/biquad_core.tcl, which `make layout` runs. It stacks, from bottom to top, Cb, Gm1, Gm3 with the band-pass CMFB, Gm2 and Ca, so Gm1 and Gm2 each have their own capacitor array on one side and Gm3 on the other. Gm1 is Gm2's rows turned upside down. Each transconductor is its own group, with its input pair cross-coupled over two rows and its degeneration strips between dummies, and a vss rail over a substrate tie separates neighbouring groups. In every wiring channel the p net and its twin take mirrored tracks, and the vertical spines run in a mirrored bundle on the axis. Ca and Cb each interleave their p and n unit columns with both centroids on the axis, with the bank bits spread through the array. The trim lines and every other shared net pass both sides of each node alike: wherever a node pair's tracks run along shared rails, vss rails lie between them, and the trim spines on the axis are separated from the bias spines by a vss column. The block is 182.2 um by 326.3 um (59,452 um2, signoff's area figure), and its extraction holds 4.4 pF of wiring. `make core-report` extracts the core and prints, with layout/core_report.py, the largest coupling between inner nets of two transconductors, the two totals of every differential net pair, the largest difference between two twins' couplings to any third net other than vss, and the area (doc/runs.md). doc/core_layout.png is drawn from the GDS by layout/core_png.py (`make layout-png`).
 
 ![layout of biquad_core](doc/core_layout.png)
 
@@ -66,7 +66,7 @@ The table is typed out by doc/tables.py from one sign-off run, the same run as t
 
 Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 87f72eb with an empty HOME (SIGNOFF PASS, every row met and both planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commit that carries these tables differs from it only in documents and plots. The wake-up from pd falling takes 0.74 to 1.36 us and the supply ramp 0.68 to 1.68 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
 
-The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage) and the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB). The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
+The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage), the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB), the supply's path to the differential output at 20 MHz with the trim pins driven from vdd (at most -40 dB, the worst of the 16 codes, psrr bench), and the PTAT generator's drop after a supply ramp and after a wake-up from pd (50 to 115 mV, bias bench), which fails when the generator does not start. The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 
 Three planted circuit faults run in the same configuration, each a patch applied to a copy: Gm5's degeneration chain drawn with 4 strips instead of 7 (tests/faults/gm5_strips_short.patch), which raises the gain at F0 by about 3 dB and must fail gain_f0; the CMFB's sensing bridge capacitors typed as 1.15 um squares instead of 11.5 um (tests/faults/cmfb_bridge_small.patch), which must fail cm_loop_lp; and the PTAT generator's start-up device with its drain on the NMOS gate line instead of the PMOS one (tests/faults/ptat_startup_drain.patch), which holds the generator off after a wake-up and must fail ptat_wake. The core's own configuration, signoff/core.toml, lists only the drawn core, so its locked row core_q is judged on the extraction, and it holds the core's DRC (zero errors in the kit's deck), its LVS match, its extraction and the planted layout fault (tests/faults/pair_gates_straight.patch, Gm2's upper pair row wired straight instead of crossed, which must fail LVS). The runs outside CI are recorded in doc/runs.md, with those of the present design first.
 
@@ -81,7 +81,7 @@ On a fresh machine, each of these two commands does all the set-up and then its 
 
 Every make target that runs signoff first builds what its configuration names (the cell netlists, the core's layout and the core's LVS schematic).
 
-Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make iref`, `make headroom`, `make pd-levels`, `make core-report`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
+Once set up, the test command is `make test`, and `make ac` repeats the AC run. `make netlists` rebuilds the cell netlists from the schematics, `make layout` draws the core into build/layout, and `make layout-png` redraws doc/core_layout.png. `make model-test` runs the model's own Icarus testbench, which the tests also run. The runs outside CI are `make iref` (which runs `make iref-loops` first), `make headroom`, `make pd-levels`, `make core-report`, `make crossings`, `make im3-mismatch`, `make phase`, `make loop_phase`, `make cascade`, `make trimstep`, `make cmstep-range`, `make trimsweep`, `make noise-parts`, `make mismatch200`, `make im3-slope` and `make model-sweep`; the last runs on the model parameter files of a sign-off run in build/signoff/biquad.
 
 After a whole `signoff run signoff/biquad.toml`, `make plots` draws the datasheet's plots from its folder and `python3 doc/tables.py` types its figures into the tables of this file and of the datasheet, so both come from the same run.
 

@@ -32,7 +32,7 @@ with Gd the damping of Gm3 plus the node losses, so w0 = sqrt(Gm1 Gm2 / (Ca Cb))
 |---|---|---|
 | inp, inn | input | differential input, AC-coupled through about 1 pF a side, any common mode from 0.1 to 1.1 V |
 | outp, outn | output | buffered band-pass output, 0.48 to 0.64 V common mode over the corners (model bench), for 1 pF a side |
-| trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd; a higher code adds capacitance and lowers F0 |
+| trim0 to trim3 | input | static binary trim code, trim3 most significant, high at vdd; a higher code adds capacitance and lowers F0. The pins may come from a register on the filter's own supply: with every high pin taken from vdd, vdd reaches the differential output at 20 MHz at -48.7 dB at worst over the codes and corners, within 0.8 dB of quiet pins (psrr bench, extracted core, and a row of our own at -40 dB) |
 | iref | input | 10 uA reference current flowing into the pin, from a PMOS mirror output; held at vdd in power-down |
 | pd | input | power-down, static, high at vdd: off |
 | vdd, vss | supply | 1.2 V nominal |
@@ -120,7 +120,7 @@ Adjacent codes are 2.8 to 4.4% apart at typical (the table above, extracted core
 
 ## Power-down
 
-With pd high the bias holds the tails' gate line at vss, so every tail, CMFB amplifier and buffer sink is off, and the iref pin at vdd, so the reference that feeds it carries no current. The loads' gate line is tied to vcm, which turns the PMOS loads into pull-ups, so every integrator node sits at vdd. The tail cascode line vbnc is held at vss and the level chain is opened at both ends, so vcasn settles at vcm, and a 3.6 MOhm rhigh divider keeps vcm and Gm5's gates near 0.89 V, which shortens the wake-up. The supply current in power-down is a row of the table of figures (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage of the large tails and followers).
+With pd high the bias holds the tails' gate line at vss, so every tail, CMFB amplifier and buffer sink is off, and the iref pin at vdd, so the reference that feeds it carries no current. The loads' gate line is tied to vcm, which turns the PMOS loads into pull-ups, so every integrator node sits at vdd. The tail cascode line vbnc is held at vss and the level chain is opened at both ends, so vcasn settles at vcm, and a rhigh divider from vdd to vss (about 4.3 MOhm in the kit's model at 27 C) keeps vcm and Gm5's gates near 0.89 V, which shortens the wake-up. The supply current in power-down is a row of the table of figures (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage of the large tails and followers).
 
 The levels in power-down, from an operating point with pd high (make pd-levels, schematic, typical):
 
@@ -137,7 +137,7 @@ After pd falls the filter is back within 1% of its pilot tone in the start-up ro
 
 ## Power, noise and area
 
-Power and noise are in the table of figures. The drawn core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) measures 172.8 um by 324.6 um (56,094 um2), and its extraction puts 3.9 pF of wiring capacitance on its nets. The other cells (Gm5 with its input coupling, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
+Power and noise are in the table of figures. The drawn core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) measures 182.2 um by 326.3 um (59,452 um2), and its extraction puts 4.4 pF of wiring capacitance on its nets. The other cells (Gm5 with its input coupling, the low-pass CMFB, the buffer and the bias) are not drawn, so the area of the whole filter is not known yet.
 
 ![layout of biquad_core](core_layout.png)
 
@@ -174,11 +174,11 @@ These runs are too long for CI or need device names, and are recorded with their
 | make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.45 to 5.30, gain -1.16 to +0.70 dB, IM3 -43.8 dBc at worst, extracted core) and every stack device keeps at least 31.4 mV (schematic) |
 | make headroom | every stack device keeps at least 33.8 mV beyond saturation at rest at the five corners and 29.9 mV at the eight crossings (schematic, 10 uA) |
 | make pd-levels | with pd high every net sits at a rail or a held level; 0.60 uA at typical and 7.25 uA at fast_hot (schematic) |
-| make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.34%, 56,094 um2 (extracted core) |
-| loop_phase at five corners | Gm1 and Gm2 within -0.15 to -0.35 degrees of -90 in place, the twins within 0.013 degrees of each other (extracted core) |
+| make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.17%, the largest difference between twins' couplings to a third net 0.33 fF, each trim line within 0.2 fF alike on both sides of each node, 59,452 um2 (extracted core) |
+| loop_phase at five corners | Gm1 and Gm2 within -0.10 to -0.315 degrees of -90 in place, the twins within 0.019 degrees of each other (extracted core) |
 | crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
-| make cascade | two filters in series keep their bias at typical, slow_cold and fast_hot, and lose at most 0.59 dB at 20 MHz (extracted core) |
-| make trimstep | a code step moves the node common modes by up to 0.30 V for under 0.08 us and kicks the differential output by 25 to 30 mV, from trim0 and trim3 coupling to one side of each node (extracted core) |
+| make cascade | two filters in series keep their bias at typical, slow_cold and fast_hot, and lose at most 0.69 dB at 20 MHz (extracted core) |
+| make trimstep | a code step moves the node common modes by up to 0.30 V for under 0.08 us and kicks the differential output by at most 0.17 mV (extracted core) |
 | make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot (extracted core) |
 | make model-sweep | on the model: IM3 reaches -36 dBc at about 155 mV pp a tone at slow_hot and 193 mV at typical; F0 within 0.006% of the closed form at all 16 codes |
 | make im3-mismatch (previous cut) | IM3 at fast_hot over 30 seeds: mean -43.4 dBc, worst -42.7 dBc (schematic) |

@@ -156,7 +156,7 @@ Two aims of the present cut stand short after the attempts recorded above. The b
 
 | Aim | Best figure | Attempts |
 |---|---|---|
-| Q within 4.5 to 5.5 at every corner with iref at 9, 10 and 11 uA | 4.45 at slow_hot with 11 uA (make iref, extracted core); 4.46 on the schematic | R2 46 um with R6 78 um (Q 4.55 on the schematic, but the tail at slow_hot with 11 uA kept 27.4 mV and the cascode at fast_hot with 9 uA 29.5 mV); R2 44 um with R6 76 um (4.505, tail 29.6 mV); R2 45 um with R6 74 um (4.494, 30.0 mV). The kept R2 44 um with R6 72 um keeps every margin at 31.4 mV or more |
-| Gm1 and Gm2 within +-0.3 degrees of -90 at 20 MHz in place | -0.347 and -0.339 at fast_hot (loop_phase, extracted core) | a floating capacitor across the sources (cannot be drawn small and symmetric); 14 fF from each source to vss (+0.30 at slow_cold); 6.3 fF from each source to vss (met, not kept, see above) |
+| Q within 4.5 to 5.5 at every corner with iref at 9, 10 and 11 uA | 4.42 at slow_hot with 11 uA on the present drawing (make iref, extracted core), 4.45 before the trim lines were shielded; 4.46 on the schematic | R2 46 um with R6 78 um (Q 4.55 on the schematic, but the tail at slow_hot with 11 uA kept 27.4 mV and the cascode at fast_hot with 9 uA 29.5 mV); R2 44 um with R6 76 um (4.505, tail 29.6 mV); R2 45 um with R6 74 um (4.494, 30.0 mV). The kept R2 44 um with R6 72 um keeps every margin at 31.4 mV or more |
+| Gm1 and Gm2 within +-0.3 degrees of -90 at 20 MHz in place | -0.315 and -0.300 at fast_hot on the present drawing (loop_phase, extracted core); -0.347 and -0.339 before the trim lines were shielded | a floating capacitor across the sources (cannot be drawn small and symmetric); 14 fF from each source to vss (+0.30 at slow_cold); 6.3 fF from each source to vss (met, not kept, see above) |
 
 At slow_hot with 11 uA, Q trades directly against the tail's margin there and the cascode's margin at fast_hot, because both follow the height that vcasn leaves the pair. The excess phase at fast_hot is the pair's own gate-drain feedforward, which only a lead that cancels it could meet.

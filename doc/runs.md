@@ -143,19 +143,19 @@ Every pair is within the 3% aim; the worst is the controlled load resistor midpo
 
 ## Closed-loop excess phase
 
-The loop_phase bench (`benches/extra/run.sh --corners typical,slow_cold,slow_hot,fast_cold,fast_hot loop_phase ...`, the figures of `make loop_phase` at all five corners) reads each integrator's phase in place from two current injections at code 7, with the core extracted.
+The loop_phase bench (`make loop_phase` at typical, slow_hot and fast_cold, and `benches/extra/run.sh --corners slow_cold,fast_hot loop_phase ...` for the other two) reads each integrator's phase in place from two current injections at code 7, with the core extracted, on the present drawing.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| F0 at code 7 (MHz) | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
-| Q at code 7 | 4.99 | 4.74 | 4.52 | 5.35 | 5.12 |
-| Gm1 in place (deg from -90) | -0.251 | -0.167 | -0.215 | -0.283 | -0.347 |
-| Gm2 in place (deg from -90) | -0.241 | -0.155 | -0.204 | -0.274 | -0.339 |
-| loop excess phase in place (deg) | 0.49 | 0.32 | 0.42 | 0.56 | 0.69 |
-| band-pass node loss (uS) | 4.49 | 4.77 | 5.22 | 4.34 | 4.79 |
-| low-pass node loss (uS) | 3.57 | 3.71 | 4.14 | 3.47 | 3.95 |
+| F0 at code 7 (MHz) | 20.07 | 17.97 | 16.68 | 24.29 | 22.54 |
+| Q at code 7 | 4.95 | 4.70 | 4.49 | 5.30 | 5.07 |
+| Gm1 in place (deg from -90) | -0.212 | -0.120 | -0.172 | -0.248 | -0.315 |
+| Gm2 in place (deg from -90) | -0.194 | -0.101 | -0.153 | -0.233 | -0.300 |
+| loop excess phase in place (deg) | 0.41 | 0.22 | 0.33 | 0.48 | 0.61 |
+| band-pass node loss (uS) | 4.51 | 4.79 | 5.24 | 4.35 | 4.81 |
+| low-pass node loss (uS) | 3.58 | 3.71 | 4.15 | 3.47 | 3.96 |
 
-The twins agree within 0.013 degrees. Both lag by more than the 0.3 degree aim at fast_hot (design notes).
+The twins agree within 0.019 degrees. Gm1 lags by 0.015 degrees more than the 0.3 degree aim at fast_hot (design notes); on the drawing before the trim lines were shielded both lagged 0.35 degrees there, and the whole loop's excess phase was 0.32 to 0.69 degrees against 0.22 to 0.61 now.
 
 ## Trim codes at the crossings
 
@@ -181,9 +181,9 @@ The IM3 part of `make crossings` was not run on the present design.
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | `code` | 7 | 4 | 11 |
-| `gain_ref_db` | 0.004 | -0.257 | -0.047 |
-| `gain1_db` | -0.084 | -0.343 | -0.138 |
-| `gain2_db` | -0.066 | -0.589 | -0.165 |
+| `gain_ref_db` | -0.045 | -0.306 | -0.109 |
+| `gain1_db` | -0.131 | -0.390 | -0.197 |
+| `gain2_db` | -0.162 | -0.685 | -0.285 |
 | `tail1_ua_p`, `tail1_ua_n` | 14.74 | 13.39 | 16.17 |
 | `tail2_ua_p`, `tail2_ua_n` | 14.74 | 13.39 | 16.17 |
 | `bp1_cm_v`, `bp2_cm_v` | 0.873 | 0.860 | 0.887 |
@@ -192,7 +192,7 @@ The IM3 part of `make crossings` was not run on the present design.
 | `mid_cm_v`, `out_cm_v` | 0.556 | 0.476 | 0.644 |
 | `vcm1_v`, `vcm2_v` | 0.883 | 0.873 | 0.895 |
 
-Both sections bias alike, and the second Gm5's tails carry their full current at every corner, because its input is AC-coupled with its gates at its own vcm. The two sections in series lose at most 0.59 dB at 20 MHz (slow_cold).
+Both sections bias alike, and the second Gm5's tails carry their full current at every corner, because its input is AC-coupled with its gates at its own vcm. The two sections in series lose at most 0.69 dB at 20 MHz (slow_cold; 0.59 dB on the drawing before the trim lines were shielded).
 
 ## Trim code step
 
@@ -262,16 +262,16 @@ Every instance and net name was kept as well, because benches probe them. Six of
 | Figure | slow_cold | fast_hot |
 |---|---|---|
 | `code` | 4 | 11 |
-| `tone0_mv` | 9.711 | 9.938 |
-| `settle1_us` | 2.686 | 1.289 |
-| `bp_peak1_mv` | 94.2 | 118.9 |
+| `tone0_mv` | 9.650 | 9.862 |
+| `settle1_us` | 2.688 | 1.292 |
+| `bp_peak1_mv` | 94.5 | 119.4 |
 | `gate_peak1_mv` | -971.0 | -959.4 |
 | `settle2_us` | 3.162 | 1.465 |
-| `bp_peak2_mv` | 33.9 | 54.6 |
+| `bp_peak2_mv` | 34.6 | 55.6 |
 | `gate_peak2_mv` | 965.9 | 952.7 |
 | `settle_us` | 3.162 | 1.465 |
 
-A starved Gm5 moves the band-pass common mode by at most 119 mV, and the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot.
+A starved Gm5 moves the band-pass common mode by at most 119 mV, and the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot, as on the drawing before the trim lines were shielded.
 
 ## Sweeps on the model
 
