@@ -176,7 +176,7 @@ These runs are too long for CI or need device names, and are recorded with their
 | make pd-levels | with pd high every net sits at a rail or a held level; 0.60 uA at typical and 7.25 uA at fast_hot (schematic) |
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.17%, the largest difference between twins' couplings to a third net 0.33 fF, each trim line within 0.2 fF alike on both sides of each node, 59,452 um2 (extracted core) |
 | loop_phase at five corners | Gm1 and Gm2 within -0.10 to -0.315 degrees of -90 in place, the twins within 0.019 degrees of each other (extracted core) |
-| crossing ac (part of make crossings) | codes 3 to 13 at the eight crossings, every ac row met (extracted core) |
+| make crossings | codes 3 to 13 at the eight crossings, every binding row met, IM3 -45.3 dBc at worst (extracted core), every stack device at least 29.9 mV beyond saturation (schematic) |
 | make cascade | two filters in series keep their bias at typical, slow_cold and fast_hot, and lose at most 0.69 dB at 20 MHz (extracted core) |
 | make trimstep | a code step moves the node common modes by up to 0.30 V for under 0.08 us and kicks the differential output by at most 0.17 mV (extracted core) |
 | make cmstep-range | an input common-mode step from 1.1 V to 0.1 V and back: the tone is back within 1% after 3.2 us at slow_cold and 1.5 us at fast_hot (extracted core) |

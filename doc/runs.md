@@ -157,22 +157,22 @@ The loop_phase bench (`make loop_phase` at typical, slow_hot and fast_cold, and 
 
 The twins agree within 0.019 degrees. Gm1 lags by 0.015 degrees more than the 0.3 degree aim at fast_hot (design notes); on the drawing before the trim lines were shielded both lagged 0.35 degrees there, and the whole loop's excess phase was 0.32 to 0.69 degrees against 0.22 to 0.61 now.
 
-## Trim codes at the crossings
+## Crossings
 
-`signoff sim runs/crossings.toml crossing_ac --corner <the eight crossings>` (the ac part of `make crossings`), extracted core, 10 uA. Every crossing lands on codes 3 to 13, so none needs an end code, and every binding ac row holds.
+`make crossings` runs the ac and im3 benches at the eight crossings of the ranges on the extracted core and the headroom bench there on the schematic (it reads device parameters by name), at 10 uA, on the present drawing. Every crossing lands on codes 3 to 13, so none needs an end code, and every binding row holds: F0 at the best code 19.75 to 20.30 MHz, Q 4.65 to 5.02, gain -0.81 to +0.22 dB and IM3 -45.3 dBc at worst. The worst headroom column is the least margin of any device group at rest, with its group.
 
-| Crossing | F0 at code 7 (MHz) | code | F0 (MHz) | Q | gain (dB) |
-|---|---|---|---|---|---|
-| ss_bcs_cold | 23.92 | 13 | 20.02 | 4.87 | -0.12 |
-| ff_wcs_hot | 17.14 | 3 | 19.97 | 4.97 | -0.08 |
-| ff_low_hot | 22.41 | 11 | 19.84 | 4.82 | -0.46 |
-| ss_high_cold | 18.21 | 5 | 19.63 | 5.04 | 0.29 |
-| sf_low_cold | 20.71 | 8 | 20.02 | 4.85 | -0.12 |
-| sf_low_hot | 19.19 | 6 | 19.86 | 4.68 | -0.74 |
-| fs_low_cold | 20.77 | 8 | 20.08 | 4.95 | 0.08 |
-| fs_low_hot | 19.28 | 6 | 19.96 | 4.80 | -0.51 |
+| corner | code | f0_untrimmed_mhz | f0_mhz | q | gain_db | im3_dbc | worst_headroom_mv | worst_group |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 13 | 23.79 | 19.94 | 4.84 | -0.18 | -46.04 | 49.7 | gm1_tail_cascode |
+| ff_wcs_hot | 3 | 17.06 | 19.87 | 4.93 | -0.16 | -48.70 | 29.9 | gm3_cascode |
+| ff_low_hot | 11 | 22.30 | 19.75 | 4.79 | -0.52 | -45.78 | 30.1 | gm5_pair |
+| ss_high_cold | 4 | 18.13 | 20.30 | 5.02 | 0.22 | -48.16 | 80.7 | gm1_tail_cascode |
+| sf_low_cold | 8 | 20.61 | 19.93 | 4.82 | -0.19 | -47.42 | 56.8 | gm3_tail_cascode |
+| sf_low_hot | 6 | 19.10 | 19.76 | 4.65 | -0.81 | -45.29 | 38.8 | gm5_pair |
+| fs_low_cold | 8 | 20.67 | 19.99 | 4.91 | 0.00 | -47.97 | 63.0 | gm2_tail_cascode |
+| fs_low_hot | 6 | 19.19 | 19.86 | 4.77 | -0.58 | -46.53 | 33.1 | gm5_pair |
 
-The IM3 part of `make crossings` was not run on the present design.
+On the drawing before the trim lines were shielded, ss_high_cold took code 5 (19.63 MHz) and the other crossings the same codes as now.
 
 ## Two filters in series
 
