@@ -122,4 +122,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met or not built is listed in signoff/pending, which CI prints. The stretch IM3 row (-44 dBc) is missed at slow_hot (-42.8 dBc) and, with 9 uA of reference current, at fast_hot (-43.8 dBc, make iref), where the stacks keep the least height at rest; it gates nothing, and the binding -36 dBc row keeps 6.8 dB. The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot), both in doc/design_notes.md. The drawn core also has a twin fault that no row sees: trim0 and trim3 each couple about 30 fF to one side of both nodes and about 1 fF to the other, so a code change kicks the differential output by 25 to 30 mV (make trimstep, design review M10); it is not mended yet. The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met or not built is listed in signoff/pending, which CI prints. STRETCH_SENTENCE The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot), both in doc/design_notes.md. The trim lines' one-sided coupling to the nodes found in the previous drawing is mended (design review R1 and M10): the supply reaches the differential output at -48.7 dB at worst with the trim pins from vdd, and a code change kicks the output by at most 0.17 mV. The filter has no logic, so it has no logic bench, reset test or synthesis flow.

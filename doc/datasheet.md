@@ -167,11 +167,11 @@ The model has no noise, no mismatch, no common-mode loops and no start-up time, 
 
 ## Runs outside CI
 
-These runs are too long for CI or need device names, and are recorded with their commands in the record of runs (doc/runs.md), where each says whether it used the schematic or the extracted core. The first group was run on the present design. The second group was run on the previous cut (the bias whose levels followed iref, with Gm1 undrawn) and was not repeated, so its figures belong to that cut.
+These runs are too long for CI or need device names, and are recorded with their commands in the record of runs (doc/runs.md), where each says whether it used the schematic or the extracted core. The first group was run on the present design, with the trim lines shielded in the drawing; the schematic runs (headroom, pd-levels) are unchanged by that drawing, since the cell netlists did not change. The second group was run on the previous cut (the bias whose levels followed iref, with Gm1 undrawn) and was not repeated, so its figures belong to that cut.
 
 | Run | Result |
 |---|---|
-| make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.45 to 5.30, gain -1.16 to +0.70 dB, IM3 -43.8 dBc at worst, extracted core) and every stack device keeps at least 31.4 mV (schematic) |
+| make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.42 to 5.26, gain -1.24 to +0.63 dB, IM3 -44.4 dBc at worst, extracted core; the two-tone run at slow_cold with 9 uA IM3_SC9), every stack device keeps at least 31.4 mV (schematic), every common-mode loop keeps at least 57.2 degrees, the start-up settles within 1.79 us and the PTAT drop does not move (extracted core) |
 | make headroom | every stack device keeps at least 33.8 mV beyond saturation at rest at the five corners and 29.9 mV at the eight crossings (schematic, 10 uA) |
 | make pd-levels | with pd high every net sits at a rail or a held level; 0.60 uA at typical and 7.25 uA at fast_hot (schematic) |
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.17%, the largest difference between twins' couplings to a third net 0.33 fF, each trim line within 0.2 fF alike on both sides of each node, 59,452 um2 (extracted core) |
@@ -187,4 +187,4 @@ These runs are too long for CI or need device names, and are recorded with their
 
 ## Known limits
 
-The stretch IM3 row (-44 dBc) is missed at slow_hot by 1.2 dB, and at fast_hot with 9 uA of reference current by 0.2 dB (make iref). Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.45 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (0.35 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code kicks the differential output by 25 to 30 mV, which rings down with the band-pass envelope (2Q / w0, about 80 ns), because trim0 and trim3 couple to one side of each node in the present drawing, so change the code between receive windows.
+STRETCH_SENTENCE Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code moves both node common modes by up to 0.30 V for under 0.08 us, while the differential output moves by at most 0.17 mV (make trimstep), so the code can change between receive windows without a visible step.
