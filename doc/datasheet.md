@@ -171,7 +171,7 @@ These runs are too long for CI or need device names, and are recorded with their
 
 | Run | Result |
 |---|---|
-| make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.42 to 5.26, gain -1.24 to +0.63 dB, IM3 -44.4 dBc at worst, extracted core; the two-tone run at slow_cold with 9 uA IM3_SC9), every stack device keeps at least 31.4 mV (schematic), every common-mode loop keeps at least 57.2 degrees, the start-up settles within 1.79 us and the PTAT drop does not move (extracted core) |
+| make iref | with 9 and 11 uA every binding row holds at every corner (Q 4.42 to 5.26, gain -1.24 to +0.63 dB, IM3 -44.4 dBc at worst, extracted core; the two-tone run at slow_cold with 9 uA takes 38 minutes alone), every stack device keeps at least 31.4 mV (schematic), every common-mode loop keeps at least 57.2 degrees, the start-up settles within 1.79 us and the PTAT drop does not move (extracted core) |
 | make headroom | every stack device keeps at least 33.8 mV beyond saturation at rest at the five corners and 29.9 mV at the eight crossings (schematic, 10 uA) |
 | make pd-levels | with pd high every net sits at a rail or a held level; 0.60 uA at typical and 7.25 uA at fast_hot (schematic) |
 | make core-report | largest coupling between two transconductors 0.002 fF, every differential net pair within 2.17%, the largest difference between twins' couplings to a third net 0.33 fF, each trim line within 0.2 fF alike on both sides of each node, 59,452 um2 (extracted core) |

@@ -14,7 +14,7 @@ The first part holds the runs made on the present design: the bias whose levels 
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 9 | 7 | 19.75 | 19.75 | 5.08 | 0.15 | -47.14 | 63.18 | gm5_pair |
 | typical | 11 | 8 | 20.35 | 19.68 | 4.82 | -0.24 | -49.52 | 61.82 | gm5_pair |
-| slow_cold | 9 | 4 | 17.71 | 19.83 | 4.92 | -0.05 | failed | 53.25 | gm2_tail_cascode |
+| slow_cold | 9 | 4 | 17.71 | 19.83 | 4.92 | -0.05 | -47.35 | 53.25 | gm2_tail_cascode |
 | slow_cold | 11 | 4 | 18.19 | 20.36 | 4.63 | -0.53 | -47.22 | 46.51 | gm2_tail |
 | slow_hot | 9 | 2 | 16.42 | 19.90 | 4.78 | -0.64 | -44.68 | 39.48 | gm3_tail_cascode |
 | slow_hot | 11 | 3 | 16.90 | 19.64 | 4.42 (missed) | -1.24 | -44.54 | 31.99 | gm3_tail |
@@ -23,7 +23,7 @@ The first part holds the runs made on the present design: the bias whose levels 
 | fast_hot | 9 | 10 | 22.15 | 20.19 | 5.10 | 0.05 | -44.44 | 31.41 | gm3_cascode |
 | fast_hot | 11 | 11 | 22.88 | 20.27 | 4.89 | -0.24 | -46.13 | 35.83 | gm3_cascode |
 
-IM3_RERUN_NOTE
+In the sweep the two-tone run at slow_cold with 9 uA did not finish within signoff's 30 minutes, twice, the second time alone on a core. A hand run of its first 0.4 us took 264 s, about a third of the rate of the 10 uA run. Why the solver slows there was not found, and the waveforms of that hand run were not read. The crossing_im3 bench of runs/crossings.toml now has an hour, and the run alone took 38 minutes and gave -47.35 dBc, which stands in the table.
 
 `make iref-loops`, which `make iref` runs first, adds the common-mode loops (the worst margin over codes 0, 15 and the trimmed code), the start-up (the worse of the supply ramp and the wake-up, with the pilot tone) and the bias bench's PTAT drop at the same corners and currents, all on the extracted core. Every loop keeps at least 57.2 degrees, every start-up settles within 1.79 us, and the PTAT drop does not move with the reference current, because the generator runs from its own loop:
 
