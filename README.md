@@ -41,30 +41,33 @@ The table is typed out by doc/tables.py from one sign-off run, the same run as t
 <!-- tables.py: results -->
 | Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.17 | 20.22 | 20.32 | 19.88 | 20.05 |
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.07 | 20.12 | 20.21 | 19.79 | 19.96 |
 | best trim code | | extracted core | 7 | 4 | 2 | 14 | 11 |
-| F0 before trim, code 7 (MHz) | | extracted core | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
-| Q | at least 4, at most 6 | extracted core | 4.99 | 4.81 | 4.65 | 5.17 | 5.01 |
-| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.04 | -0.21 | -0.85 | 0.53 | -0.04 |
-| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.66 |  |  |  |  |
-| sigma of output offset (mV) | at most 4, typical | extracted core | 2.55 |  |  |  |  |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| F0 before trim, code 7 (MHz) | | extracted core | 20.07 | 17.97 | 16.68 | 24.29 | 22.54 |
+| Q | at least 4, at most 6 | extracted core | 4.95 | 4.77 | 4.61 | 5.14 | 4.98 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | -0.04 | -0.29 | -0.93 | 0.46 | -0.11 |
+| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.50 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | extracted core | 2.30 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -47.5 | -47.6 | -43.5 | -48.1 | -46.8 |
 | supply power (mW) | at most 1, typical | extracted core | 0.585 |  |  |  |  |
-| model against filter on F0 (%) | at most 2 | model against extracted core | 0.014 | 0.045 | 0.053 | 0.040 | 0.015 |
-| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.00 |  |  |  |  |
-| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.0 | 18.2 | 17.9 |
-| band-pass CM loop margin (deg) | at least 45 | extracted core | 63.8 | 64.4 | 67.9 | 61.2 | 63.5 |
-| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.6 | 61.4 | 65.2 | 57.2 | 60.6 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.24 | 1.67 | 1.68 | 0.74 | 0.86 |
-| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| model against filter on F0 (%) | at most 2 | model against extracted core | 0.019 | 0.049 | 0.057 | 0.040 | 0.014 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | -0.05 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.1 | 18.1 | 17.9 |
+| band-pass CM loop margin (deg) | at least 45 | extracted core | 64.2 | 64.8 | 68.3 | 61.6 | 64.0 |
+| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.7 | 61.5 | 65.3 | 57.4 | 60.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.22 | 1.65 | 1.70 | 0.74 | 0.88 |
+| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -47.5 | -47.6 | -43.5 | -48.1 | -46.8 |
 | input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 180 |  |  |  |  |
 | supply current in power-down (uA) | at most 1, typical | extracted core | 0.58 |  |  |  |  |
 | supply current in power-down, fast_hot (uA) | at most 10, fast_hot | extracted core |  |  |  |  | 7.30 |
-| model against filter on Q (%) | at most 1 | model against extracted core | 0.050 | 0.026 | 0.170 | 0.043 | 0.122 |
-| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0005 | 0.0005 | 0.0017 | 0.0008 | 0.0002 |
+| vdd to differential output at 20 MHz, trim pins from vdd (dB) | at most -40 | extracted core | -49.2 | -49.0 | -49.2 | -48.7 | -49.0 |
+| PTAT drop after a supply ramp (mV) | at least 50, at most 115 | extracted core | 77.8 | 61.4 | 89.0 | 68.6 | 98.1 |
+| PTAT drop after a wake-up (mV) | at least 50, at most 115 | extracted core | 77.8 | 61.4 | 89.0 | 68.6 | 98.1 |
+| model against filter on Q (%) | at most 1 | model against extracted core | 0.046 | 0.001 | 0.142 | 0.012 | 0.127 |
+| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0002 | 0.0001 | 0.0019 | 0.0010 | 0.0005 |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 87f72eb with an empty HOME (SIGNOFF PASS, every row met and both planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commit that carries these tables differs from it only in documents and plots. The wake-up from pd falling takes 0.74 to 1.36 us and the supply ramp 0.68 to 1.68 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every row met and all three planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commits that carry these tables differ from it in documents, plots and one outside-CI setting (the time allowed to the sweep's two-tone bench in runs/crossings.toml). The wake-up from pd falling takes 0.74 to 1.41 us and the supply ramp 0.63 to 1.70 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
 
 The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage), the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB), the supply's path to the differential output at 20 MHz with the trim pins driven from vdd (at most -40 dB, the worst of the 16 codes, psrr bench), and the PTAT generator's drop after a supply ramp and after a wake-up from pd (50 to 115 mV, bias bench), which fails when the generator does not start. The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 
@@ -89,21 +92,24 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 87f72eb with an empty HOME on eight cores took 27.4 minutes (1644 s), the main job from a clean build folder included. The specification aims at 30 minutes. signoff runs the simulations side by side, one a core, so the longest chain of runs sets the time. The table gives each bench's runs and minutes of one core in that run, from its run folders; the two planted circuit faults rerun ac and cmloop at every corner (about 17 more minutes of one core), and the main job runs ac once at typical. In all CI simulates for about 153 minutes of one core, which fits in its two-hour limit on a two-core machine.
+`.ci/run` on a clean clone of commit 118fe98 with an empty HOME on eight cores took 27.4 minutes (1646 s), the main job from a clean build folder included, and exited 0 (193 tests passed; signoff/biquad.toml SIGNOFF PASS with 20 of 20 spec items and 3 of 3 faults; signoff/core.toml SIGNOFF PASS). For its first 7 minutes one core also ran a two-tone run of the reference-current sweep. The specification aims at 30 minutes. signoff runs the simulations side by side, one a core, so the longest chain of runs sets the time. The table gives each bench's runs and minutes of one core in that run, from the times of the files in its run folders. The three planted circuit faults rerun ac, cmloop and bias at every corner (about 14 more minutes of one core), and the main job runs ac once at typical (about 1 minute). In all CI simulates for about 163 minutes of one core, about 13 more than the 150 that the budget aims at, because of the psrr and bias benches and the third fault; on a two-core machine that is about 82 minutes, inside the two-hour limit.
 
 | Configuration | Bench | Runs | Minutes of one core | Longest run (min) |
 |---|---|---|---|---|
-| biquad | ac | 5 | 5.1 | 1.1 |
-| biquad | tone | 5 | 22.6 | 6.3 |
-| biquad | im3 | 5 | 37.3 | 10.3 |
-| biquad | power | 2 | 1.8 | 1.0 |
-| biquad | mismatch | 30 | 15.4 | 1.2 |
+| biquad | ac | 5 | 6.3 | 1.5 |
+| biquad | tone | 5 | 23.4 | 5.7 |
+| biquad | im3 | 5 | 40.7 | 10.2 |
+| biquad | power | 2 | 1.5 | 0.8 |
+| biquad | mismatch | 30 | 16.5 | 1.7 |
 | biquad | noise | 1 | 0.9 | 0.9 |
-| biquad | startup | 5 | 13.5 | 2.8 |
-| biquad | cmloop | 5 | 12.3 | 5.2 |
-| biquad | model | 5 | 21.7 | 4.8 |
-| core | ac | 5 | 4.7 | 1.0 |
-| sum | | | 135.2 | |
+| biquad | psrr | 5 | 5.4 | 2.6 |
+| biquad | bias | 5 | 0.8 | 0.2 |
+| biquad | startup | 5 | 13.4 | 2.7 |
+| biquad | cmloop | 5 | 11.6 | 6.7 |
+| biquad | model | 5 | 22.7 | 5.2 |
+| biquad, faults | ac, cmloop, bias | 15 | 13.8 | 1.9 |
+| core | ac | 5 | 4.9 | 1.2 |
+| sum | | | 161.9 | |
 
 ## Layout of the repository
 
@@ -122,4 +128,4 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## Open items
 
-What is not met or not built is listed in signoff/pending, which CI prints. STRETCH_SENTENCE The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot), both in doc/design_notes.md. The trim lines' one-sided coupling to the nodes found in the previous drawing is mended (design review R1 and M10): the supply reaches the differential output at -48.7 dB at worst with the trim pins from vdd, and a code change kicks the output by at most 0.17 mV. The filter has no logic, so it has no logic bench, reset test or synthesis flow.
+What is not met or not built is listed in signoff/pending, which CI prints. The stretch IM3 row (-44 dBc) is missed at slow_hot by 0.5 dB (-43.5 dBc in CI, extracted core, 10 uA); it holds at the other corners, at every corner with 9 and 11 uA of reference current (-44.4 dBc at worst, make iref) and at the eight crossings (-45.3 dBc at worst, make crossings). It gates nothing, and the binding -36 dBc row keeps 7.5 dB. The fourth-order channel with its master-slave tuning loop is not built yet. Its locked limits (signoff/channel.limits.toml) are copied in but no configuration includes them, and signoff/pending lists the channel. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA) and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot), both in doc/design_notes.md. The trim lines' one-sided coupling to the nodes found in the previous drawing is mended (design review R1 and M10): the supply reaches the differential output at -48.7 dB at worst with the trim pins from vdd, and a code change kicks the output by at most 0.17 mV. The filter has no logic, so it has no logic bench, reset test or synthesis flow.

@@ -57,30 +57,33 @@ Every figure in this section comes from one sign-off run, `signoff run signoff/b
 <!-- tables.py: results -->
 | Row | Limit | Source | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.17 | 20.22 | 20.32 | 19.88 | 20.05 |
+| F0 at the best code (MHz) | at least 19.4, at most 20.6 | extracted core | 20.07 | 20.12 | 20.21 | 19.79 | 19.96 |
 | best trim code | | extracted core | 7 | 4 | 2 | 14 | 11 |
-| F0 before trim, code 7 (MHz) | | extracted core | 20.17 | 18.05 | 16.75 | 24.42 | 22.66 |
-| Q | at least 4, at most 6 | extracted core | 4.99 | 4.81 | 4.65 | 5.17 | 5.01 |
-| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | 0.04 | -0.21 | -0.85 | 0.53 | -0.04 |
-| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.66 |  |  |  |  |
-| sigma of output offset (mV) | at most 4, typical | extracted core | 2.55 |  |  |  |  |
-| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| F0 before trim, code 7 (MHz) | | extracted core | 20.07 | 17.97 | 16.68 | 24.29 | 22.54 |
+| Q | at least 4, at most 6 | extracted core | 4.95 | 4.77 | 4.61 | 5.14 | 4.98 |
+| gain at F0 (dB) | at least -1.5, at most 1.5 | extracted core | -0.04 | -0.29 | -0.93 | 0.46 | -0.11 |
+| sigma of Q over its mean (%) | at most 4, typical | extracted core | 0.50 |  |  |  |  |
+| sigma of output offset (mV) | at most 4, typical | extracted core | 2.30 |  |  |  |  |
+| IM3, 19 and 21 MHz at 100 mV pp each (dBc) | at most -36 | extracted core | -47.5 | -47.6 | -43.5 | -48.1 | -46.8 |
 | supply power (mW) | at most 1, typical | extracted core | 0.585 |  |  |  |  |
-| model against filter on F0 (%) | at most 2 | model against extracted core | 0.014 | 0.045 | 0.053 | 0.040 | 0.015 |
-| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | 0.00 |  |  |  |  |
-| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.0 | 18.2 | 17.9 |
-| band-pass CM loop margin (deg) | at least 45 | extracted core | 63.8 | 64.4 | 67.9 | 61.2 | 63.5 |
-| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.6 | 61.4 | 65.2 | 57.2 | 60.6 |
-| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.24 | 1.67 | 1.68 | 0.74 | 0.86 |
-| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -46.8 | -46.9 | -42.8 | -47.8 | -46.3 |
+| model against filter on F0 (%) | at most 2 | model against extracted core | 0.019 | 0.049 | 0.057 | 0.040 | 0.014 |
+| 20 MHz tone gain, transient (dB) | at least -1.5, at most 1.5, typical | extracted core | -0.05 |  |  |  |  |
+| 40 MHz rejection, transient (dB) | at least 15 | extracted core | 17.7 | 17.3 | 17.1 | 18.1 | 17.9 |
+| band-pass CM loop margin (deg) | at least 45 | extracted core | 64.2 | 64.8 | 68.3 | 61.6 | 64.0 |
+| low-pass CM loop margin (deg) | at least 45 | extracted core | 60.7 | 61.5 | 65.3 | 57.4 | 60.7 |
+| start-up with a 20 MHz pilot tone (us) | at most 5 | extracted core | 1.22 | 1.65 | 1.70 | 0.74 | 0.88 |
+| IM3, stretch (dBc) | at most -44 (stretch) | extracted core | -47.5 | -47.6 | -43.5 | -48.1 | -46.8 |
 | input noise at F0, stretch (nV/rtHz) | at most 200 (stretch), typical | extracted core | 180 |  |  |  |  |
 | supply current in power-down (uA) | at most 1, typical | extracted core | 0.58 |  |  |  |  |
 | supply current in power-down, fast_hot (uA) | at most 10, fast_hot | extracted core |  |  |  |  | 7.30 |
-| model against filter on Q (%) | at most 1 | model against extracted core | 0.050 | 0.026 | 0.170 | 0.043 | 0.122 |
-| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0005 | 0.0005 | 0.0017 | 0.0008 | 0.0002 |
+| vdd to differential output at 20 MHz, trim pins from vdd (dB) | at most -40 | extracted core | -49.2 | -49.0 | -49.2 | -48.7 | -49.0 |
+| PTAT drop after a supply ramp (mV) | at least 50, at most 115 | extracted core | 77.8 | 61.4 | 89.0 | 68.6 | 98.1 |
+| PTAT drop after a wake-up (mV) | at least 50, at most 115 | extracted core | 77.8 | 61.4 | 89.0 | 68.6 | 98.1 |
+| model against filter on Q (%) | at most 1 | model against extracted core | 0.046 | 0.001 | 0.142 | 0.012 | 0.127 |
+| model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0002 | 0.0001 | 0.0019 | 0.0010 | 0.0005 |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 87f72eb with an empty HOME (SIGNOFF PASS, every row met and both planted circuit faults caught). The commit that carries these tables differs from it only in documents and plots. The last four rows are rows of our own: the supply current in power-down and the model's agreement with the filter on Q and gain.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every row met and all three planted circuit faults caught). The commits that carry these tables differ from it in documents, plots and one outside-CI setting. The last rows are rows of our own: the supply current in power-down, the supply's path to the output with the trim pins from vdd, the PTAT generator's drop after a ramp and after a wake-up, and the model's agreement with the filter on Q and gain.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs: from the end of a 1 us supply ramp, and from pd falling with the supply up. Each runs until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
 
@@ -97,11 +100,11 @@ The chip chooses the trim code. In the sign-off benches a search picks the code 
 <!-- tables.py: trim -->
 | Corner | F0 at code 7, before trim (MHz) | chosen code | F0 at the chosen code (MHz) |
 |---|---|---|---|
-| typical | 20.17 | 7 | 20.17 |
-| slow_cold | 18.05 | 4 | 20.22 |
-| slow_hot | 16.75 | 2 | 20.32 |
-| fast_cold | 24.42 | 14 | 19.88 |
-| fast_hot | 22.66 | 11 | 20.05 |
+| typical | 20.07 | 7 | 20.07 |
+| slow_cold | 17.97 | 4 | 20.12 |
+| slow_hot | 16.68 | 2 | 20.21 |
+| fast_cold | 24.29 | 14 | 19.79 |
+| fast_hot | 22.54 | 11 | 19.96 |
 <!-- end -->
 
 F0 at every code at typical, from the model bench's AC search:
@@ -109,12 +112,12 @@ F0 at every code at typical, from the model bench's AC search:
 <!-- tables.py: codes -->
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| F0 (MHz) | 26.53 | 25.40 | 24.32 | 23.37 | 22.50 | 21.68 | 20.88 | 20.17 |
+| F0 (MHz) | 26.37 | 25.24 | 24.18 | 23.24 | 22.38 | 21.57 | 20.78 | 20.07 |
 | Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-| F0 (MHz) | 19.50 | 18.88 | 18.31 | 17.76 | 17.24 | 16.76 | 16.30 | 15.86 |
+| F0 (MHz) | 19.41 | 18.80 | 18.23 | 17.69 | 17.17 | 16.69 | 16.23 | 15.80 |
 <!-- end -->
 
-Adjacent codes are 2.8 to 4.4% apart at typical (the table above, extracted core), so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
+Adjacent codes are 2.7 to 4.5% apart at typical (the table above, extracted core), so the error after the search stays within about 2.2%. The search that picks the code must see the peak to better than half a step.
 
 ![gain at every trim code, typical](trim_response.png)
 
@@ -156,11 +159,11 @@ The bench then compares the model, simulated in Icarus, with the filter's own AC
 <!-- tables.py: model -->
 | Corner | best code | filter F0 (MHz) | model F0 (MHz) | distant code | filter F0 (MHz) | model F0 (MHz) | worse F0 error (%) | filter Q | model Q | filter gain (dB) | model gain (dB) | filter IM3 (dBc) | model IM3 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 7 | 20.171 | 20.169 | 14 | 16.298 | 16.300 | 0.014 | 4.994 | 4.991 | 0.036 | 0.036 | -46.8 | -47.6 |
-| slow_cold | 4 | 20.219 | 20.216 | 14 | 14.488 | 14.495 | 0.045 | 4.809 | 4.808 | -0.209 | -0.210 | -46.9 | -48.1 |
-| slow_hot | 2 | 20.323 | 20.319 | 14 | 13.461 | 13.469 | 0.053 | 4.645 | 4.637 | -0.848 | -0.850 | -42.8 | -44.0 |
-| fast_cold | 14 | 19.877 | 19.876 | 1 | 30.450 | 30.438 | 0.040 | 5.172 | 5.170 | 0.532 | 0.531 | -47.8 | -48.5 |
-| fast_hot | 11 | 20.054 | 20.052 | 1 | 28.230 | 28.225 | 0.015 | 5.013 | 5.007 | -0.044 | -0.044 | -46.3 | -47.0 |
+| typical | 7 | 20.073 | 20.072 | 14 | 16.233 | 16.236 | 0.019 | 4.954 | 4.952 | -0.039 | -0.039 | -47.5 | -48.3 |
+| slow_cold | 4 | 20.115 | 20.114 | 14 | 14.434 | 14.441 | 0.049 | 4.767 | 4.767 | -0.293 | -0.293 | -47.6 | -48.8 |
+| slow_hot | 2 | 20.211 | 20.209 | 14 | 13.412 | 13.420 | 0.057 | 4.607 | 4.600 | -0.926 | -0.927 | -43.5 | -44.7 |
+| fast_cold | 14 | 19.793 | 19.792 | 1 | 30.254 | 30.241 | 0.040 | 5.135 | 5.134 | 0.464 | 0.463 | -48.1 | -48.7 |
+| fast_hot | 11 | 19.962 | 19.960 | 1 | 28.049 | 28.045 | 0.014 | 4.979 | 4.973 | -0.108 | -0.108 | -46.8 | -47.5 |
 <!-- end -->
 
 The model has no noise, no mismatch, no common-mode loops and no start-up time, and its offset is the systematic one, below 0.1 uV in a circuit with no mismatch, while the random offset is the mismatch row's. Runs on the model alone (make model-sweep) are in the record of runs.
@@ -187,4 +190,4 @@ These runs are too long for CI or need device names, and are recorded with their
 
 ## Known limits
 
-STRETCH_SENTENCE Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code moves both node common modes by up to 0.30 V for under 0.08 us, while the differential output moves by at most 0.17 mV (make trimstep), so the code can change between receive windows without a visible step.
+The stretch IM3 row (-44 dBc) is missed at slow_hot by 0.5 dB (-43.5 dBc in CI, extracted core, 10 uA); it holds at the other corners, at every corner with 9 and 11 uA of reference current (-44.4 dBc at worst, make iref) and at the eight crossings (-45.3 dBc at worst, make crossings). It gates nothing, and the binding -36 dBc row keeps 7.5 dB. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code moves both node common modes by up to 0.30 V for under 0.08 us, while the differential output moves by at most 0.17 mV (make trimstep), so the code can change between receive windows without a visible step.
