@@ -67,7 +67,7 @@ The table is typed out by doc/tables.py from one sign-off run, the same run as t
 | model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0002 | 0.0001 | 0.0019 | 0.0010 | 0.0005 |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every row met and all three planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commits that carry these tables differ from it in documents, plots and one outside-CI setting (the time allowed to the sweep's two-tone bench in runs/crossings.toml). The wake-up from pd falling takes 0.74 to 1.41 us and the supply ramp 0.63 to 1.70 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every binding row and every row of our own met, the stretch IM3 row missed at slow_hot as listed in signoff/pending, and all three planted circuit faults caught; signoff/core.toml SIGNOFF PASS too). The commits that carry these tables differ from it in documents, plots and one outside-CI setting (the time allowed to the sweep's two-tone bench in runs/crossings.toml). The wake-up from pd falling takes 0.74 to 1.41 us and the supply ramp 0.63 to 1.70 us (start-up bench, extracted core), both inside the 2 us aim at every corner.
 
 The own rows below the locked ones are the supply current in power-down (at most 1 uA at typical, and a bound of our own of 10 uA at fast_hot, where it is leakage), the model's agreement with the filter on Q (at most 1%) and on the gain at F0 (at most 0.1 dB), the supply's path to the differential output at 20 MHz with the trim pins driven from vdd (at most -40 dB, the worst of the 16 codes, psrr bench), and the PTAT generator's drop after a supply ramp and after a wake-up from pd (50 to 115 mV, bias bench), which fails when the generator does not start. The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs, from the end of a 1 us supply ramp and from pd falling with the supply up, each until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is judged at typical only.
 

@@ -83,7 +83,7 @@ Every figure in this section comes from one sign-off run, `signoff run signoff/b
 | model against filter on gain at F0 (dB) | at most 0.1 | model against extracted core | 0.0002 | 0.0001 | 0.0019 | 0.0010 | 0.0005 |
 <!-- end -->
 
-Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every row met and all three planted circuit faults caught). The commits that carry these tables differ from it in documents, plots and one outside-CI setting. The last rows are rows of our own: the supply current in power-down, the supply's path to the output with the trim pins from vdd, the PTAT generator's drop after a ramp and after a wake-up, and the model's agreement with the filter on Q and gain.
+Run: `signoff run signoff/biquad.toml` in `.ci/run` on a clean clone of commit 118fe98 with an empty HOME (SIGNOFF PASS, every binding row and every row of our own met, the stretch IM3 row missed at slow_hot as listed in signoff/pending, and all three planted circuit faults caught). The commits that carry these tables differ from it in documents, plots and one outside-CI setting. The last rows are rows of our own: the supply current in power-down, the supply's path to the output with the trim pins from vdd, the PTAT generator's drop after a ramp and after a wake-up, and the model's agreement with the filter on Q and gain.
 
 The loop margins are the worst over codes 0, 15 and the corner's trimmed code. The start-up time is the worse of two runs: from the end of a 1 us supply ramp, and from pd falling with the supply up. Each runs until both node common modes, the output offset and a 20 MHz pilot tone's amplitude at the output have settled. Noise is referred to the input at F0 and is judged at typical only, as is power.
 

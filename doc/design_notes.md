@@ -150,6 +150,14 @@ The core report's new twin comparison found a second, smaller asymmetry of the s
 
 The first slip tried for the planted bias fault, the start-up device M36 with its gate on ng instead of st, takes the start-up out of the loop. The beta multiplier still started from the supply ramp at all five corners, and from pd falling at four of them, and stayed at zero current only after the wake-up at slow_cold (0.03 mV across its resistor against 61 mV). The generator therefore needs its start-up mainly when it wakes from power-down. The planted fault is the drain slip instead (M36's drain on ng instead of pg), which actively holds the loop off and leaves the PTAT drop at 0.03 to 6.3 mV after the wake-up at four corners and after the ramp at slow_cold.
 
+## The keep-alive divider's stated value
+
+The bias sheet's old size note gave the power-down divider R7 and R8 as 3.6 MOhm and 0.33 uA, the count of drawn squares times the nominal rhigh sheet resistance. Read again while the sheet was redrawn, the kit's model gives 4.3 MOhm and 0.28 uA at 27 C (3.75 MOhm at 85 C), with vcm at 0.74 of vdd. The circuit did not change; the sheet, the README and the datasheet now give the model's figure.
+
+## A two-tone run that outlasts its time limit
+
+In the reference-current sweep on the present drawing the im3 run at slow_cold with 9 uA did not finish within signoff's 30 minutes, twice, while the same bench at 10 uA takes about 10 minutes. A hand run of its first 0.4 us ran at about a third of the 10 uA rate. The cause was not found. The sweep's copy of the bench (crossing_im3 in runs/crossings.toml) now has an hour, and the run took 38 minutes and gave -47.35 dBc. CI's im3 bench at 10 uA is unchanged and took 10.2 minutes at slow_cold.
+
 ## Aims of the present cut that are not met
 
 Two aims of the present cut stand short after the attempts recorded above. The binding rows hold everywhere.
