@@ -44,7 +44,7 @@ The previous bias, with every level a copy of iref across rppd, left the tail ca
 
 ## Operating-point headroom
 
-`make headroom` prints vds - vdss of the worst device of each group at rest (trim code 7, 10 uA), at the five corners of the limits and the eight crossings of `runs/crossings.toml`, on the schematic. The crossings are ss with bcs passives at -20 C and 1.14 V, ff with wcs passives at 85 C and 1.26 V, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, and sf and fs at 1.14 V at -20 C and 85 C. The bias group holds the bias devices that are not diodes (their vds equals their vgs). Every device keeps at least 33.8 mV at the five corners and 29.9 mV at the crossings (the cascodes at ff with wcs passives at 85 C).
+`make headroom` prints vds - vdss of the worst device of each group at rest (trim code 7, 10 uA), at the five corners of the limits and the eight crossings of `runs/crossings.toml`, on the schematic. The crossings are ss with bcs passives at -20 C and 1.14 V, ff with wcs passives at 85 C and 1.26 V, ff at 1.14 V and 85 C, ss at 1.26 V and -20 C, and sf and fs at 1.14 V at -20 C and 85 C. The bias group holds the bias devices that are not diodes (their vds equals their vgs). Every device keeps at least 33.8 mV at the five corners and 29.9 mV at the crossings (the cascodes at ff with wcs passives at 85 C). The run was repeated on the redrawn sheets, whose netlists are unchanged, and gave the same worst margin at every corner and crossing.
 
 | Group (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot | ss_bcs_cold | ff_wcs_hot | ff_low_hot | ss_high_cold | sf_low_cold | sf_low_hot | fs_low_cold | fs_low_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
