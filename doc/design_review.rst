@@ -430,12 +430,14 @@ their run; doc/runs.md holds the records.
        hold at every corner and crossing.
      - ac (rows q and gain_f0) at every corner in CI.
    * - M9
-     - A code chosen at 27 C leaves F0 +1 to +2% at -20 C and -5 to -6% at 85 C.
+     - At typical, code 7, chosen at 27 C, leaves F0 +3.4% at -20 C and -3.9% at 85 C
+       (trimsweep with the temperature swept, extracted core).
      - minor
      - The static trim meets the F0 row only with the code chosen at the corner's
-       temperature. The fourth-order channel's tuning loop, which is not built yet, answers
-       this.
-     - signoff/pending (channel).
+       temperature, and the datasheet says that the code is chosen again when the
+       temperature moves. The fourth-order channel's tuning loop, which is not built yet,
+       answers this.
+     - The record of runs (trim code held over temperature); signoff/pending (channel).
    * - M10
      - Found after the redraw by make trimstep: a code change from 7 to 8 kicks the
        differential output by 25 to 30 mV (1.0 to 1.6 mV on the previous drawing). In the

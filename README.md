@@ -2,7 +2,7 @@
 
 savanna-biquad is a differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2 at 1.2 V. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, and works from 1.14 to 1.26 V and from -20 to 85 C.
 
-Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift. A pin pd powers the filter down. This repository holds the whole filter as transistors, with the Q-setting core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn in Magic and simulated from its extraction, a timed real-number SystemVerilog model for the chip's simulations, the benches and the sign-off configurations.
+Every transconductor is resistor-degenerated, so its Gm is close to 1/Rs and F0 follows an rppd-times-cap_cmim product while Q follows a ratio of rppd resistors. A 4-bit cap_cmim trim on each integrating capacitor takes out the RC product's process spread and the residual 1/gm drift at the temperature where its code is chosen, so the code is chosen again when the temperature moves. A pin pd powers the filter down. This repository holds the whole filter as transistors, with the Q-setting core (Gm1, Gm2, Gm3, the band-pass CMFB, Ca and Cb) drawn in Magic and simulated from its extraction, a timed real-number SystemVerilog model for the chip's simulations, the benches and the sign-off configurations.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, ports, operating conditions, trim table, every figure at every corner and the model's use. This file covers the design and how to build and check it.
 

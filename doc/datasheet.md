@@ -1,6 +1,6 @@
 # savanna-biquad datasheet
 
-savanna-biquad is a fully differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, runs from one 1.2 V supply and a 10 uA reference current (9 to 11 uA), drives 1 pF a side and has a power-down pin. A 4-bit trim code on static pins sets F0 against process and temperature. The filter contains no logic and no clock.
+savanna-biquad is a fully differential second-order gm-C band-pass filter for the receive channel of an ultrasound imaging chip in IHP SG13G2. It is centred at 20 MHz with a Q of 5 and unity gain at the centre, runs from one 1.2 V supply and a 10 uA reference current (9 to 11 uA), drives 1 pF a side and has a power-down pin. A 4-bit trim code on static pins sets F0 against process and temperature; the code must be chosen at the temperature where the filter works, and chosen again when that temperature moves. The filter contains no logic and no clock.
 
 Every transconductor is a cascoded NMOS pair with rppd degeneration, so F0 follows an rppd-times-cap_cmim product and Q and the gain follow ratios of rppd strips. The trim switches binary-weighted cap_cmim units onto both integrating capacitors.
 
@@ -95,7 +95,7 @@ The stretch IM3 row (-44 dBc) is missed at slow_hot, where the transconductor st
 
 ## Trim
 
-The chip chooses the trim code. In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
+The chip chooses the trim code. A code holds F0 within 3% of 20 MHz only near the temperature at which it was chosen, and a code chosen at 27 C cannot be relied on at -20 C or at 85 C. At a fixed code F0 falls by about 7% from -20 C to 85 C, about one code step for every 50 C (7.0 to 7.2% at every code at typical, trimsweep bench with the temperature swept, extracted core, in the record of runs; 7.2% at code 7 at the slow and the fast process, table of figures). At typical process and supply, code 7, the nearest at 27 C, misses the 3% at both ends: 20.69 MHz (+3.4%) at -20 C and 19.22 MHz (-3.9%) at 85 C, where codes 8 and 6 are the nearest (same run). In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
 
 <!-- tables.py: trim -->
 | Corner | F0 at code 7, before trim (MHz) | chosen code | F0 at the chosen code (MHz) |
@@ -190,4 +190,4 @@ These runs are too long for CI or need device names, and are recorded with their
 
 ## Known limits
 
-The stretch IM3 row (-44 dBc) is missed at slow_hot by 0.5 dB (-43.5 dBc in CI, extracted core, 10 uA); it holds at the other corners, at every corner with 9 and 11 uA of reference current (-44.4 dBc at worst, make iref) and at the eight crossings (-45.3 dBc at worst, make crossings). It gates nothing, and the binding -36 dBc row keeps 7.5 dB. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code moves both node common modes by up to 0.30 V for under 0.08 us, while the differential output moves by at most 0.17 mV (make trimstep), so the code can change between receive windows without a visible step.
+The stretch IM3 row (-44 dBc) is missed at slow_hot by 0.5 dB (-43.5 dBc in CI, extracted core, 10 uA); it holds at the other corners, at every corner with 9 and 11 uA of reference current (-44.4 dBc at worst, make iref) and at the eight crossings (-45.3 dBc at worst, make crossings). It gates nothing, and the binding -36 dBc row keeps 7.5 dB. Two design aims of the present cut were missed after their attempts: Q within 4.5 to 5.5 with the reference current anywhere from 9 to 11 uA (4.42 at slow_hot with 11 uA), and each integrator within 0.3 degrees of -90 at 20 MHz (Gm1 at -0.315 degrees at fast_hot). The design notes (doc/design_notes.md) give the attempts. The binding rows hold at every corner and at 9 and 11 uA of reference current. A change of the trim code moves both node common modes by up to 0.30 V for under 0.08 us, while the differential output moves by at most 0.17 mV (make trimstep), so the code can change between receive windows without a visible step, and it must change when the temperature moves, since a code holds F0 within 3% only near the temperature at which it was chosen.

@@ -211,6 +211,18 @@ On the drawing before the trim lines were shielded, ss_high_cold took code 5 (19
 
 Both sections bias alike, and the second Gm5's tails carry their full current at every corner, because its input is AC-coupled with its gates at its own vcm. The two sections in series lose at most 0.69 dB at 20 MHz (slow_cold; 0.59 dB on the drawing before the trim lines were shielded).
 
+## Trim code held over temperature
+
+`signoff sim benches/extra/corners.toml trimsweep --corner typical --at temp=-20,27,85 -j 3 --out build/extra/drift` runs the trimsweep bench (F0 at the band-pass peak of all 16 codes, 1 kOhm a side from the source, 1 pF a side on each output, 10 uA into iref) at the typical process and supply, with the temperature swept, on the present drawing. It took 5 minutes on three cores. Each printed line of the run was read; every code has a peak at every temperature.
+
+| Code | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|
+| F0 at -20 C (MHz) | 22.23 | 21.41 | 20.69 | 20.00 | 19.37 |
+| F0 at 27 C (MHz) | 21.57 | 20.78 | 20.07 | 19.41 | 18.80 |
+| F0 at 85 C (MHz) | 20.65 | 19.89 | 19.22 | 18.58 | 18.00 |
+
+At 27 C the code nearest 20 MHz is 7, as in CI. Held at 7, F0 is 3.4% above 20 MHz at -20 C and 3.9% below it at 85 C, so that code misses the 3% band at both ends; there codes 8 and 6 are nearest. At a fixed code F0 falls by 7.0 to 7.2% from -20 C to 85 C (about 0.07% a degree, one code step for about every 50 C), and CI's table of F0 at code 7 shows the same 7.2% fall from slow_cold to slow_hot and from fast_cold to fast_hot. At 27 C all 16 figures agree to the printed digits with the datasheet's table of codes at typical, from CI.
+
 ## Trim code step
 
 `make trimstep` ramps the supply, the reference and the trim pins up over 1 us, so that the plates of the units that are off float up with their node as at power-up. At 4 us the code steps from 7 to 8, which switches every bit, and at 8 us back to 7. The excursion is the largest deviation from the level before the edge, and the settling time runs from the edge until the node stays within 5 mV of its final value (0 where it never leaves that band).
