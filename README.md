@@ -92,7 +92,7 @@ The specification also asks for a script of our own that measures two of the kit
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 118fe98 with an empty HOME on eight cores took 27.4 minutes (1646 s), the main job from a clean build folder included, and exited 0 (193 tests passed; signoff/biquad.toml SIGNOFF PASS with 20 of 20 spec items and 3 of 3 faults; signoff/core.toml SIGNOFF PASS). For its first 7 minutes one core also ran a two-tone run of the reference-current sweep. The specification aims at 30 minutes. signoff runs the simulations side by side, one a core, so the longest chain of runs sets the time. The table gives each bench's runs and minutes of one core in that run, from the times of the files in its run folders. The three planted circuit faults rerun ac, cmloop and bias at every corner (about 14 more minutes of one core), and the main job runs ac once at typical (about 1 minute). In all CI simulates for about 163 minutes of one core, about 13 more than the 150 that the budget aims at, because of the psrr and bias benches and the third fault; on a two-core machine that is about 82 minutes, inside the two-hour limit.
+`.ci/run` on a clean clone of commit 118fe98 with an empty HOME on eight cores took 27.4 minutes (1646 s), the main job from a clean build folder included, and exited 0 (193 tests passed; signoff/biquad.toml SIGNOFF PASS with 20 of 20 spec items and 3 of 3 faults; signoff/core.toml SIGNOFF PASS). For its first 7 minutes one core also ran a two-tone run of the reference-current sweep. The specification aims at 30 minutes. signoff runs the simulations side by side, one a core, so the longest chain of runs sets the time. The table gives each bench's runs and minutes of one core in that run, from the times of the files in its run folders. The three planted circuit faults rerun ac, cmloop and bias at every corner (about 14 more minutes of one core), and the main job runs ac once at typical (about 1 minute). In all CI simulates for about 163 minutes of one core, about 13 more than the 150 that the budget aims at, because of the psrr and bias benches and the third fault; on a two-core machine that is about 82 minutes, inside the two-hour limit. A later run of `.ci/run` on a clean clone of commit 14f46de, whose change from 118fe98 is in documents only, with an empty HOME on eight cores and nothing else of ours on the machine, exited 0 with the same results but took 36.2 minutes (2170 s), over the 30-minute aim; signoff/biquad.toml's spec group alone took 1545 s. That run's folders were not kept, so its bench times were not read and the cause of the slower run was not found; the table below is from the run of 118fe98.
 
 | Configuration | Bench | Runs | Minutes of one core | Longest run (min) |
 |---|---|---|---|---|

@@ -95,7 +95,7 @@ The stretch IM3 row (-44 dBc) is missed at slow_hot, where the transconductor st
 
 ## Trim
 
-The chip chooses the trim code. A code holds F0 within 3% of 20 MHz only near the temperature at which it was chosen, and a code chosen at 27 C cannot be relied on at -20 C or at 85 C. At a fixed code F0 falls by about 7% from -20 C to 85 C, about one code step for every 50 C (7.0 to 7.2% at every code at typical, trimsweep bench with the temperature swept, extracted core, in the record of runs; 7.2% at code 7 at the slow and the fast process, table of figures). At typical process and supply, code 7, the nearest at 27 C, misses the 3% at both ends: 20.69 MHz (+3.4%) at -20 C and 19.22 MHz (-3.9%) at 85 C, where codes 8 and 6 are the nearest (same run). In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
+The chip chooses the trim code. A code holds F0 within 3% of 20 MHz only near the temperature at which it was chosen, and a code chosen at 27 C cannot be relied on at -20 C or at 85 C. At a fixed code F0 falls by about 7% from -20 C to 85 C, about one code step for every 50 C (7.0 to 7.2% at every code at typical, trimsweep bench with the temperature swept, extracted core, in the record of runs; 7.2% at code 7 from slow_cold to slow_hot and from fast_cold to fast_hot, table of figures). At typical process and supply, code 7, the nearest at 27 C, misses the 3% at both ends: 20.69 MHz (+3.4%) at -20 C and 19.22 MHz (-3.9%) at 85 C, where codes 8 and 6 are the nearest (same run). In the sign-off benches a search picks the code whose band-pass peak lies nearest to 20 MHz, and every corner lands well inside the range of codes.
 
 <!-- tables.py: trim -->
 | Corner | F0 at code 7, before trim (MHz) | chosen code | F0 at the chosen code (MHz) |
